@@ -1,0 +1,27 @@
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all law test test-measure signoff clean
+
+all: law
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+law: $(VENV)/ready
+	signoff sim signoff/rssi.toml law --corner tt
+	python3 -m measure.plot build/signoff/rssi.sim.law/spec/law/tt/run.log doc/plots/law_tt.png
+
+test: test-measure signoff
+
+test-measure: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
+	signoff run signoff/rssi.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each entry is a failure met while the blocks were designed, with its cause and its fix. Figures are from schematic simulations at the named corner.
+
+Limiting cell and gain servo
+----------------------------
+
+Servo ringing at a few MHz
+   The level-shifted PMOS loads of the servo OTA form local loops whose second pole sits at the NMOS follower. With large PMOS gates and 1 uA followers they rang, which showed as ``nbl`` sagging 60 mV and V_L falling to 0.27 to 0.34 V under limiting, while the servo's own AC loop gain looked clean. The PMOS loads were made w=2 l=10, the followers run at 2 uA, and 0.5 pF sits on each load node. A no-signal transient is now flat.
+
+Ripple on the tail gate
+   Limited cells kick their tail nodes at 21.4 MHz, and the tail overlap capacitance carried that into ``nbl``. The replica and the servo's diode now sit on an internal node, and the cells take an RC-filtered copy (about 47 kohm and 9.8 pF).
+
+Replica current moving over corners
+   The I_x sinks were w=5.2 l=4 copies of an l=2 unit, so I_x ran from 2.9 to 5.2 uA and the replica input reached 33 mV at ss_cold, which put the gain 4.8 % high. The sinks are now w=1 l=2 units, the same as the IBIAS master.
+
+Static error of the servo OTA
+   A weak bleed device left the OTA output 0.2 V from its balance point, worth 0.4 mV of input error and 0.5 % of gain. The bleed device is w=5 l=2, and the residual error is 0.06 mV or less.
+
+Servo phase margin after the ringing fix
+   Margin fell to 36 degrees. The integrating capacitor was raised to 9.8 pF and the OTA tail halved to 1 uA, which gives 80 degrees at tt and 71 at ss_cold.
+
+Replica offset against its area
+   A full-size replica (181 um wide pairs at 175 uA) gives a cell gain sigma of about 2 %, and one or two of eight samples fall outside 3 %. An offset under 1.5 % of the replica input needs more replica area at the cell's W/L, and so more current than the bias budget has. This stays open.
+
+Rectifier and output filter
+---------------------------
+
+Half-scale twice too small
+   The first law script read the half-differential sweep as the differential input. The 10.7 MHz transient mean exposed it, and the script now reads the differential column.
+
+Half-scale of 80 to 85 mV out of reach at k = 4
+   The slope factor of nfet_01v8 is about 1.5, so even in deep weak inversion a k = 4 pair reaches half-scale near 96 mV rms. The rectifier gives 108 mV at tt, 95 mV at ss_cold and 121 mV at ff_hot. Lengths under 0.5 um made it worse, because drain-induced barrier lowering between the big devices (drains at vdd) and the small ones (drains on isum) moved the idle split. The cost is error at the bottom of the law, which stays open.
+
+Rectifier input capacitance
+   The rectifier loads each cell output with 56 fF a side, not the 20 fF the cell's pole was first sized with.
+
+Summing node level
+   isum sits at 1.49 V (tt), 1.20 V (ss_cold) and 1.77 V (ff_hot), set by the fold's PMOS and follower, not near 1.1 V. A rectifier bench that held iout at 1.1 V put the ff_hot small devices falsely into triode. The bench holds it at vdd - 0.42 V, the lowest level the fold gives at ss_cold.
+
+Low slope
+   The first fold gave about 66 mV a detector, lost to the output resistance of the PMOS sources. Longer PMOS devices and R_F of about 37 kohm bring it to 74 mV at tt.
+
+Slow filter
+   R2 loads C_F, so the first capacitors gave 0.96 us of settling. Both capacitors were made about 1.6 times smaller.
+
+Follower gate-source voltage
+   A follower of w/l = 15 at 20 uA needed 0.75 V at ss_cold. It is now w/l = 40 at 12 uA (0.64 V), and a diode replica of it lifts the filter node by its own V_GS.
+
+Offset loop
+-----------
+
+Starved PMOS mirror at ss_cold
+   A w=8 l=16 PMOS needs 1.25 V of V_SG at 0.25 uA, and a 0.3 V source-resistor drop pulled its gate to 0 V. The mirror devices are w=64 l=4 (1.11 V) with 0.16 V across each source resistor.
+
+Mirror near triode at ff_hot
+   A follower with its body at vss has a V_GS that hardly moves over corners, while the PMOS V_SG moves 0.3 V. The follower's body is tied to its source, but the mirror keeps only 0.12 V of V_SD at ff_hot, which limits the OTA's linear range there to 490 mV against V_L = 535 mV.
+
+Gm split of the plan
+   An OTA of 1 uS on 20 pF needs a correction transconductance of about 46 uS, and so a swing of 0.55 V on the integrator, while the OTA output stays saturated only over about 0.15 V at 1.62 V. The OTA runs at 0.39 uS and the correction pair at 87 uS.
+
+Resistor multiplier ignored
+   An instance of res_high_po with m=2 simulated with the resistance of m=1. Parallel resistors are drawn as separate instances or as one wider resistor.
+
+Notch in the chain's response at 1.9 MHz
+   The whole chain's gain dipped from 1760 to 460 near 1.9 MHz, and the broken offset loop showed a second peak of loop gain there. Two local loops of level-shifted mirrors rang: the OTA's own (a 1 uA follower driving about 4 pF of PMOS gates, against a mirror node of 0.1 pF) and the one that makes the correction pair's reference. The OTA's follower now runs at 4 uA with 0.13 pF on the mirror node, and 1 pF holds the reference still. The chain's response is flat from 0.4 to 4 MHz, and the loop keeps 69 degrees of margin at tt.

@@ -1,0 +1,115 @@
+.subckt bias_replica vdd vss nbl nbd on gp
+
+* a cell pair at a full cell current; its area sets the offset against dv
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
+XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XR1 op vdd vss sky130_fd_pr__res_high_po_5p73 l=45
+XR2 on vdd vss sky130_fd_pr__res_high_po_5p73 l=45
+
+* gain reference, ix = 3 uA through r_a (2 units, dv ~ 19 mV) and r_b (9 units)
+XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB4 b3 b4 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB5 b4 b5 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB6 b5 b6 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB7 b6 b7 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB8 b7 b8 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB9 b8 gp vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA1 gp a1 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA2 a1 gn vss sky130_fd_pr__res_high_po_2p85 l=26
+XM4 gn nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* same ix out of on, so the chain leaves the output difference alone
+XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends
+
+.subckt bias_ota vdd vss inp inm out nbd
+
+* long pair for an offset near 0.5 mV
+XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* level-shifted pmos loads; a plain pmos diode would sit below the pair sources.
+* small pmos gates and 2 uA followers keep the inner pole near 20 MHz, and
+* the loads run in strong inversion so that their mismatch adds little offset
+XP1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1 g1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 d2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF2 vdd d2 g2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 g2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* each load is a local loop with its own second pole at the follower; these caps keep it stable
+XC2 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC3 d2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* output
+XP3 m1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 out m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dominant pole of the servo
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+.ends
+
+.subckt bias_tail vdd vss ctl nbl nbd
+
+* own pmos reference, 1 uA
+XM3 pr nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* about 18 uA into the diode, a little above its need at ff_hot; this caps the
+* cell tails so that the servo has no stable state at full current during start-up
+XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 1/16 of a cell tail
+XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* bleed, steered by the servo
+XM2 nbl ctl vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ripple filter
+XC1 nbl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends
+
+.subckt bias vdd vss ibias nbl nbd nbx vcm
+
+* ibias master, ten w=1 l=2 units so that one unit copies exactly 1 uA
+XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nbd and nbx are rc-filtered copies of the master gate, kept apart from each other
+XR9 ibias nbd vss sky130_fd_pr__res_high_po_0p35 l=20
+XC1 nbd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XR10 ibias nbx vss sky130_fd_pr__res_high_po_0p35 l=20
+XC2 nbx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* servo
+Xreplica vdd vss nbli ibias on gp bias_replica
+Xota vdd vss gp on ctl ibias bias_ota
+Xtail vdd vss ctl nbli ibias bias_tail
+
+* limited cells kick their tail nodes at twice the carrier and couple into nbl through
+* the tail overlap, so the cells get an rc-filtered copy and the replica stays clean
+XR11 nbli nbl vss sky130_fd_pr__res_high_po_0p35 l=50
+XC4 nbl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* vcm, 1/16 of a cell tail into 8 cell loads
+XM5 vcm nbli vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR1 vdd v1 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR2 v1 v2 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR3 v2 v3 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR4 v3 v4 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=45
+XR8 v7 vcm vss sky130_fd_pr__res_high_po_5p73 l=45
+XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends

@@ -1,0 +1,53 @@
+.subckt offset_ota vdd vss senp senn vint nb
+* input pair
+* 128 um2 a device keeps its share of the offset near 0.4 mV
+XM1 d1 senp s1 vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 vint senn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 mohm a side: gm ~0.39 us, linear past 0.6 V differential
+XRS1 s1 tail vss sky130_fd_pr__res_high_po_0p35 l=2000
+XRS2 s2 tail vss sky130_fd_pr__res_high_po_0p35 l=2000
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.4 ua tail
+
+* level-shifted mirror
+* 0.16 V across each source resistor dilutes the pmos mismatch, about all that ss_cold allows
+XRM3 vdd m3 vss sky130_fd_pr__res_high_po_0p69 l=1650
+XRM4 vdd m4 vss sky130_fd_pr__res_high_po_0p69 l=1650
+* wide and short for a low vsg at ss_cold, 256 um2 for matching
+XM3 d1 g m3 vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4 vint g m4 vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* body on source (isolated p-well) so that its vgs follows the pmos over corners
+* w=4 at 4 ua keeps the 1 ua density, so vgs stays under the pmos vsg, and puts the gate pole near 4 MHz
+XM5 vdd d1 g g sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 ua follower bias
+* the follower bootstraps its own gate, so d1 needs this to keep the mirror's local loop from ringing near 3 MHz
+XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* integrator
+XCI vint vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, 10000 um2
+.ends offset_ota
+
+.subckt offset_corr vdd vss vint corp corn nb
+* correction pair
+* wide for a low vgs, which keeps the tail out of triode at ss_cold
+XMC1 corp vint c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMC2 corn r c2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* ~6 kohm a side sets gm_corr ~87 us
+XRC1 c1 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
+XRC2 c2 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
+XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 ua for +-25 ua of range
+
+* reference
+* replica of the ota's diode side at twice its current, so vint rests where the ota is balanced
+XMRT r nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRRM vdd rm vss sky130_fd_pr__res_high_po_1p41 l=1740
+XMRP r rg rm vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=2
+XMRF vdd r rg rg sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS rg nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* holds the reference quiet; its local loop rang with t1 coupled in through the pair
+XCR r vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends offset_corr
+
+.subckt offset_loop vdd vss senp senn corp corn nb
+xota vdd vss senp senn vint nb offset_ota
+xcorr vdd vss vint corp corn nb offset_corr
+.ends offset_loop

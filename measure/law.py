@@ -1,0 +1,66 @@
+"""The logarithmic law: least-squares line in dB and conformance against it."""
+
+import math
+import sys
+
+import numpy
+
+from .points import MeasureError, read_points
+
+
+def level_dbv(level_vrms):
+    return 20 * math.log10(level_vrms)
+
+
+def fit_line(levels_vrms, readings_v):
+    """Slope in V/dB and offset in V of the least-squares line reading = slope * dBV + offset."""
+    if len(levels_vrms) != len(readings_v) or len(levels_vrms) < 2:
+        raise MeasureError("a line needs two or more levels, each with a reading")
+    if min(levels_vrms) <= 0:
+        raise MeasureError("a level must be positive")
+    decibels = numpy.array([level_dbv(level) for level in levels_vrms])
+    if numpy.ptp(decibels) == 0:
+        raise MeasureError("the levels are all the same")
+    slope, offset = numpy.polyfit(decibels, numpy.array(readings_v, dtype=float), 1)
+    if slope <= 0:
+        raise MeasureError(f"the reading falls with level (slope {slope * 1e3:.3g} mV/dB)")
+    return float(slope), float(offset)
+
+
+def errors_db(levels_vrms, readings_v, slope, offset):
+    """Each reading's distance from the line, in dB of input."""
+    return [(reading - (slope * level_dbv(level) + offset)) / slope for level, reading in zip(levels_vrms, readings_v)]
+
+
+def conformance(levels_vrms, readings_v, low=None, high=None):
+    """Figures of the law over [low, high]: worst error (dB), slope (mV/dB), intercept (dBV) and the errors."""
+    chosen = [(level, reading) for level, reading in zip(levels_vrms, readings_v)
+              if (low is None or level >= low * (1 - 1e-6)) and (high is None or level <= high * (1 + 1e-6))]
+    if len(chosen) < 3:
+        raise MeasureError(f"only {len(chosen)} levels between {low} and {high} V rms")
+    levels, readings = zip(*chosen)
+    slope, offset = fit_line(levels, readings)
+    errors = errors_db(levels, readings, slope, offset)
+    return {"conf_db": max(abs(error) for error in errors), "slope_mv_db": slope * 1e3,
+            "intercept_dbv": -offset / slope, "errors": list(zip(levels, errors))}
+
+
+def main(folder):
+    levels, readings = zip(*read_points(f"{folder}/run.log", "law"))
+    whole = conformance(levels, readings, 100e-6, 100e-3)
+    narrow = conformance(levels, readings, 300e-6, 30e-3)
+    at_bottom = min(whole["errors"], key=lambda pair: abs(pair[0] - 100e-6))
+    if abs(at_bottom[0] - 100e-6) > 1e-9:
+        raise MeasureError("the law has no point at 100 uV")
+    print(f"conf_db = {whole['conf_db']:.4f}")
+    print(f"slope_mv_db = {whole['slope_mv_db']:.4f}")
+    print(f"intercept_dbv = {whole['intercept_dbv']:.3f}")
+    print(f"conf_narrow_db = {narrow['conf_db']:.4f}")
+    print(f"err_100u_db = {at_bottom[1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1])
+    except MeasureError as error:
+        sys.exit(f"law: {error}")
