@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all law test test-measure signoff clean
+.PHONY: all law test test-measure signoff crossings clean
 
 all: law
 
@@ -12,7 +12,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 law: $(VENV)/ready
-	signoff sim signoff/rssi.toml law --corner tt
+	signoff sim signoff/rssi.toml law --corner tt --samples 0
 	python3 -m measure.plot build/signoff/rssi.sim.law/spec/law/tt/run.log doc/plots/law_tt.png
 
 test: test-measure signoff
@@ -25,3 +25,6 @@ signoff: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+crossings: $(VENV)/ready
+	signoff run sweeps/crossings.toml

@@ -65,3 +65,12 @@ Resistor multiplier ignored
 
 Notch in the chain's response at 1.9 MHz
    The whole chain's gain dipped from 1760 to 460 near 1.9 MHz, and the broken offset loop showed a second peak of loop gain there. Two local loops of level-shifted mirrors rang: the OTA's own (a 1 uA follower driving about 4 pF of PMOS gates, against a mirror node of 0.1 pF) and the one that makes the correction pair's reference. The OTA's follower now runs at 4 uA with 0.13 pF on the mirror node, and 1 pF holds the reference still. The chain's response is flat from 0.4 to 4 MHz, and the loop keeps 69 degrees of margin at tt.
+
+Offset loop reference off the OTA's balance point
+   After the OTA's follower was raised to 4 uA, its V_GS grew and the mirror's diode device fell into triode, while the correction pair's reference still copied the old level. The loop then held the integrator 0.2 V away from the OTA's balance, and the OTA's low DC gain turned that into a standing offset on t5 of -36 mV at tt and -0.26 V at ff_hot, where the integrator also ran into its top. The no-signal reading at ff_hot rose above the 100 uV reading and the step bench never settled. The follower was widened to w=4 so that it runs at its old current density, and the reference's follower got the same size and current. t5 now rests within 0.3 mV of zero at all three corners, and the mirror keeps 0.13 V of V_SD at ff_hot.
+
+Cell gain under mismatch
+   Eight samples of a servo-biased cell spread 4.40 to 4.71 (sigma 2.1 %) against 4.365 to 4.635. A replica of four times the area (w=362 l=2) left the spread unchanged and moved the nominal gain 1.4 % low, because the longer replica has more output resistance than the cells. A debug bench then showed the servo OTA's input offset (sigma 1.36 mV against 88 mV of comparison) as the main term, most of it from the 2 um^2 followers and the PMOS loads. The followers are now w=8 l=4, the PMOS loads and output mirror w=4 l=20, and the OTA pair w=40 l=5, which brings the OTA offset to sigma 0.85 mV. The larger PMOS gates cost 9 degrees of servo margin at ss_cold, so the integrating capacitor went from 9.8 to 14 pF (72.6 degrees). With the replica back at the cells' l=1, the eight tt samples read 4.426 to 4.633.
+
+Slope at the crossing of slow transistors and low resistors
+   The detector current is a ZTAT copy of IBIAS, so the slope follows R_F. With ss transistors at -40 C, 1.62 V and low resistors the decade rise is 88 mV (about 4.4 mV/dB), against 96 mV. With ff transistors at 85 C and high resistors the slope is about 6.5 mV/dB. The two ends are 1.48 apart against the 1.5 of the slope window, so centring alone leaves no margin. This crossing is outside the locked corners and is listed in ``signoff/pending``.

@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - After a long strong signal the loop balances the OTA's offset through the duty cycle of t5. The offset left behind then delays the reading after a step down.
      - blocks a row
      - Small OTA offset. The bound of a full range crossing in 1 us was found impossible (S2).
-     - ``step``; the recovery case from the worst residual offset is listed in ``signoff/pending``
+     - ``recovery`` (row ``settling_after_history``), see S2
    * - R6
      - Rb = 200 kohm with Cc = 5 pF put the coupling corner close to the loop's corner, and Rb's noise raised the floor to 56 uV.
      - costs margin
      - Rb of 1 Mohm and Cc of 10.4 pF, so the coupling corner is 25 times under the loop's.
-     - Rb's share from ``.noise`` of ``rssi`` is listed in ``signoff/pending``
+     - ``input_noise`` (rows ``input_noise`` and ``bias_resistor_noise``, reported)
    * - R7
      - The slope was budgeted with the DC gain, giving 6.88 mV/dB at ss_cold.
      - costs margin
@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - With t5 limited the correction slews at 2 pi fhp V_L / A^5 whatever Gm and C are, so a full range crossing takes 28 us or more against the 1 us budget, and recovery from the range ends cannot meet the 2 us settling row.
      - blocks a row
-     - The budget is replaced by a bound on the offset left by a lasting 100 mV signal, OTA and cell-5 load mismatch included. The step-down case starts from that offset.
-     - listed in ``signoff/pending`` until the recovery case exists
+     - The budget is replaced by a bound on the offset left by a lasting strong signal, x = (pi/2) a (V_os/V_L), with V_os/V_L the larger of the sample's own OTA offset and 0.5 %, which covers cell-5 load mismatch. Steps to 1 mV after 100 mV and to 100 uV after 10 mV start from either sign of x. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers in well under 1 us.
+     - ``recovery`` (row ``settling_after_history``, 3 samples at three corners)
    * - S3
      - Conformance is never checked with mismatch and noise together: ``law`` has samples and no noise, the model has noise and no samples.
      - blocks a row
@@ -91,4 +91,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The output is the filter node less the follower's V_GS. At ss transistors with low resistors the output can fall to 0.09 V, and no bench reported its distance from the rails.
      - blocks rows
      - The no-signal level is set from a replica of the follower's V_GS.
-     - rows ``out_low`` and ``out_top`` at every corner; the crossing runs are listed in ``signoff/pending``
+     - rows ``out_low`` and ``out_top`` at every corner; run once at the crossings outside CI (0.226 V at ss with low resistors)

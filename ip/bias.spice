@@ -1,6 +1,6 @@
 .subckt bias_replica vdd vss nbl nbd on gp
 
-* a cell pair at a full cell current; its area sets the offset against dv
+* a cell pair at a full cell current; a longer copy would have a higher output resistance than the cells
 XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
 XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
 XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -29,18 +29,18 @@ XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 p
 .subckt bias_ota vdd vss inp inm out nbd
 
 * long pair for an offset near 0.5 mV
-XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level-shifted pmos loads; a plain pmos diode would sit below the pair sources.
 * small pmos gates and 2 uA followers keep the inner pole near 20 MHz, and
 * the loads run in strong inversion so that their mismatch adds little offset
-XP1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1 g1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 d2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF2 vdd d2 g2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 d2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF2 vdd d2 g2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS2 g2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * each load is a local loop with its own second pole at the follower; these caps keep it stable
@@ -48,13 +48,13 @@ XC2 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC3 d2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * output
-XP3 m1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 m1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 out m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dominant pole of the servo
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 
 .ends
 

@@ -34,7 +34,7 @@ XMC2 corn r c2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 p
 * ~6 kohm a side sets gm_corr ~87 us
 XRC1 c1 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
 XRC2 c2 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
-XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 $ 28 ua for +-25 ua of range
+XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 $ 30 ua for +-26 ua of range
 
 * reference
 * replica of the ota's diode side at twice its current, so vint rests where the ota is balanced

@@ -142,3 +142,28 @@ def test_read_points_and_table(tmp_path):
     assert read_table(tmp_path / "t.dat", 2) == [[0.0, 1.0], [1.0, 2.0]]
     with pytest.raises(MeasureError):
         read_table(tmp_path / "missing.dat", 2)
+
+
+def write_settle_case(folder, number, final, step_from, tau=0.2e-6):
+    times = numpy.linspace(0, 6e-6, 6001)
+    values = final + (step_from - final) * numpy.exp(-times / tau)
+    numpy.savetxt(folder / f"case{number}.dat", numpy.column_stack([times, values]))
+
+
+def test_settle_main_takes_the_slower_case_in_both_orders(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("point case 1 0\npoint case 2 0\npoint final 1 0.4\npoint final 2 0.64\n"
+                                      "point span 1 2\npoint span 2 1\n")
+    for first, second in ((0.2e-6, 0.3e-6), (0.3e-6, 0.2e-6)):
+        write_settle_case(tmp_path, 1, 0.4, 0.7, first)
+        write_settle_case(tmp_path, 2, 0.64, 0.4, second)
+        settle.main(tmp_path)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        slow = max(first * math.log(0.3 / 0.006), second * math.log(0.24 / 0.006)) * 1e6
+        assert float(printed["settle_us"]) == pytest.approx(slow, rel=3e-3)
+
+
+def test_settle_main_needs_a_partner_case(tmp_path):
+    write_settle_case(tmp_path, 1, 0.4, 0.7)
+    (tmp_path / "run.log").write_text("point case 1 0\npoint final 1 0.4\n")
+    with pytest.raises(MeasureError):
+        settle.main(tmp_path)
