@@ -105,7 +105,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | input_noise | input_noise_uv, rb_share_uv | 3 | 7 to 10 |
 | startup, lim_cell_ac, lim_cell_limit, fwr_law, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 3 each | 1 to 5 |
 
-The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each. The whole `signoff run` took 17 minutes on 8 cores.
+The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each. Alone, one law run takes 200 s of CPU at tt and 217 s at ss_cold. The whole `signoff run` took 15 to 17 minutes on 8 cores.
 
 ## Repository
 
