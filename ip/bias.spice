@@ -31,7 +31,7 @@ XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 p
 * long pair for an offset near 0.5 mV
 XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua, a low gm for the servo margin
 
 * level-shifted pmos loads; a plain pmos diode would sit below the pair sources.
 * small pmos gates and 2 uA followers keep the inner pole near 20 MHz, and
