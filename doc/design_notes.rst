@@ -63,6 +63,9 @@ Gm split of the plan
 Resistor multiplier ignored
    An instance of res_high_po with m=2 simulated with the resistance of m=1. Parallel resistors are drawn as separate instances or as one wider resistor.
 
+Correction range at ss_cold
+   The correction pair's 28 uA tail gave a differential span of 51.7 uA at ss_cold, under the 52 uA that 15 mV at the input needs with a cell gain of 4.56 and R_L of 2.62 kohm. The tail is now 30 units, which gives 54.7 uA at ss_cold and lowers cell 1's output common mode by about 2.6 mV more.
+
 Notch in the chain's response at 1.9 MHz
    The whole chain's gain dipped from 1760 to 460 near 1.9 MHz, and the broken offset loop showed a second peak of loop gain there. Two local loops of level-shifted mirrors rang: the OTA's own (a 1 uA follower driving about 4 pF of PMOS gates, against a mirror node of 0.1 pF) and the one that makes the correction pair's reference. The OTA's follower now runs at 4 uA with 0.13 pF on the mirror node, and 1 pF holds the reference still. The chain's response is flat from 0.4 to 4 MHz, and the loop keeps 69 degrees of margin at tt.
 
@@ -71,6 +74,9 @@ Offset loop reference off the OTA's balance point
 
 Cell gain under mismatch
    Eight samples of a servo-biased cell spread 4.40 to 4.71 (sigma 2.1 %) against 4.365 to 4.635. A replica of four times the area (w=362 l=2) left the spread unchanged and moved the nominal gain 1.4 % low, because the longer replica has more output resistance than the cells. A debug bench then showed the servo OTA's input offset (sigma 1.36 mV against 88 mV of comparison) as the main term, most of it from the 2 um^2 followers and the PMOS loads. The followers are now w=8 l=4, the PMOS loads and output mirror w=4 l=20, and the OTA pair w=40 l=5, which brings the OTA offset to sigma 0.85 mV. The larger PMOS gates cost 9 degrees of servo margin at ss_cold, so the integrating capacitor went from 9.8 to 14 pF (72.6 degrees). With the replica back at the cells' l=1, the eight tt samples read 4.426 to 4.633.
+
+Input noise over the chain's bandwidth
+   The whole chain's input noise, source included and referred to the 10.7 MHz gain, is 46 uV rms at tt and 40 to 51 uV over the corners (``input_noise``), against the 32 to 37 uV that was budgeted so that the no-signal reading with noise stays under 50 uV. The first stage alone meets its own row (5.6 to 6.8 nV/rtHz), and the bias resistors give 7 to 11 uV. The rest has not been broken down yet. The row that it threatens, the model's no-signal reading, waits for the model.
 
 Slope at the crossing of slow transistors and low resistors
    The detector current is a ZTAT copy of IBIAS, so the slope follows R_F. With ss transistors at -40 C, 1.62 V and low resistors the decade rise is 88 mV (about 4.4 mV/dB), against 96 mV. With ff transistors at 85 C and high resistors the slope is about 6.5 mV/dB. The two ends are 1.48 apart against the 1.5 of the slope window, so centring alone leaves no margin. This crossing is outside the locked corners and is listed in ``signoff/pending``.

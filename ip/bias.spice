@@ -3,7 +3,8 @@
 * a cell pair at a full cell current; a longer copy would have a higher output resistance than the cells
 XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
 XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
-XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the cells' tail device
+* the cells' loads, so output resistance is inside the loop
 XR1 op vdd vss sky130_fd_pr__res_high_po_5p73 l=45
 XR2 on vdd vss sky130_fd_pr__res_high_po_5p73 l=45
 
@@ -28,14 +29,14 @@ XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 p
 
 .subckt bias_ota vdd vss inp inm out nbd
 
-* long pair for an offset near 0.5 mV
+* 200 um2 a device, about 0.4 mV of offset
 XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua, a low gm for the servo margin
 
 * level-shifted pmos loads; a plain pmos diode would sit below the pair sources.
-* small pmos gates and 2 uA followers keep the inner pole near 20 MHz, and
-* the loads run in strong inversion so that their mismatch adds little offset
+* loads in strong inversion and 32 um2 followers keep the ota offset near 0.85 mV sigma,
+* and 2 uA followers keep the inner pole above 5 MHz
 XP1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1 g1 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,13 +48,13 @@ XS2 g2 nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XC2 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC3 d2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* output
+* output mirror, long for matching at 0.5 uA
 XP3 m1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 out m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dominant pole of the servo
+* dominant pole of the servo, 14 pF for 72 degrees at ss_cold
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 
 .ends
@@ -110,6 +111,6 @@ XR5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=45
 XR6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=45
 XR7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=45
 XR8 v7 vcm vss sky130_fd_pr__res_high_po_5p73 l=45
-XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vcm against the cells' input kick
 
 .ends

@@ -41,7 +41,7 @@ XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XMRT r nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRRM vdd rm vss sky130_fd_pr__res_high_po_1p41 l=1740
 XMRP r rg rm vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=2
-XMRF vdd r rg rg sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRF vdd r rg rg sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the ota's follower, same size and current
 XMRS rg nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * holds the reference quiet; its local loop rang with t1 coupled in through the pair
 XCR r vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -3,7 +3,7 @@
 * level-shifted fold, 2:1 into the filter
 * isum sits one pmos vgs below vdd plus one nmos vgs, never a plain pmos diode
 XMN1 vdd isum gp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm, keeps mp1 saturated at ff_hot
-XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ 10 ua puts the gp pole far above the fold loop
 XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide for ~0.1 v vdsat at the top of the range
@@ -35,12 +35,12 @@ XMM6 vf vt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 XMM7 vf vt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMM8 vf vt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* first pole, r_f = 2 units
+* first pole, r_f = 2 units (~37 kohm) for ~74 mV a detector after the 2:1 fold
 XRF1 vf rf1 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRF2 rf1 vss vss sky130_fd_pr__res_high_po_0p69 l=39
 XCF vf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* second pole
+* second pole; the two give -90 degrees near 1.3 MHz and 0.6 us of settling at tt
 XR21 vf r21 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR22 r21 r22 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR23 r22 r23 vss sky130_fd_pr__res_high_po_0p69 l=39

@@ -28,7 +28,7 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from one run of `signoff run signoff/rssi.toml` on the schematic, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. The model rows are not measured because the model is not built yet.
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-20, on the schematic, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. The model rows are not measured because the model is not built yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
