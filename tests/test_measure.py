@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from measure import floor, func, law, ripple, settle
+from measure import floor, floor_noise, func, law, ripple, settle
 from measure.points import MeasureError, read_points, read_table
 
 LEVELS = [10 ** ((-80 + 2 * step) / 20) for step in range(31)]
@@ -167,3 +167,29 @@ def test_settle_main_needs_a_partner_case(tmp_path):
     (tmp_path / "run.log").write_text("point case 1 0\npoint final 1 0.4\n")
     with pytest.raises(MeasureError):
         settle.main(tmp_path)
+
+
+def write_floor_noise_log(path, injected, expected, idle=0.3):
+    lines = [f"point floor {level:g} {0.35 + 0.12 * step}" for step, level in enumerate(func.DECADES)]
+    lines += [f"point floor 0 {idle}", f"injected_uv = {injected}", f"expected_uv = {expected}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_floor_noise_converts_once_the_noise_is_there(tmp_path, capsys):
+    write_floor_noise_log(tmp_path / "run.log", 204.0, 205.0, idle=0.35 - 0.12 * math.log10(2))
+    floor_noise.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["floor_uv"]) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_floor_noise_fails_without_its_noise(tmp_path):
+    for injected, expected in ((0.0, 205.0), (102.5, 205.0), (410.0, 205.0), (0.0, 0.0)):
+        write_floor_noise_log(tmp_path / "run.log", injected, expected)
+        with pytest.raises(MeasureError):
+            floor_noise.main(tmp_path)
+    (tmp_path / "run.log").write_text("point floor 0 0.3\ninjected_uv = 204\n")
+    with pytest.raises(MeasureError):
+        floor_noise.main(tmp_path)
+    (tmp_path / "run.log").write_text("point floor 0 0.3\ninjected_uv = x\nexpected_uv = 205\n")
+    with pytest.raises(MeasureError):
+        floor_noise.main(tmp_path)
