@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from measure import floor, floor_noise, func, law, ripple, settle
+from measure import floor, floor_noise, func, law, overshoot, ripple, settle
 from measure.points import MeasureError, read_points, read_table
 
 LEVELS = [10 ** ((-80 + 2 * step) / 20) for step in range(31)]
@@ -193,3 +193,55 @@ def test_floor_noise_fails_without_its_noise(tmp_path):
     (tmp_path / "run.log").write_text("point floor 0 0.3\ninjected_uv = x\nexpected_uv = 205\n")
     with pytest.raises(MeasureError):
         floor_noise.main(tmp_path)
+
+
+def second_order(damping, frequency=3e6, step_at=1e-6, end=4e-6, size=2e-3, rest=0.7):
+    times = numpy.linspace(0, end, 8001)
+    omega = 2 * math.pi * frequency
+    after = numpy.clip(times - step_at, 0, None)
+    damped = omega * math.sqrt(1 - damping**2)
+    envelope = numpy.exp(-damping * omega * after)
+    shape = 1 - envelope * (numpy.cos(damped * after) + damping / math.sqrt(1 - damping**2) * numpy.sin(damped * after))
+    return times, rest + size * shape
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.6, 0.8])
+def test_overshoot_of_a_second_order_step(damping):
+    times, values = second_order(damping)
+    expected = math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    assert overshoot.overshoot(times, values, 1e-6) == pytest.approx(expected, abs=0.005)
+    times, values = second_order(damping, size=-2e-3)
+    assert overshoot.overshoot(times, values, 1e-6) == pytest.approx(expected, abs=0.005)
+
+
+def test_overshoot_fails_when_the_response_has_not_settled():
+    times, values = second_order(0.05, frequency=1e6)
+    with pytest.raises(MeasureError):
+        overshoot.overshoot(times, values, 1e-6)
+    with pytest.raises(MeasureError):
+        overshoot.overshoot(times, numpy.full(times.size, 0.7), 1e-6)
+
+
+def write_loop_case(folder, number, damping):
+    times, values = second_order(damping)
+    (folder / f"loop{number}.dat").write_text("".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(times, values)))
+
+
+def test_overshoot_main_takes_the_worst_loop_in_both_orders(tmp_path, capsys):
+    for dampings in ((0.4, 0.8), (0.8, 0.4)):
+        for number, damping in enumerate(dampings, 1):
+            write_loop_case(tmp_path, number, damping)
+        (tmp_path / "run.log").write_text("".join(f"point loop {n} 1e-6\npoint until {n} 4e-6\n" for n in (1, 2)))
+        overshoot.main(tmp_path)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["overshoot_pct"]) == pytest.approx(25.4, abs=0.5)
+
+
+def test_overshoot_main_needs_each_window_and_table(tmp_path):
+    write_loop_case(tmp_path, 1, 0.5)
+    (tmp_path / "run.log").write_text("point loop 1 1e-6\n")
+    with pytest.raises(MeasureError):
+        overshoot.main(tmp_path)
+    (tmp_path / "run.log").write_text("point loop 2 1e-6\npoint until 2 4e-6\n")
+    with pytest.raises(MeasureError):
+        overshoot.main(tmp_path)
