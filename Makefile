@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all law test test-measure signoff crossings clean
+.PHONY: all law test test-measure signoff crossings clean layout layout-plot
 
 all: law
 
@@ -20,8 +21,15 @@ test: test-measure signoff
 test-measure: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	signoff run signoff/rssi.toml
+	signoff run signoff/stage.toml
+
+layout:
+	$(PYTHON_EXE) layout/stage.py build/layout/stage.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds doc/plots/stage_layout.png
 
 clean:
 	rm -rf build
