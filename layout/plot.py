@@ -25,4 +25,6 @@ for source, colour in COLOURS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 420, 940, 0, 0, 0, db.DBox(), False)
+extent = view.active_cellview().cell.dbbox()
+width = 480
+view.save_image_with_options(png, width, round(width * extent.height() / extent.width()), 0, 0, 0, db.DBox(), False)

@@ -41,7 +41,9 @@ LAYERS = {
 }
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "iout", "nbl", "nbd"]
-NETS = PORTS + ["tail", "sa", "sb", "ra", "rb"]
+# spine order keeps the inputs away from the outputs
+NETS = ["inp", "inn", "vss", "nbl", "tail", "outp", "outn", "vdd", "nbd", "iout", "sa", "sb"]
+LOCAL = ["ra", "rb"]
 
 
 def snap(value):
@@ -76,8 +78,9 @@ def make_units():
     segment_l = snap(LOAD_L / LOAD_SEGMENTS)
     units = {
         "loads": ("sky130_fd_pr__res_high_po_5p73", {"l": segment_l, "nx": 2 * LOAD_SEGMENTS + 2, "guard": 0}),
-        "load_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": LOAD_CAP_W, "l": LOAD_CAP_L}),
     }
+    if LOAD_CAP_W:
+        units["load_cap"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": LOAD_CAP_W, "l": LOAD_CAP_L})
     script = []
     for name, (device, values) in units.items():
         script += [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{device}_defaults]"]
@@ -166,8 +169,9 @@ def order(up_pins, down_nets):
     """tracks reached from below first, so that no stub crosses another net's stub"""
     up = {pin[0] for pin in up_pins}
     down = set(down_nets)
-    return ([net for net in NETS if net in up and net not in down] + [net for net in NETS if net in up and net in down]
-            + [net for net in NETS if net in down and net not in up])
+    nets = NETS + LOCAL
+    return ([net for net in nets if net in up and net not in down] + [net for net in nets if net in up and net in down]
+            + [net for net in nets if net in down and net not in up])
 
 
 def above(y, nets):
@@ -190,6 +194,9 @@ def channel(y0, nets, rows):
                 box(metal, min(x, x2) - 0.16, yt - 0.16, max(x, x2) + 0.16, yt + 0.16)
     for net, y in track_y.items():
         xs = [pin[1] for pin in rows if pin[0] == net]
+        if net in LOCAL:
+            box("met2", min(xs) - 0.25, y - TRACK_W / 2, max(xs) + 0.25, y + TRACK_W / 2)
+            continue
         box("met2", column_x[net] - 0.25, y - TRACK_W / 2, max(xs) + 0.25, y + TRACK_W / 2)
         via2(column_x[net], y)
         low, high = column_span.get(net, (y, y))
@@ -226,10 +233,15 @@ units = make_units()
 x0 = snap(column_x[NETS[-1]] + 2.0)
 y = 3.0
 
+# cell tail
+columns = ["vss", "vss"] + ["tail", "vss"] * (TAIL_FINGERS // 2) + ["vss"]
+gates = ["vss"] + ["nbl"] * TAIL_FINGERS + ["vss"]
+y, below = stack_row(y, [], snap(TAIL_W / TAIL_FINGERS), TAIL_L, columns, gates)
+
 # rectifier tails, seven units each, interleaved
 half = ["sa", "vss", "sb", "vss"]
 columns = ["sa"] + [half[k % 4] for k in range(15)] + ["sb"]
-y, below = stack_row(y, [], RECT_TAIL_W, RECT_TAIL_L, columns, ["sa"] + ["nbd"] * 14 + ["sb"])
+y, below = stack_row(y, below, RECT_TAIL_W, RECT_TAIL_L, columns, ["sa"] + ["nbd"] * 14 + ["sb"])
 
 # rectifier pairs, big units around the two small ones
 units_order = ["Ab", "Bb", "Bb", "Ab", "As", "Bs", "Bb", "Ab", "Ab", "Bb"]
@@ -238,62 +250,59 @@ gate_of = {"Ab": "outp", "Bs": "outp", "Bb": "outn", "As": "outn"}
 gates = ["sa"] + [gate_of[unit] for unit in units_order] + ["sb"]
 y, below = stack_row(y, below, RECT_W, RECT_L, columns, gates)
 
-# cell tail
-columns = ["vss", "vss"] + ["tail", "vss"] * (TAIL_FINGERS // 2) + ["vss"]
-gates = ["vss"] + ["nbl"] * TAIL_FINGERS + ["vss"]
-y, below = stack_row(y, below, snap(TAIL_W / TAIL_FINGERS), TAIL_L, columns, gates)
-
 # input pair, two rows of ABBA units crossed in y
 finger_w = snap(PAIR_W / (PAIR_UNITS * PAIR_FINGERS))
 drain = {"A": "outn", "B": "outp"}
 gate = {"A": "inp", "B": "inn"}
-for pattern in ("ABBAABBA", "BAABBAAB"):
+for pattern in ("ABBA", "BAAB"):
     columns = ["tail"]
     gates = ["tail"]
-    for unit in pattern[:PAIR_UNITS]:
-        columns += ["tail", drain[unit]]
+    for unit in pattern * (PAIR_UNITS // 4):
+        columns += ["tail", drain[unit]] * (PAIR_FINGERS // 2)
         gates += [gate[unit]] * PAIR_FINGERS
     columns += ["tail", "tail"]
     gates += ["tail"]
     y, below = stack_row(y, below, finger_w, PAIR_L, columns, gates)
 
-# loads, ABBA segments between dummies
+# loads, ABBA segments between dummies, and the load caps beside them
 if LOAD_SEGMENTS != 2:
     raise SystemExit("the load pattern is drawn for two segments a load")
 loads = units["loads"]
 pads = sorted(shapes_of(loads, "met1"), key=lambda pad: (pad.center().x, pad.center().y))
 ends = [("vss", "vss"), ("outp", "ra"), ("outn", "rb"), ("vdd", "rb"), ("vdd", "ra"), ("vss", "vss")]
 nets = order(below, [low for low, high in ends])
-y_res = snap(above(y, nets) - pads[0].bottom)
+y_base = above(y, nets)
+y_res = snap(y_base - pads[0].bottom)
 x_res = snap(x0 + 1.0 - pads[0].left)
 top.insert(db.DCellInstArray(loads.cell_index(), db.DTrans(x_res, y_res)))
 for k, (low, high) in enumerate(ends):
     bottom, upper = pads[2 * k], pads[2 * k + 1]
     pins.append((low, x_res + bottom.center().x, y_res + bottom.bottom, -1, "met1"))
     pins.append((high, x_res + upper.center().x, y_res + upper.top, +1, "met1"))
+
+# the top plate is the output; a via3 well clear of the plate takes it down
+if LOAD_CAP_W:
+    cap = units["load_cap"]
+    plate = max(shapes_of(cap, "met3"), key=lambda shape: shape.area())
+    top_plate = max(shapes_of(cap, "met4"), key=lambda shape: shape.area())
+    y_cap = snap(y_base + 2.2 - plate.bottom)
+    x_cap = snap(x_res + loads.dbbox().right + 2.0 - plate.left)
+    for net in ["outp", "outn"]:
+        top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x_cap, y_cap)))
+        pins.append(("vss", x_cap + plate.right - 0.5, y_cap + plate.bottom, -1, "met3"))
+        xt = x_cap + top_plate.left + 0.5
+        yv = y_cap + plate.bottom - 1.8
+        box("met4", xt - 0.25, yv - 0.25, xt + 0.25, y_cap + top_plate.bottom + 0.3)
+        via3(xt, yv)
+        pins.append((net, xt, yv, -1, "met3"))
+        x_cap = snap(x_cap + plate.width() + 2.0)
 channel(y, nets, below + take(-1))
 y = y_res + pads[-1].top + 0.3
-below = take(+1)
-
-# load caps, top plate on the output
-cap = units["load_cap"]
-plate = max(shapes_of(cap, "met3"), key=lambda shape: shape.area())
-top_plate = max(shapes_of(cap, "met4"), key=lambda shape: shape.area())
-nets = order(below, ["vss", "outp", "outn"])
-y_cap = snap(above(y, nets) + 2.2 - plate.bottom)
-for k, net in enumerate(["outp", "outn"]):
-    x_cap = snap(x0 + 1.0 - plate.left + k * (plate.width() + 2.0))
-    top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x_cap, y_cap)))
-    pins.append(("vss", x_cap + plate.right - 0.5, y_cap + plate.bottom, -1, "met3"))
-    xt = x_cap + top_plate.left + 0.5
-    yv = y_cap + plate.bottom - 1.8
-    box("met4", xt - 0.25, yv - 0.25, xt + 0.25, y_cap + top_plate.bottom + 0.3)
-    via3(xt, yv)
-    pins.append((net, xt, yv, -1, "met3"))
-channel(y, nets, below + take(-1))
+rows = take(+1)
+channel(y, order(rows, []), rows)
 
 # spine columns and port labels
-for net in NETS:
+for net in column_span:
     low, high = column_span[net]
     x = column_x[net]
     box("met3", x - COLUMN_W / 2, low - 0.25, x + COLUMN_W / 2, high + 0.25)
