@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ PAIR_W = 181.0
 PAIR_L = 1.0
 PAIR_UNITS = 8
 PAIR_FINGERS = 2
+PAIR_ROWS = 2
 TAIL_W = 40.0
 TAIL_L = 2.0
 TAIL_FINGERS = 4
@@ -74,7 +76,9 @@ def cuts(name, size, pitch, start, stop, fixed, vertical):
 
 # magic units
 def make_units():
-    os.makedirs(UNITS, exist_ok=True)
+    # magic's load reads an old .mag of the same name and draws over it, so start empty
+    shutil.rmtree(UNITS, ignore_errors=True)
+    os.makedirs(UNITS)
     segment_l = snap(LOAD_L / LOAD_SEGMENTS)
     units = {
         "loads": ("sky130_fd_pr__res_high_po_5p73", {"l": segment_l, "nx": 2 * LOAD_SEGMENTS + 2, "guard": 0}),
@@ -250,14 +254,14 @@ gate_of = {"Ab": "outp", "Bs": "outp", "Bb": "outn", "As": "outn"}
 gates = ["sa"] + [gate_of[unit] for unit in units_order] + ["sb"]
 y, below = stack_row(y, below, RECT_W, RECT_L, columns, gates)
 
-# input pair, two rows of ABBA units crossed in y
+# input pair, rows of ABBA units crossed in y
 finger_w = snap(PAIR_W / (PAIR_UNITS * PAIR_FINGERS))
 drain = {"A": "outn", "B": "outp"}
 gate = {"A": "inp", "B": "inn"}
-for pattern in ("ABBA", "BAAB"):
+for row in range(PAIR_ROWS):
     columns = ["tail"]
     gates = ["tail"]
-    for unit in pattern * (PAIR_UNITS // 4):
+    for unit in ("ABBA", "BAAB")[row % 2] * (PAIR_UNITS // (2 * PAIR_ROWS)):
         columns += ["tail", drain[unit]] * (PAIR_FINGERS // 2)
         gates += [gate[unit]] * PAIR_FINGERS
     columns += ["tail", "tail"]
@@ -265,11 +269,12 @@ for pattern in ("ABBA", "BAAB"):
     y, below = stack_row(y, below, finger_w, PAIR_L, columns, gates)
 
 # loads, ABBA segments between dummies, and the load caps beside them
-if LOAD_SEGMENTS != 2:
-    raise SystemExit("the load pattern is drawn for two segments a load")
 loads = units["loads"]
 pads = sorted(shapes_of(loads, "met1"), key=lambda pad: (pad.center().x, pad.center().y))
-ends = [("vss", "vss"), ("outp", "ra"), ("outn", "rb"), ("vdd", "rb"), ("vdd", "ra"), ("vss", "vss")]
+if LOAD_SEGMENTS == 2:
+    ends = [("vss", "vss"), ("outp", "ra"), ("outn", "rb"), ("vdd", "rb"), ("vdd", "ra"), ("vss", "vss")]
+else:
+    ends = [("vss", "vss"), ("outp", "vdd"), ("outn", "vdd"), ("vss", "vss")]
 nets = order(below, [low for low, high in ends])
 y_base = above(y, nets)
 y_res = snap(y_base - pads[0].bottom)
