@@ -80,3 +80,21 @@ Input noise over the chain's bandwidth
 
 Slope at the crossing of slow transistors and low resistors
    The detector current is a ZTAT copy of IBIAS, so the slope follows R_F. With ss transistors at -40 C, 1.62 V and low resistors the decade rise is 88 mV (about 4.4 mV/dB), against 96 mV. With ff transistors at 85 C and high resistors the slope is about 6.5 mV/dB. The two ends are 1.48 apart against the 1.5 of the slope window, so centring alone leaves no margin. This crossing is outside the locked corners and is listed in ``signoff/pending``.
+
+Drawn first stage
+-----------------
+
+Dummy transistors kept by LVS
+   The end dummies of each row first had their gates on vss and both diffusions on the source net beside them, and netgen kept them as extra devices. Every terminal of a dummy now sits on the source net that it abuts (tail, sa, sb or vss), so LVS drops it as shorted.
+
+Load segments and contact resistance
+   Each load is drawn as two series segments so that the loads interleave as ABBA. Segments 0.6 um shorter than half of the schematic length, chosen to make up for the extra contact, failed LVS, because lengths are compared after series segments are merged. The segments are now exactly half of the schematic length, so each drawn load carries one more contact resistance (68 ohm in the res_high_po_5p73 model), 2.6 % of R_L at l = 45. The replica servo holds the cell gain to the ratio of its own loads, so the replica's loads must be split the same way, or the drawn cells run 2.6 % above the servo's gain.
+
+Units drawn over old ones
+   Magic's ``load`` reads a saved cell of the same name, and the generator then draws over it, so a resized unit came out merged with the previous one. The unit folder is emptied before every build.
+
+DRC of the first drawing
+   Three licons across a 1 um gate left 0.075 um of li beyond them (li.5), so gate contacts now keep 0.1 um inside the gate. With only the outer guard ring, n-diffusion lay more than 15 um from a p-tap (LU.2), so a tap row sits under every transistor row. The via3 that takes a cap's top plate down was too close to the plate (capm.2b, capm.11) and is now 1.8 um below it. Via pads of one net 0.41 um apart broke the metal1 spacing and are joined.
+
+Wiring capacitance of the outputs
+   The extracted stage carries 67 to 69 fF of wiring on each output, against the 20 fF that the schematic estimated: 23 to 26 fF to vss, 14 to 18 fF to the tail, 12 fF between the outputs, and the rest to the inputs and the rectifier. The cell's pole and its load caps must be sized with that figure. Each input also couples 10 fF to the drains of its own half of the pair, which the cell's gain multiplies at the input. It lies inside the pair's rows, where every drain contact runs beside two gates, and moving the inputs' spine columns away from the outputs' took it only from 11.8 to 10.3 fF.
