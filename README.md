@@ -14,7 +14,7 @@ weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of
  ibias (10 uA from the bench) -> bias: replica gain servo, mirrors, vcm
 ```
 
-The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. No block is drawn yet, so every figure below comes from the schematic.
+The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The first stage (a limiting cell with its rectifier) is drawn and signed off alone on its extracted netlist (see Layout). Every figure in the results below comes from the schematic.
 
 ## Ports
 
@@ -107,11 +107,29 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each. Alone, one law run takes 200 s of CPU at tt and 217 s at ss_cold. The whole `signoff run` took 15 to 17 minutes on 8 cores.
 
+## Layout
+
+`make layout` runs layout/stage.py, which has Magic's own generators draw the load resistors and MIM caps into build/layout/units, draws the transistor rows as plain shapes, wires them, and writes build/layout/stage.gds. `make layout-plot` writes doc/plots/stage_layout.png. Every device size is a constant at the top of the script.
+
+| part | arrangement |
+|---|---|
+| input pair | rows of two-finger units, ABBA in one row and BAAB in the next, a shorted dummy at each row end |
+| rectifier pairs | one row, the eight big units around the two small ones, mirror-symmetric, shorted dummies at the ends |
+| rectifier tails | one row of fourteen w=1 units, the two tails interleaved |
+| loads | two series segments a load, ABBA, between dummy resistors |
+| wiring | metal2 tracks beside each row, one metal3 column a net at the left, ports labelled on metal3 |
+| substrate | guard ring on vss and a tap row under every transistor row |
+
+`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage (benches/stage_noise.sp, biased from the bench with the servo's tail current at each corner) and the planted layout fault. On the drawn stage at present sizes it passes: 89.2 x 121.3 um, 287 fF of extracted wiring, and 6.40, 5.67 and 6.80 nV/rtHz at tt, ss_cold and ff_hot. The run takes about 10 s.
+
+![first stage](doc/plots/stage_layout.png)
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a file: lim_cell, fwr, stage, offset_loop, out_filter, bias, rssi |
+| layout/ | the first stage's layout script and its plot |
 | benches/ | ngspice testbenches |
 | measure/ | measurement scripts that the benches' post steps run |
 | signoff/ | sign-off configuration, the locked limits, and the list of open items |
