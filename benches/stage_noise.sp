@@ -9,11 +9,11 @@ weyr-logamp input noise of the drawn first stage at 10.7 mhz
 
 vdd vdd 0 {vdd}
 itail vdd nbli {itail}
-xtaildiode nbli nbli 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtaildiode nbli nbli 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the cell's tail device
 rfilter nbli nbl 47k
 cfilter nbl 0 9.8p
 idetector vdd nbd 10u
-xdetectordiode nbd nbd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetectordiode nbd nbd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten of the rectifier tails' unit, as in the bias block
 
 * input common mode as the bias block makes it, itail/16 into eight loads
 icm vcm 0 {itail/16}

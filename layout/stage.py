@@ -58,8 +58,8 @@ top = layout.create_cell("stage")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
-def box(name, x1, y1, x2, y2, cell=top):
-    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def cuts(name, size, pitch, start, stop, fixed, vertical):
@@ -145,7 +145,6 @@ def mos_row(x0, y0, w, l, columns, gates):
         box("met1", left + 0.02, yc - 0.115, right - 0.02, yc + 0.115)
         pins.append((net, (left + right) / 2, yc - 0.115, -1, "met1"))
     box("npc", first + 0.045, yc - 0.185, first + (len(columns) - 1) * pitch - 0.045, yc + 0.185)
-    return first + (len(columns) - 1) * pitch + 0.145
 
 
 def via1(x, y):
