@@ -11,8 +11,8 @@ rsourcep inp 0 500
 rsourcen inn 0 500
 xcouplep inp t0p sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 xcouplen inn t0n sky130_fd_pr__cap_mim_m3_1 w=72 l=72
-xbiasp t0p vcm 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xbiasn t0n vcm 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xbiasp t0p vcm 0 sky130_fd_pr__res_high_po_0p35 l=3000
+xbiasn t0n vcm 0 sky130_fd_pr__res_high_po_0p35 l=3000
 xstage1 vdd 0 t0p t0n t1p t1n isum nbl nbd stage
 xstage2 vdd 0 t1p t1n t2p t2n isum nbl nbd stage
 xstage3 vdd 0 t2p t2n t3p t3n isum nbl nbd stage

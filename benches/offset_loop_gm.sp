@@ -1,8 +1,8 @@
 offset_loop transconductance and range
 
-.param vl={0.45+0.64*(vdd-1.8)}
+.param vl={0.50+0.41*(vdd-1.8)}
 .param vcm={vdd-vl/2}
-.param vt1={vdd-0.23}
+.param vt1={vdd-vl/2}
 
 * bias stand-in
 vdd vdd 0 {vdd}

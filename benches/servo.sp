@@ -27,8 +27,8 @@ xl2 vdd 0 vcmr vcmr l2p l2n nblo lim_cell
 xl3 vdd 0 vcmr vcmr l3p l3n nblo lim_cell
 xl4 vdd 0 vcmr vcmr l4p l4n nblo lim_cell
 xl5 vdd 0 vcmr vcmr l5p l5n nblo lim_cell
-xvcmload vcmload nblo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-rvcmload vdd vcmload 21k
+xvcmload vcmload nblo 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+rvcmload vdd vcmload 15.1k
 
 .control
 save v(outp) v(outn) v(ctla) v(ctlb) v(nbl) v(vcm) v(xbias.on) v(xbias.gp) v(xbias.ctl) v(ono) v(gpo) v(nblo)

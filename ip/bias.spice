@@ -1,14 +1,14 @@
 .subckt bias_replica vdd vss nbl nbd on gp
 
-* a cell pair at a full cell current; a longer copy would have a higher output resistance than the cells
-XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
-XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
-XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the cells' tail device
+* a cell pair at a full cell current; its 360 um2 a device holds the offset near 1.5 % of dv
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ the cells' tail device
 * the cells' loads, so output resistance is inside the loop
-XR1 op vdd vss sky130_fd_pr__res_high_po_5p73 l=45
-XR2 on vdd vss sky130_fd_pr__res_high_po_5p73 l=45
+XR1 op vdd vss sky130_fd_pr__res_high_po_5p73 l=32
+XR2 on vdd vss sky130_fd_pr__res_high_po_5p73 l=32
 
-* gain reference, ix = 3 uA through r_a (2 units, dv ~ 19 mV) and r_b (9 units)
+* gain reference, ix = 3 uA through r_a (2 units, dv ~ 17 mV) and r_b (10 units)
 XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=26
@@ -17,7 +17,8 @@ XRB5 b4 b5 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB6 b5 b6 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB7 b6 b7 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB8 b7 b8 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB9 b8 gp vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB9 b8 b9 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB10 b9 gp vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA1 gp a1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA2 a1 gn vss sky130_fd_pr__res_high_po_2p85 l=26
 XM4 gn nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,15 +66,15 @@ XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 XM3 pr nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 18 uA into the diode, a little above its need at ff_hot; this caps the
+* about 27 uA into the diode, a little above its need at ff_hot; this caps the
 * cell tails so that the servo has no stable state at full current during start-up
-XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 1/16 of a cell tail
-XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * bleed, steered by the servo
-XM2 nbl ctl vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 nbl ctl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * ripple filter
 XC1 nbl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -102,15 +103,15 @@ XR11 nbli nbl vss sky130_fd_pr__res_high_po_0p35 l=50
 XC4 nbl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * vcm, 1/16 of a cell tail into 8 cell loads
-XM5 vcm nbli vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1 vdd v1 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR2 v1 v2 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR3 v2 v3 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR4 v3 v4 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=45
-XR8 v7 vcm vss sky130_fd_pr__res_high_po_5p73 l=45
+XM5 vcm nbli vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XR1 vdd v1 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR2 v1 v2 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR3 v2 v3 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR4 v3 v4 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=32
+XR8 v7 vcm vss sky130_fd_pr__res_high_po_5p73 l=32
 XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vcm against the cells' input kick
 
 .ends

@@ -1,18 +1,15 @@
 .subckt lim_cell vdd vss inp inn outp outn nb
 
-* input pair, gm/id ~ 20 at 85 uA a side; l=1 for offset and to match the replica
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=181 l=1 ad=52.49 as=52.49 pd=362.58 ps=362.58
+* input pair
+* w=360 keeps gm/id near 21 at tt for the noise of a 1.8k load; 360 um2 for 1/f, l=1 to match the replica
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
 
-* tail, same device as the replica tail, ~175 uA at tt
-XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tail, same device as the replica tail at twice its width, ~265 ua at tt
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* loads, r_l ~ 2.65k so that i_t r_l ~ 0.45 V
-XR1 outp vdd vss sky130_fd_pr__res_high_po_5p73 l=45
-XR2 outn vdd vss sky130_fd_pr__res_high_po_5p73 l=45
-
-* load caps, sized with the next cell and the rectifier for fp ~ 40 MHz
-XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+* loads, r_l ~ 1.85k sets the first pair's noise at a gain of 5
+XR1 outp vdd vss sky130_fd_pr__res_high_po_5p73 l=32
+XR2 outn vdd vss sky130_fd_pr__res_high_po_5p73 l=32
 
 .ends

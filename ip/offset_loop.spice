@@ -7,6 +7,9 @@ XM2 vint senn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 p
 XRS1 s1 tail vss sky130_fd_pr__res_high_po_0p35 l=2000
 XRS2 s2 tail vss sky130_fd_pr__res_high_po_0p35 l=2000
 XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.4 ua tail
+* a zero near 1 mhz across each source resistor buys the loop's phase margin
+XCS1 s1 tail sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCS2 s2 tail sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * level-shifted mirror
 * 0.16 V across each source resistor dilutes the pmos mismatch, about all that ss_cold allows
@@ -23,18 +26,20 @@ XMF g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * integrator
-XCI vint vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, 10000 um2
+* a gate capacitor in inversion: its oxide does not follow the resistor corner as a mim would,
+* which keeps the loop's gm/c within the high-pass window over corners
+XCI vss vint vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 m=11 ad=6.235 as=6.235 pd=43.58 ps=43.58
 .ends offset_ota
 
 .subckt offset_corr vdd vss vint corp corn nb
 * correction pair
 * wide for a low vgs, which keeps the tail out of triode at ss_cold
-XMC1 corp vint c1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMC2 corn r c2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* ~6 kohm a side sets gm_corr ~87 us
-XRC1 c1 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
-XRC2 c2 ctail vss sky130_fd_pr__res_high_po_0p35 l=6
-XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30 $ 30 ua for +-26 ua of range
+XMC1 corp vint c1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMC2 corn rf c2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* ~4 kohm a side sets gm_corr; 1.41 um wide so that it follows r_l over temperature
+XRC1 c1 ctail vss sky130_fd_pr__res_high_po_1p41 l=17
+XRC2 c2 ctail vss sky130_fd_pr__res_high_po_1p41 l=17
+XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 $ 58 ua, +-15 mv at the input over every corner
 
 * reference
 * replica of the ota's diode side at twice its current, so vint rests where the ota is balanced
@@ -45,6 +50,12 @@ XMRF vdd r rg rg sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRS rg nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * holds the reference quiet; its local loop rang with t1 coupled in through the pair
 XCR r vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* reference filter
+* r follows vdd, while vint sits on its capacitor to vss, so supply ripple would enter t1 as a
+* difference; a 2 khz filter to vss makes both sides see vss and also drops the reference's noise
+XRF r rf vss sky130_fd_pr__res_high_po_0p35 l=4000
+XCF vss rf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the integrator's capacitor
 .ends offset_corr
 
 .subckt offset_loop vdd vss senp senn corp corn nb

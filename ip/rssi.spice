@@ -4,9 +4,9 @@
 * 10.4 pf a side, corner 15 khz with rb
 xcouplep inp t0p sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 xcouplen inn t0n sky130_fd_pr__cap_mim_m3_1 w=72 l=72
-* 1 mohm keeps rb noise 20x under the loop corner
-xbiasp t0p vcm vss sky130_fd_pr__res_high_po_0p35 l=1000
-xbiasn t0n vcm vss sky130_fd_pr__res_high_po_0p35 l=1000
+* 3 mohm: below the loop corner, rb noise rises on the coupling capacitor, so it is kept high
+xbiasp t0p vcm vss sky130_fd_pr__res_high_po_0p35 l=3000
+xbiasn t0n vcm vss sky130_fd_pr__res_high_po_0p35 l=3000
 
 * detectors and limiters
 xdetector0 vdd vss t0p t0n isum nbd fwr
