@@ -22,7 +22,13 @@ Servo phase margin after the ringing fix
    Margin fell to 36 degrees. The integrating capacitor was raised to 9.8 pF and the OTA tail halved to 1 uA, which gives 80 degrees at tt and 71 at ss_cold.
 
 Replica offset against its area
-   A full-size replica (181 um wide pairs at 175 uA) gives a cell gain sigma of about 2 %, and one or two of eight samples fall outside 3 %. An offset under 1.5 % of the replica input needs more replica area at the cell's W/L, and so more current than the bias budget has. This stays open.
+   A full-size replica of the first cell (181 um wide pairs at 175 uA) gave a cell gain sigma of about 2 %. The cell of gain 5.0 has 360 um wide pairs, and the replica keeps them at a full cell current, which holds the eight tt samples at 4.98 to 5.08.
+
+Gain of 5.0 with a half-size replica
+   A replica of half the width and tail current with two loads in series a side has the cells' gain and output resistance, and saves 0.23 mW. Its eight tt samples read 4.91 to 5.18 against 4.85 to 5.15, because 180 um2 a device gives an offset near 2 % of the 17 mV replica input. A replica of the cells' width at l=2 and half the current matched the area, but its higher output resistance put the gain at 4.96 at tt and 4.84 at ss_cold_res_low. The replica is a full cell.
+
+Cell headroom at a gain of 5.0
+   The pair stays at gm/Id of about 17.6 at ff_hot, so V_L rises to 0.57 V there. The least V_DS - V_dsat of the limited cells is 0.088 V at ff_hot_lv_res_high. Deeper weak inversion would need a pair so wide that its capacitance pulls the cell pole under 30 MHz.
 
 Rectifier and output filter
 ---------------------------
@@ -64,7 +70,7 @@ Resistor multiplier ignored
    An instance of res_high_po with m=2 simulated with the resistance of m=1. Parallel resistors are drawn as separate instances or as one wider resistor.
 
 Correction range at ss_cold
-   The correction pair's 28 uA tail gave a differential span of 51.7 uA at ss_cold, under the 52 uA that 15 mV at the input needs with a cell gain of 4.56 and R_L of 2.62 kohm. The tail is now 30 units, which gives 54.7 uA at ss_cold and lowers cell 1's output common mode by about 2.6 mV more.
+   The first correction pair's 28 uA tail gave a differential span of 51.7 uA at ss_cold, and was raised to 30 units. At a cell gain of 5.0 the span must reach 99 uA (15 mV at the input with a gain of 5.15 and the 1.56 kohm R_L of ss_cold_res_low). A 52 uA tail with 6 kohm of degeneration gave 82 uA at ss_cold, where the reference sits at 1.05 V and the tail fell into triode. The pair is now w=48 with 4 kohm a side and 58 units of tail, which gives 102 uA at ss_cold.
 
 Notch in the chain's response at 1.9 MHz
    The whole chain's gain dipped from 1760 to 460 near 1.9 MHz, and the broken offset loop showed a second peak of loop gain there. Two local loops of level-shifted mirrors rang: the OTA's own (a 1 uA follower driving about 4 pF of PMOS gates, against a mirror node of 0.1 pF) and the one that makes the correction pair's reference. The OTA's follower now runs at 4 uA with 0.13 pF on the mirror node, and 1 pF holds the reference still. The chain's response is flat from 0.4 to 4 MHz, and the loop keeps 69 degrees of margin at tt.
@@ -76,7 +82,16 @@ Cell gain under mismatch
    Eight samples of a servo-biased cell spread 4.40 to 4.71 (sigma 2.1 %) against 4.365 to 4.635. A replica of four times the area (w=362 l=2) left the spread unchanged and moved the nominal gain 1.4 % low, because the longer replica has more output resistance than the cells. A debug bench then showed the servo OTA's input offset (sigma 1.36 mV against 88 mV of comparison) as the main term, most of it from the 2 um^2 followers and the PMOS loads. The followers are now w=8 l=4, the PMOS loads and output mirror w=4 l=20, and the OTA pair w=40 l=5, which brings the OTA offset to sigma 0.85 mV. The larger PMOS gates cost 9 degrees of servo margin at ss_cold, so the integrating capacitor went from 9.8 to 14 pF (72.6 degrees). With the replica back at the cells' l=1, the eight tt samples read 4.426 to 4.633.
 
 Input noise over the chain's bandwidth
-   The whole chain's input noise, source included and referred to the 10.7 MHz gain, is 46 uV rms at tt and 40 to 51 uV over the corners (``input_noise``), against the 32 to 37 uV that was budgeted so that the no-signal reading with noise stays under 50 uV. The first stage alone meets its own row (5.6 to 6.8 nV/rtHz), and the bias resistors give 7 to 11 uV. The rest has not been broken down yet. The row that it threatens, the model's no-signal reading, waits for the model.
+   At a cell gain of 4.5 the whole chain's input noise, source included and referred to the 10.7 MHz gain, was 46 uV rms at tt and 51 uV at ff_hot. Nearly half came from the first pair's thermal noise, which for a held gain follows R_L. The cells now run at about 260 uA with R_L of about 1.89 kohm and 360 um wide pairs, the correction reference is filtered, and the input bias resistors are 3 Mohm, because below about 1 MHz their noise current rises on the coupling capacitors. The chain reads 38.0 uV at tt, 41.9 uV at ff_hot and 44.3 uV at ff_hot_lv_res_high, where R_L is highest, against 42 uV. A lower R_L costs more cell current than the 3.4 mW design power leaves, so that corner stays open.
+
+Filter capacitor wired as a diode
+   The gate capacitor of the reference filter was first written with its drain on the filtered node and its gate on vss, so it acted as a junction and the 4 Mohm filter resistor gave 2.4 % of the chain's noise. The gate is on the filtered node.
+
+High-pass corner over the resistor and capacitor corners
+   The loop gain goes as the OTA's Gm (set by its 0.35 um source resistors) over the integrating capacitor. With a MIM integrator both move together over the corners, so at a cell gain of 5.0 the corner spread from 0.22 MHz (ff_hot_lv_res_high) to 0.47 MHz (ss_cold_res_low). The integrator is now an nfet gate in inversion (about 2 % over corners and voltage), and the correction pair's degeneration is 1.41 um wide so that it tracks R_L over temperature. The phase margin then fell to 59.5 degrees at ff_hot, so a 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz. The corner now spans 0.26 to 0.43 MHz with 74 to 83 degrees.
+
+Supply ripple through the correction reference
+   The correction pair compared the integrator, which sits on its capacitor to vss, with a reference built down from vdd. Supply ripple entered t1 as a difference, -39.6 dB at 1 MHz referred to the input at tt. The reference now reaches the pair through 4 Mohm and a gate capacitor to vss (about 2 kHz), so both gates see vss. The worst over 0.1 to 10 MHz is -69.4 dB or lower at the five corners.
 
 Slope at the crossing of slow transistors and low resistors
    The detector current is a ZTAT copy of IBIAS, so the slope follows R_F. With ss transistors at -40 C, 1.62 V and low resistors the decade rise is 88 mV (about 4.4 mV/dB), against 96 mV. With ff transistors at 85 C and high resistors the slope is about 6.5 mV/dB. The two ends are 1.48 apart against the 1.5 of the slope window, so centring alone leaves no margin. This crossing is outside the locked corners and is listed in ``signoff/pending``.

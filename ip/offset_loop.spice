@@ -55,7 +55,7 @@ XCR r vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * r follows vdd, while vint sits on its capacitor to vss, so supply ripple would enter t1 as a
 * difference; a 2 khz filter to vss makes both sides see vss and also drops the reference's noise
 XRF r rf vss sky130_fd_pr__res_high_po_0p35 l=4000
-XCF vss rf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the integrator's capacitor
+XCF vss rf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 18 pf, the integrator's kind of capacitor
 .ends offset_corr
 
 .subckt offset_loop vdd vss senp senn corp corn nb
