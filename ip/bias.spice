@@ -5,8 +5,10 @@ XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58
 XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
 XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ the cells' tail device
 * the cells' loads, so output resistance is inside the loop
-XR1 op vdd vss sky130_fd_pr__res_high_po_5p73 l=32
-XR2 on vdd vss sky130_fd_pr__res_high_po_5p73 l=32
+XR1A op r1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B r1 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A on r2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B r2 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 
 * gain reference, ix = 3 uA through r_a (2 units, dv ~ 17 mV) and r_b (10 units)
 XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26

@@ -9,7 +9,10 @@ XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720
 XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * loads, r_l ~ 1.85k sets the first pair's noise at a gain of 5
-XR1 outp vdd vss sky130_fd_pr__res_high_po_5p73 l=32
-XR2 outn vdd vss sky130_fd_pr__res_high_po_5p73 l=32
+* two segments a side, as drawn interleaved; the second head resistance is 3.6 % of r_l, so the replica is split alike
+XR1A outp r1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B r1 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A outn r2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B r2 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 
 .ends

@@ -6,17 +6,17 @@ import sys
 import klayout.db as db
 
 # sizes, taken from ip/lim_cell.spice and ip/fwr.spice
-PAIR_W = 181.0
+PAIR_W = 360.0
 PAIR_L = 1.0
-PAIR_UNITS = 8
+PAIR_UNITS = 16
 PAIR_FINGERS = 2
-PAIR_ROWS = 2
-TAIL_W = 40.0
+PAIR_ROWS = 4
+TAIL_W = 60.0
 TAIL_L = 2.0
-TAIL_FINGERS = 4
-LOAD_L = 45.0
+TAIL_FINGERS = 6
+LOAD_L = 32.0
 LOAD_SEGMENTS = 2
-LOAD_CAP_W = 11.6
+LOAD_CAP_W = 0
 LOAD_CAP_L = 11.6
 RECT_W = 6.0
 RECT_L = 0.5
