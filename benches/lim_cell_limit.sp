@@ -1,4 +1,7 @@
 two cascaded lim_cells hard-limited at 10.7 MHz
+* the schematic cell, so that its devices can be probed; the drawn stage adds only capacitance,
+* so the headroom of its operating points is the same
+.include ../ip/lim_cell.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 xbias vdd 0 ibias nbl nbd nbx vcm bias

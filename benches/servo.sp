@@ -6,10 +6,9 @@ ib1 vdd ibias1 10u
 xbias vdd 0 ibias1 nbl nbd nbx vcm bias
 vp inp vcm dc 0 ac 0.5
 vn inn vcm dc 0 ac -0.5
-xcell vdd 0 inp inn outp outn nbl lim_cell
-xnext vdd 0 outp outn nextp nextn nbl lim_cell
-cwp outp 0 40f
-cwn outn 0 40f
+xcell vdd 0 inp inn outp outn isum nbl nbd stage
+xnext vdd 0 outp outn nextp nextn isum nbl nbd stage
+vsum isum 0 {vdd-0.42}
 
 * servo rebuilt from its parts and broken at the bleed gate
 ib2 vdd ibias2 10u
@@ -21,12 +20,13 @@ lbreak ctla ctlb 1e6
 cinj ctlb inj 1
 vinj inj 0 dc 0 ac 1
 
-* five cell tails and the vcm device on the open nbl
-xl1 vdd 0 vcmr vcmr l1p l1n nblo lim_cell
-xl2 vdd 0 vcmr vcmr l2p l2n nblo lim_cell
-xl3 vdd 0 vcmr vcmr l3p l3n nblo lim_cell
-xl4 vdd 0 vcmr vcmr l4p l4n nblo lim_cell
-xl5 vdd 0 vcmr vcmr l5p l5n nblo lim_cell
+* five stage tails and the vcm device on the open nbl
+vsumr isumr 0 {vdd-0.42}
+xl1 vdd 0 vcmr vcmr l1p l1n isumr nblo nbdr stage
+xl2 vdd 0 vcmr vcmr l2p l2n isumr nblo nbdr stage
+xl3 vdd 0 vcmr vcmr l3p l3n isumr nblo nbdr stage
+xl4 vdd 0 vcmr vcmr l4p l4n isumr nblo nbdr stage
+xl5 vdd 0 vcmr vcmr l5p l5n isumr nblo nbdr stage
 xvcmload vcmload nblo 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 rvcmload vdd vcmload 15.1k
 
