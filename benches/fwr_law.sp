@@ -3,9 +3,15 @@ fwr law: dc transfer, mean iout against a 10.7 MHz sine, headroom
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* nb from a bench diode, 1 uA a unit
-ibias vdd nb 10u
-XMD nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+ibias vdd ibias 10u
+xbias vdd vss ibias nbl nbd nbx vcmb bias
+
+* tail bias copied from nbd and scaled by vref_scale; headroom is taken with v_ref 8 % high
+.param vref_scale=1
+xcopy copy nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vcopy copy vss 0.8
+fscale nb vss vcopy {vref_scale}
+xscaled nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inputs at the cells' output common mode
 .param cm={vdd-0.23}
@@ -63,6 +69,8 @@ let cin_ff = abs(imag(i(vd)))/(2*pi*10.7e6)*1e15
 echo "cin_ff = $&cin_ff"
 
 * top of a 0.33 V pk swing, one input at vdd
+alterparam vref_scale = 1.08
+reset
 alter vcm dc = {vdd-0.165}
 alter vd dc = 0.165
 op

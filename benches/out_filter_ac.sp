@@ -3,24 +3,23 @@ out_filter ac: poles, ripple and settling with six idle fwr on isum
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* nb from a bench diode, 1 uA a unit
-ibias vdd nb 10u
-XMD nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+ibias vdd ibias 10u
+xbias vdd vss ibias nbl nbd nbx vcmb bias
 
 .param cm={vdd-0.23}
 vcm cm vss {cm}
-x0 vdd vss cm cm isum nb fwr
-x1 vdd vss cm cm isum nb fwr
-x2 vdd vss cm cm isum nb fwr
-x3 vdd vss cm cm isum nb fwr
-x4 vdd vss cm cm isum nb fwr
-x5 vdd vss cm cm isum nb fwr
+x0 vdd vss cm cm isum nbd fwr
+x1 vdd vss cm cm isum nbd fwr
+x2 vdd vss cm cm isum nbd fwr
+x3 vdd vss cm cm isum nbd fwr
+x4 vdd vss cm cm isum nbd fwr
+x5 vdd vss cm cm isum nbd fwr
 cwire isum vss 100f
 
 * test current, sinking from isum like the detectors: 4.6 uA a detector
 isig isum vss dc 0 ac 1 pwl(0 0 0.2u 0 0.21u 15.2u 2.2u 15.2u 2.21u 0)
 
-xdut vdd vss isum out nb out_filter
+xdut vdd vss isum out nbx out_filter
 cload out vss 10p
 
 .control

@@ -1,27 +1,33 @@
-out_filter dc: six fwr idle and saturated
+out_filter dc: six fwr idle and saturated, with v_ref nominal and 8 % high
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* nb from a bench diode, 1 uA a unit
-ibias vdd nb 10u
-XMD nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+ibias vdd ibias 10u
+xbias vdd vss ibias nbl nbd nbx vcmb bias
+
+* detector bias copied from nbd and scaled by vref_scale, so that one deck also covers v_ref 8 % high
+.param vref_scale=1
+xcopy copy nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vcopy copy vss 0.8
+fscale nbs vss vcopy {vref_scale}
+xscaled nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detectors at the cells' output common mode, vdiff set by one source
 .param cm={vdd-0.23}
 vcm cm vss {cm}
 vd inp cm 0
 einv inn cm inp cm -1
-x0 vdd vss inp inn isum nb fwr
-x1 vdd vss inp inn isum nb fwr
-x2 vdd vss inp inn isum nb fwr
-x3 vdd vss inp inn isum nb fwr
-x4 vdd vss inp inn isum nb fwr
-x5 vdd vss inp inn isum nb fwr
+x0 vdd vss inp inn isum nbs fwr
+x1 vdd vss inp inn isum nbs fwr
+x2 vdd vss inp inn isum nbs fwr
+x3 vdd vss inp inn isum nbs fwr
+x4 vdd vss inp inn isum nbs fwr
+x5 vdd vss inp inn isum nbs fwr
 * summing wire
 cwire isum vss 100f
 
-xdut vdd vss isum out nb out_filter
+xdut vdd vss isum out nbx out_filter
 cload out vss 10p
 
 .control
@@ -38,14 +44,24 @@ op
 let out_full_v = v(out)
 let step_mv = (out_full_v - $out_idle)/6*1e3
 let vf_full_v = v(xdut.vf)
+echo "out_full_v = $&out_full_v"
+echo "step_mv = $&step_mv"
+echo "vf_full_v = $&vf_full_v"
+
+* top of the output with v_ref 8 % high
+alterparam vref_scale = 1.08
+reset
+alter vd dc = 0.165
+op
+let out_high_v = v(out)
+let top_margin_v = v(vdd)-out_high_v
 let fold_headroom_v = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 let h2 = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
 if h2 < fold_headroom_v
   let fold_headroom_v = h2
 end
-echo "out_full_v = $&out_full_v"
-echo "step_mv = $&step_mv"
-echo "vf_full_v = $&vf_full_v"
+echo "out_high_v = $&out_high_v"
+echo "top_margin_v = $&top_margin_v"
 echo "fold_headroom_v = $&fold_headroom_v"
 .endc
 .end

@@ -21,8 +21,16 @@ vns inns vcms pwl(0 0 200u 0 200.1u -2.5m 300u -2.5m)
 xcells vddcs 0 inps inns outps outns nbls lim_cell
 xnexts vdds 0 outps outns nextps nextns nbls lim_cell
 
+* one detector-tail unit on each nbd, and one resistor unit of r_f
+xunitf drainf nbdf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vunitf drainf 0 0.8
+xunits drains nbds 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vunits drains 0 0.8
+vru ru 0 1
+xru ru 0 0 sky130_fd_pr__res_high_po_0p69 l=39
+
 .control
-save v(outpf) v(outnf) v(outps) v(outns) vprobef#branch vprobes#branch v(nblf) v(nbls)
+save v(outpf) v(outnf) v(outps) v(outns) vprobef#branch vprobes#branch v(nblf) v(nbls) vunitf#branch vunits#branch vru#branch
 tran 20n 210u 0 50n
 let dvf = v(outpf)-v(outnf)
 let dvs = v(outps)-v(outns)
@@ -40,5 +48,14 @@ let itail_fast_ua = itf*1e6
 let itail_slow_ua = its*1e6
 echo "itail_fast_ua = $&itail_fast_ua"
 echo "itail_slow_ua = $&itail_slow_ua"
+
+* slope reference as v_ref = unit current x 46.8 r_u
+meas tran iuf avg vunitf#branch from=195u to=199u
+meas tran ius avg vunits#branch from=195u to=199u
+meas tran iru avg vru#branch from=195u to=199u
+let vref_fast_v = 46.8*iuf/iru
+let vref_slow_v = 46.8*ius/iru
+echo "vref_fast_v = $&vref_fast_v"
+echo "vref_slow_v = $&vref_slow_v"
 .endc
 .end

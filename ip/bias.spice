@@ -80,14 +80,84 @@ XC1 nbl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends
 
+.subckt bias_reference vdd vss nb nref
+Xamp vdd vss nb x oa reference_amp
+Xout vdd vss nb oa x nref reference_out
+.ends
+
+.subckt reference_amp vdd vss nb x oa
+
+* ibias copies, 1 ua a unit
+XM1A pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua sets the pmos bank, as two draws
+XM1B pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1A pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua a unit, long for the copies' ratio
+XP1B pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 vr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua into the zero-tc diode
+XP3 oa pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the amplifier tail
+
+* v_ref, the nmos zero-tc point: w=4 l=8 at 10 ua holds 0.943 to 0.951 v over the corners
+XM2 vr vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for about 0.6 % of mismatch
+
+* error amplifier; oa rises when x is above v_ref
+XMA oa vr tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 a side, offset under 0.3 % of v_ref
+XMB vdd x tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
+XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ dominant pole, about 80 degrees of margin
+
+.ends
+
+.subckt reference_out vdd vss nb oa x nref
+
+* follower down to the pass gate, which sits near 0.36 v at ss_cold
+XF vdd oa gp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a small v_gs
+XFT gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
+
+* pass device and its copy, four units each so that their mismatch averages
+XPP1 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide for a small v_sg at 1.62 v
+XPP2 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPP3 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPP4 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPC1 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPC2 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPC3 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPC4 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* r_ref, 7.8 units of the filter's r_f unit (seven in series, then one in parallel with four),
+* so i_ref = v_ref / 7.8 r_u and the step at tt sits near 79 mv
+XR1 x r1 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR8 r7 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+XR9 r7 r9 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR10 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR11 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR12 r11 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+
+* six detector-tail units share i_ref, so one unit carries v_ref / 46.8 r_u
+XMO1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO4 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO5 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO6 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends
+
 .subckt bias vdd vss ibias nbl nbd nbx vcm
 
 * ibias master, ten w=1 l=2 units so that one unit copies exactly 1 uA
 XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nbd and nbx are rc-filtered copies of the master gate, kept apart from each other
-XR9 ibias nbd vss sky130_fd_pr__res_high_po_0p35 l=20
+* detector tails take v_ref / r_u from the slope reference, so the slope follows no resistor corner
+Xreference vdd vss ibias nref bias_reference
+XR9 nref nbd vss sky130_fd_pr__res_high_po_0p35 l=20
 XC1 nbd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* nbx is an rc-filtered copy of the master gate
 XR10 ibias nbx vss sky130_fd_pr__res_high_po_0p35 l=20
 XC2 nbx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
