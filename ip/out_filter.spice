@@ -4,20 +4,22 @@
 * isum sits one pmos vgs below vdd plus one nmos vgs, never a plain pmos diode
 XMN1 vdd isum gp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm, keeps mp1 saturated at ff_hot
 XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ 10 ua puts the gp pole far above the fold loop
-XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ twice mp2, for the 2:1 fold
 XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide for ~0.1 v vdsat at the top of the range
+XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, v_dsat near 0.1 v, so that it keeps 0.1 v at the top at 1.62 v
 * slows the fold loop well under the gp pole
 XCS isum vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * pmos bank, 8 ua a unit
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
 XMPDT pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
 XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 $ 2 x feed, so only the replica vgs is left on vf
 
 * follower vgs replica
-* vt = vgs of the follower at its current density, and the mirror sinks 2 (i_feed - vt/r_t) from vf, which lifts vf by exactly vt because r_t = 2 r_f
+* vt = vgs of the follower at its current density, and the mirror sinks 2 (i_feed - vt/r_t) from vf,
+* which lifts vf by 2 r_f vt / r_t. r_t = 4.5 units against r_f = 2 lifts it by 8/9 of vt, so out
+* sits about 0.07 v under the pedestal's own level and the top keeps its headroom at 1.62 v
 XMD1 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same unit and density as the follower
 XMD2 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD3 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -26,7 +28,7 @@ XRT1 vt rt1 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT4 rt3 rt4 vss sky130_fd_pr__res_high_po_0p69 l=39
-XRT5 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+XRT5 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39 $ the last half unit, two in parallel
 XRT6 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
 XMM1 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMM2 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,7 +39,7 @@ XMM6 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 XMM7 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMM8 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* first pole, r_f = 2 units (~37 kohm) for ~74 mV a detector after the 2:1 fold
+* first pole, r_f = 2 units (~38 kohm) for ~79 mv a detector after the 2:1 fold
 XRF1 vf rf1 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRF2 rf1 vss vss sky130_fd_pr__res_high_po_0p69 l=39
 XCF vf vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
@@ -49,7 +51,7 @@ XR23 r22 r23 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR24 r23 vg vss sky130_fd_pr__res_high_po_0p69 l=39
 XC2 vg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* output follower in its own p-well, 12 ua
+* output follower in its own p-well, 12 ua; w=10 units halve its v_gs density for the top's headroom
 XMF1 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF2 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF3 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
