@@ -38,7 +38,7 @@ let vdiode_v = v(xbias.xreference.xamp.vr)
 let unit_ua = -i(vunit)*1e6/12
 let ru_kohm = -1e-3/i(vru)
 let vref_eff_v = unit_ua*1e-6*46.8*ru_kohm*1e3
-let iref_ua = 1e6*(@m.xbias.xreference.xout.xpc1.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc2.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc3.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc4.msky130_fd_pr__pfet_01v8[id])
+let iref_ua = 1e6*(@m.xbias.xreference.xout.xpc1.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc2.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc3.msky130_fd_pr__pfet_01v8[id]+@m.xbias.xreference.xout.xpc4.msky130_fd_pr__pfet_01v8[id])/2
 let gate_v = v(xbias.xreference.xout.gp)
 let amp_v = v(xbias.xreference.oa)
 let pass_margin_v = v(vdd)-v(xbias.xreference.x)

@@ -92,17 +92,17 @@ XM1A pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM1B pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1A pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua a unit, long for the copies' ratio
 XP1B pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 vr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua into the zero-tc diode
+XP2 vr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua into the zero-tc diode
 XP3 oa pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the amplifier tail
 
-* v_ref, the nmos zero-tc point: w=4 l=8 at 10 ua holds 0.943 to 0.951 v over the corners
-XM2 vr vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for about 0.6 % of mismatch
+* v_ref, the nmos zero-tc point near 2.5 ua/um at l=8
+XM2 vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for mismatch and a flat v_gs over the corners
 
 * error amplifier; oa rises when x is above v_ref
 XMA oa vr tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 a side, offset under 0.3 % of v_ref
 XMB vdd x tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
-XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ dominant pole, about 80 degrees of margin
+XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ dominant pole, 14 pf for 68 degrees at ss_cold
 
 .ends
 
@@ -112,18 +112,16 @@ XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ dominant pole, about 80 degree
 XF vdd oa gp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a small v_gs
 XFT gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
 
-* pass device and its copy, four units each so that their mismatch averages
-XPP1 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide for a small v_sg at 1.62 v
-XPP2 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPP3 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPP4 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPC1 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPC2 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPC3 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPC4 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pass device of two units and its copy of four, so the copy carries 2 i_ref
+XPP1 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a small v_sg at 1.62 v
+XPP2 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ units of the pass device, drawn apart so that mismatch averages
+XPC2 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC3 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC4 nref gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* r_ref, 7.8 units of the filter's r_f unit (seven in series, then one in parallel with four),
-* so i_ref = v_ref / 7.8 r_u and the step at tt sits near 79 mv
+* r_ref, 15.6 units of the filter's r_f unit (fifteen in series, then one in parallel with four),
+* so i_ref = v_ref / 15.6 r_u and the step at tt sits near 79 mv
 XR1 x r1 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=39
@@ -131,13 +129,21 @@ XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p69 l=39
-XR8 r7 vss vss sky130_fd_pr__res_high_po_0p69 l=39
-XR9 r7 r9 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR8 r7 r8 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR9 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR10 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=39
 XR11 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=39
-XR12 r11 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+XR12 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR13 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR14 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR15 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR16 r15 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+XR17 r15 r17 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR18 r17 r18 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR19 r18 r19 vss sky130_fd_pr__res_high_po_0p69 l=39
+XR20 r19 vss vss sky130_fd_pr__res_high_po_0p69 l=39
 
-* six detector-tail units share i_ref, so one unit carries v_ref / 46.8 r_u
+* six detector-tail units share 2 i_ref, so one unit carries v_ref / 46.8 r_u
 XMO1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
