@@ -78,5 +78,25 @@ Cell gain under mismatch
 Input noise over the chain's bandwidth
    The whole chain's input noise, source included and referred to the 10.7 MHz gain, is 46 uV rms at tt and 40 to 51 uV over the corners (``input_noise``), against the 32 to 37 uV that was budgeted so that the no-signal reading with noise stays under 50 uV. The first stage alone meets its own row (5.6 to 6.8 nV/rtHz), and the bias resistors give 7 to 11 uV. The rest has not been broken down yet. The row that it threatens, the model's no-signal reading, waits for the model.
 
-Slope at the crossing of slow transistors and low resistors
-   The detector current is a ZTAT copy of IBIAS, so the slope follows R_F. With ss transistors at -40 C, 1.62 V and low resistors the decade rise is 88 mV (about 4.4 mV/dB), against 96 mV. With ff transistors at 85 C and high resistors the slope is about 6.5 mV/dB. The two ends are 1.48 apart against the 1.5 of the slope window, so centring alone leaves no margin. This crossing is outside the locked corners and is listed in ``signoff/pending``.
+Slope reference
+---------------
+
+The detector tails and the pedestal take a current of V_REF/R_U, where R_U is the resistor unit of R_F (res_high_po_0p69, l=39) and V_REF is the V_GS of a diode-connected nfet_01v8 held near its zero-TC current density. An error amplifier forces V_REF across 15.6 units through a PMOS pass device, and a copy of the pass current feeds the diode that sets ``nbd``. One tail unit then carries V_REF/(46.8 R_U), and a detector's step at out is V_REF R_F/R_U times a fixed ratio, so the resistor corner and its temperature coefficient cancel.
+
+Slope following the resistor corner
+   With the tails copied from the constant IBIAS, the slope followed R_F. At ss, -40 C, 1.62 V with low resistors the decade rise was 88 mV (about 4.4 mV/dB) against 96 mV, and the slope spread over the crossings was 1.48:1 against the window's 1.5:1. With the reference, V_REF as seen by twelve tail units stays within 0.948 to 0.954 V over the five corners, and the step of one detector at out within 75.0 to 82.2 mV (``out_filter_dc``).
+
+Headroom of the reference at 1.62 V
+   V_REF is 0.95 V, and pfet_01v8 needs about 1.29 V of V_SG at ss_cold, so neither an NMOS follower pass device nor a PMOS-input amplifier fits. The pass device is a PMOS from vdd to the resistor, and its gate (0.34 V at ss, -40 C, low resistors) is driven through an NMOS follower from the output of an NMOS pair with a current-source load, which sits near 1.1 V. The loop starts by itself, because an amplifier output at vss turns the pass device fully on.
+
+Reference mismatch from its bias copies
+   The zero-TC point lies in strong inversion, where V_GS moves about 0.19 V for each factor of e in current, so a 5 % error in the diode's feed moves V_REF by 1 %. The w=1 l=2 units that copy IBIAS and that form the tails add several percent each. The diode, its feed and the pass units were made longer and drawn as separate instances, which leaves a sigma of about 4 % over eight samples at tt. The spread is reported by its own row and is not part of the corner window.
+
+Bias budget
+   The first reference ran its diode at 10 uA and its pass device and copy at 6.4 uA each, which brought the bias block to 256 uA at tt against 250 uA. The diode now runs at 5 uA (w=2 l=8) and the pass device at half the copy's current across twice the resistance, which gives 248 uA.
+
+Reference loop margin
+   Longer pass and copy units (w=10 l=4) put more capacitance on the pass gate, and the margin fell to 59.5 degrees at ss_cold with 9.8 pF on the amplifier output. That capacitor is now 14 pF, which gives 68 to 75 degrees over the five corners.
+
+Top of the output at 1.62 V
+   With V_REF 8 % high and all six detectors saturated, the fold's output PMOS kept only 0.023 V of V_SD - V_dsat at ss, -40 C, 1.62 V with low resistors, because the filter node sits a follower V_GS (0.65 V) above out. The fold's PMOS were widened to w=60, the PMOS bank to w=30, and the follower and its replica to w=10 units, which halves their current density. The replica now lifts the filter node by 8/9 of the follower's V_GS (r_t of 4.5 units against r_f of 2), so out at no signal drops by about 0.07 V to 0.24 to 0.31 V. The fold keeps 0.13 V at that crossing.

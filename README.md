@@ -1,6 +1,6 @@
 # weyr-logamp
 
-weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of a radio receiver, on SKY130 at 1.8 V. It is a successive-detection logarithmic amplifier whose output reads the input level linearly in dB over 60 dB from 100 uV rms, with offsets untrimmed. Five identical limiting cells amplify the IF signal, and six full-wave rectifiers (one on the input, one after each cell) sum their currents on one wire. The rectifiers are cross-coupled unbalanced pairs with a square law at small input, so they have no dead zone. A gm-C loop nulls the chain's offset at the last tap, and a replica servo holds every cell's gain to a resistor ratio. The summed current is folded into an RC filter and read out by a source follower into the ADC's 10 pF sampling capacitor.
+weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of a radio receiver, on SKY130 at 1.8 V. It is a successive-detection logarithmic amplifier whose output reads the input level linearly in dB over 60 dB from 100 uV rms, with offsets untrimmed. Five identical limiting cells amplify the IF signal, and six full-wave rectifiers (one on the input, one after each cell) sum their currents on one wire. The rectifiers are cross-coupled unbalanced pairs with a square law at small input, so they have no dead zone. A gm-C loop nulls the chain's offset at the last tap, and a replica servo holds every cell's gain to a resistor ratio. The summed current is folded into an RC filter and read out by a source follower into the ADC's 10 pF sampling capacitor. The rectifiers' tail current is V_REF/R_U, set by a zero-TC MOS voltage across units of the filter's own resistor, so the slope does not follow the resistor corner.
 
 ```
             Cc  +------+   +------+   +------+   +------+   +------+
@@ -103,7 +103,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | servo | pm_deg, cell_gain | 11 | 2 |
 | power | power_mw | 1 | 19 |
 | input_noise | input_noise_uv, rb_share_uv | 3 | 7 to 10 |
-| startup, lim_cell_ac, lim_cell_limit, fwr_law, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 3 each | 1 to 5 |
+| startup, lim_cell_ac, lim_cell_limit, fwr_law, out_filter_dc, out_filter_ac, offset_loop_gm, reference | block figures | 3 each | 1 to 5 |
 
 The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each. Alone, one law run takes 200 s of CPU at tt and 217 s at ss_cold. The whole `signoff run` took 15 to 17 minutes on 8 cores.
 
