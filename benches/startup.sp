@@ -1,6 +1,8 @@
 bias start-up with vdd ramped from 0 in 1 us and in 100 us
 .param tfast=1u tslow=100u
 
+* stages' rectifier current into 20 kohm from the ramped supply, near where the fold holds it
+
 * fast ramp
 vddf vddf 0 pwl(0 0 {tfast} {vdd})
 ibf vddf ibiasf 10u
@@ -8,8 +10,9 @@ xbiasf vddf 0 ibiasf nblf nbdf nbxf vcmf bias
 vprobef vddf vddcf 0
 vpf inpf vcmf pwl(0 0 200u 0 200.1u 2.5m 300u 2.5m)
 vnf innf vcmf pwl(0 0 200u 0 200.1u -2.5m 300u -2.5m)
-xcellf vddcf 0 inpf innf outpf outnf nblf lim_cell
-xnextf vddf 0 outpf outnf nextpf nextnf nblf lim_cell
+xcellf vddcf 0 inpf innf outpf outnf sumf nblf nbdf stage
+xnextf vddf 0 outpf outnf nextpf nextnf sumf nblf nbdf stage
+rsumf vddf sumf 20k
 
 * slow ramp
 vdds vdds 0 pwl(0 0 {tslow} {vdd})
@@ -18,8 +21,9 @@ xbiass vdds 0 ibiass nbls nbds nbxs vcms bias
 vprobes vdds vddcs 0
 vps inps vcms pwl(0 0 200u 0 200.1u 2.5m 300u 2.5m)
 vns inns vcms pwl(0 0 200u 0 200.1u -2.5m 300u -2.5m)
-xcells vddcs 0 inps inns outps outns nbls lim_cell
-xnexts vdds 0 outps outns nextps nextns nbls lim_cell
+xcells vddcs 0 inps inns outps outns sums nbls nbds stage
+xnexts vdds 0 outps outns nextps nextns sums nbls nbds stage
+rsums vdds sums 20k
 
 * one detector-tail unit on each nbd, and one resistor unit of r_f
 xunitf drainf nbdf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
