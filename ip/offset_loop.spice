@@ -23,7 +23,7 @@ XM4 vint g m4 vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 p
 XM5 vdd d1 g g sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF g nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 ua follower bias
 * the follower bootstraps its own gate, so d1 needs this to keep the mirror's local loop from ringing near 3 MHz
-XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * integrator
 * a gate capacitor in inversion: its oxide does not follow the resistor corner as a mim would,

@@ -7,8 +7,8 @@ XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ twice mp2, for the 2:1 fold
 XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, v_dsat near 0.1 v, so that it keeps 0.1 v at the top at 1.62 v
-* slows the fold loop well under the gp pole
-XCS isum vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* slows the fold loop well under the gp pole, which the w=60 pmos gates pulled down
+XCS isum vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos bank, 8 ua a unit
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
