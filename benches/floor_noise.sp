@@ -12,8 +12,9 @@ vsourcep sourcep 0 dc 0 sin(0 {swing} 10.7meg) ac 0.5
 vsourcen sourcen 0 dc 0 sin(0 {-swing} 10.7meg) ac -0.5
 
 * devices are silent in a transient, so their noise enters as one seeded gaussian source in
-* series with the source, half a side, held 1 ns a sample and so white far past the chain
-vnoisep noisep sourcep dc 0 trrandom(2 1n 0 {sigma/2} 0)
+* series with the source, half a side. Each sample is held 4 ns, so the source's density falls as
+* sinc^2 (5 % at 30 mhz), and that shape is taken into the source's gain below
+vnoisep noisep sourcep dc 0 trrandom(2 4n 0 {sigma/2} 0)
 enoisen noisen sourcen noisep sourcep -1
 rsourcep noisep inp 500
 rsourcen noisen inn 500
@@ -29,9 +30,10 @@ let tap_noise = mean(onoise_spectrum^2)*span
 set tap_noise = "$&tap_noise"
 ac lin 5000 10k 500.01meg
 let gain = mag(v(xdut.t5p)-v(xdut.t5n))
-let gain_area = mean(gain^2)*(500.01e6-10e3)
+let shape = sin(pi*frequency*4e-9)/(pi*frequency*4e-9)
+let gain_area = mean((gain*shape)^2)*(500.01e6-10e3)
 let density = $tap_noise/gain_area
-let deviation = sqrt(density/2e-9)
+let deviation = sqrt(density/(2*4e-9))
 let tap_noise_uv = sqrt($tap_noise)*1e6
 let input_density_nv = sqrt(density)*1e9
 echo "tap_noise_uv = $&tap_noise_uv"

@@ -65,12 +65,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R11
      - A 120 mV half-scale puts the law's bottom knee 2.6 dB under 100 uV, 0.8 dB of error before mismatch.
      - blocks a row with mismatch
-     - Half-scale at 80 to 85 mV rms, law ripple held to 0.4 dB by the detector's transition width.
-     - ``fwr_law`` (half_mv), row ``error_at_100u`` with 3 samples
+     - Planned: a half-scale of 80 to 85 mV rms. Built: the k = 4 rectifier reaches 95 to 122 mV over the corners, because the slope factor of nfet_01v8 is about 1.5, so the planned fix was not made. The knee was moved down instead by the cell gain of 5.0 (R13).
+     - ``fwr_law`` (half_mv), row ``error_at_100u`` with 3 samples, and R13
    * - R12
      - Six rectifiers idle at four full-scale steps, so the summing node spans 0.32 to 0.80 V, which clips either follower.
      - blocks rows
-     - R_F to vss after a level-shifted fold, the idle current trimmed by a zero-input replica rectifier.
+     - Built: R_F to vss after a level-shifted fold. No replica rectifier was built. The idle current is kept, and out's no-signal level is set by a replica of the follower's V_GS that lifts the filter node (S4, R21).
      - rows ``out_low`` and ``out_top``, ``out_filter_dc``
    * - S1
      - The gain servo has a second stable state with its tail gate at the rail, reached when vdd ramps up, and no bench powered the circuit up.
@@ -92,3 +92,79 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks rows
      - The no-signal level is set from a replica of the follower's V_GS.
      - rows ``out_low`` and ``out_top`` at every corner; run once at the crossings outside CI (0.226 V at ss with low resistors)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and simulated at its corners, with a .noise breakdown of the chain and a time-domain law model with Gaussian noise, and the revised plan was then read by a reviewer who had only the specification and the plan. The cases below came from both. A check of supply ripple on the first circuit added R24. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - With the chain's own noise injected at the input, the first circuit read 50.0 uV with no signal at tt and 55.8 uV at ff_hot. At a cell gain of 4.5 the best-fit line meets the pedestal near 33 uV before any noise, and 100 uV sits on the law's knee.
+     - blocks a row
+     - Cell gain 5.0 from a servo ratio of 10 : 2 resistor units, and less chain noise (R14). Budget 40 uV with noise.
+     - own row ``floor_noise`` (an estimate on transistors) at five corners, and the locked row ``floor`` on the model once it exists
+   * - R14
+     - Chain noise referred to the 10.7 MHz gain was 46 uV at tt and 51 uV at ff_hot against 32 to 37 uV, nearly half of it the first pair's thermal noise.
+     - blocks a row with R13
+     - Cells at about 260 uA with R_L of about 1.9 kohm and 360 um pairs, a filtered correction reference, 3 Mohm input bias resistors, all five cells identical.
+     - own gating row ``input_noise`` (42 uV) at five corners
+   * - R15
+     - The detector current copied the constant IBIAS, so the slope followed R_F and read 4.4 mV/dB at ss, -40 C, 1.62 V with low resistors.
+     - blocks rows at a crossing
+     - Detector tails and the pedestal take V_REF/R_U from a slope reference in ``bias``, with R_U the resistor unit of R_F and V_REF the V_GS of an nfet_01v8 near its zero-TC density.
+     - locked ``slope`` and ``function``, own rows ``slope_crossings``, ``detector_step``, ``slope_reference``, ``startup_reference_fast`` and ``_slow``
+   * - R16
+     - The crossings of the ranges ran only once outside CI, so a regression there went unseen.
+     - costs margin
+     - The corners ``ss_cold_res_low`` and ``ff_hot_lv_res_high`` join the configuration, with own rows for the locked rows that name their corners.
+     - every row at five corners in CI, own rows ``conformance_crossings``, ``slope_crossings``, ``floor_offsets_crossings``
+   * - R17
+     - The level-shifted mirrors of both OTAs and the correction reference rang near 2 MHz in the first circuit, and the fold's regulation had no stability figure.
+     - costs margin
+     - Each local loop is shown by the overshoot of a small current step at one of its nodes (at most 10 %), and the slope reference by a loop break (at least 60 degrees).
+     - own rows ``local_loops`` (bench ``stability``) and ``slope_reference_margin`` (bench ``reference``)
+   * - R18
+     - This table said that R11's half-scale and R12's replica rectifier were built, and neither was.
+     - minor
+     - R11 and R12 now say what was built.
+     - this table
+   * - R19
+     - Recovery from each end of the integrator's range takes 50 us or more, because the correction slews at most 2 pi f_hp V_L / A^5 while t5 never exceeds V_L.
+     - blocks a row as written
+     - The bound is on the offset stored by a lasting strong signal (S2), as the ``recovery`` bench already runs it.
+     - row ``settling_after_history``
+   * - R20
+     - The offset loop's gain grows as A^5, so at A = 5.2 with the first circuit's Gm/C the high-pass corner would double and the margin fall to 34 to 44 degrees.
+     - blocks a row
+     - Loop gain retuned for the lower R_L and the higher A, with a gate-capacitor integrator whose oxide does not follow the resistor corner, and a zero across each OTA source resistor.
+     - locked ``loop_phase_margin`` and ``highpass_corner`` at five corners
+   * - R21
+     - At 1.62 V, with 14 dB a stage and V_REF high, the top of out leaves the fold's PMOS about 0.1 V.
+     - costs margin
+     - Wider fold and bank PMOS, a follower at half its current density, and a filter-node lift of 8/9 of the follower's V_GS.
+     - own rows ``out_low``, ``out_top``, ``out_top_reference_high`` and ``fold_headroom`` (0.1 V, V_REF 8 % high) at five corners
+   * - R22
+     - V_L grows with A at a held gm/Id, and at ff, 85 C, 1.62 V a gain of 5.5 would leave the limited device in triode.
+     - costs margin
+     - A = 5.0 and wider pairs. The effective gm/Id at ff_hot is 17.6, under the 19.5 planned, and the headroom holds at every corner.
+     - own row ``cell_headroom`` at five corners
+   * - R23
+     - More cell current raises the first pair's gm, so the correction current for 15 mV at the input outgrows the loop's budget. Power and CI time grow.
+     - costs margin
+     - Correction tail of 58 uA, and the row's bound recomputed with the highest servo gain and the lowest R_L of the five corners.
+     - own row ``correction_range``, ``power``, the CI run log
+   * - R24
+     - The correction pair compared the integrator, on its capacitor to vss, with a reference built down from vdd, so supply ripple entered t1 as a difference (-39 dB at 1 MHz).
+     - blocks the bottom of the range on a real supply
+     - The reference reaches the pair through a 2 kHz filter to vss.
+     - own row ``supply_rejection`` at five corners
+

@@ -8,9 +8,9 @@ import klayout.db as db
 # sizes, taken from ip/lim_cell.spice and ip/fwr.spice
 PAIR_W = 360.0
 PAIR_L = 1.0
-PAIR_UNITS = 16
+PAIR_UNITS = 8
 PAIR_FINGERS = 2
-PAIR_ROWS = 4
+PAIR_ROWS = 2
 TAIL_W = 60.0
 TAIL_L = 2.0
 TAIL_FINGERS = 6
@@ -227,6 +227,9 @@ def stack_row(y, below, w, l, columns, gates):
     y_row = above(y, nets)
     mos_row(x0, y_row, w, l, columns, gates)
     tap_rows.append(y_row - 1.0)
+    if w > 12:
+        # wide fingers reach past 15 um from the tap below (LU.2), so they get one above too
+        tap_rows.append(y_row + w + 0.5)
     channel(y, nets, below + take(-1))
     return y_row + w + 0.3, take(+1)
 
