@@ -34,5 +34,5 @@ layout-plot: layout
 clean:
 	rm -rf build
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	signoff run sweeps/crossings.toml
