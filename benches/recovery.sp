@@ -63,7 +63,7 @@ reset
 tran 1n 20n
 meas tran t1kicked find v(xdut.t1p) at=1n
 meas tran t1kickedn find v(xdut.t1n) at=1n
-let per_volt = abs(t1kicked-t1kickedn-$t1rest)/0.01/5.0
+let per_volt = abs(t1kicked-t1kickedn-$t1rest)/0.01/5.2
 
 * stored offset x = (pi/2) a (vos/V_L), vos the larger of this sample's and the bound
 let ratio = $t5rest/$limited

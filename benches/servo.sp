@@ -27,8 +27,8 @@ xl2 vdd 0 vcmr vcmr l2p l2n isumr nblo nbdr stage
 xl3 vdd 0 vcmr vcmr l3p l3n isumr nblo nbdr stage
 xl4 vdd 0 vcmr vcmr l4p l4n isumr nblo nbdr stage
 xl5 vdd 0 vcmr vcmr l5p l5n isumr nblo nbdr stage
-xvcmload vcmload nblo 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-rvcmload vdd vcmload 15.1k
+xvcmload vcmload nblo 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+rvcmload vdd vcmload 30.2k
 
 .control
 save v(outp) v(outn) v(ctla) v(ctlb) v(nbl) v(vcm) v(xbias.on) v(xbias.gp) v(xbias.ctl) v(ono) v(gpo) v(nblo)

@@ -10,7 +10,7 @@ XR1B r1 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 XR2A on r2 vss sky130_fd_pr__res_high_po_5p73 l=16
 XR2B r2 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 
-* gain reference, ix = 3 uA through r_a (2 units, dv ~ 17 mV) and r_b (10 units)
+* gain reference, ix = 1 ua through r_a (5 units, dv ~ 14 mV) and r_b (26 units), a ratio of 5.2
 XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=26
@@ -20,13 +20,32 @@ XRB6 b5 b6 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB7 b6 b7 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB8 b7 b8 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB9 b8 b9 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB10 b9 gp vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB10 b9 b10 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB11 b10 b11 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB12 b11 b12 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB13 b12 b13 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB14 b13 b14 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB15 b14 b15 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB16 b15 b16 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB17 b16 b17 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB18 b17 b18 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB19 b18 b19 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB20 b19 b20 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB21 b20 b21 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB22 b21 b22 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB23 b22 b23 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB24 b23 b24 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB25 b24 b25 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB26 b25 gp vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA1 gp a1 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRA2 a1 gn vss sky130_fd_pr__res_high_po_2p85 l=26
-XM4 gn nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRA2 a1 a2 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA3 a2 a3 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA4 a3 a4 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA5 a4 gn vss sky130_fd_pr__res_high_po_2p85 l=26
+XM4 gn nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * same ix out of on, so the chain leaves the output difference alone
-XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
 
@@ -68,15 +87,15 @@ XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 XM3 pr nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 27 uA into the diode, a little above its need at ff_hot; this caps the
+* about 14 uA into the diode, a little above its need at ff_hot; this caps the
 * cell tails so that the servo has no stable state at full current during start-up
-XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 1/16 of a cell tail
-XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 1/32 of a cell tail
+XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * bleed, steered by the servo
-XM2 nbl ctl vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XM2 nbl ctl vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * ripple filter
 XC1 nbl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -180,16 +199,24 @@ Xtail vdd vss ctl nbli ibias bias_tail
 XR11 nbli nbl vss sky130_fd_pr__res_high_po_0p35 l=50
 XC4 nbl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* vcm, 1/16 of a cell tail into 8 cell loads
-XM5 vcm nbli vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XR1 vdd v1 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR2 v1 v2 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR3 v2 v3 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR4 v3 v4 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=32
-XR8 v7 vcm vss sky130_fd_pr__res_high_po_5p73 l=32
+* vcm, 1/32 of a cell tail into 16 cell loads
+XM5 vcm nbli vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XRV1 vdd v1 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV2 v1 v2 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV3 v2 v3 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV4 v3 v4 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV5 v4 v5 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV6 v5 v6 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV7 v6 v7 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV8 v7 v8 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV9 v8 v9 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV10 v9 v10 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV11 v10 v11 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV12 v11 v12 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV13 v12 v13 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV14 v13 v14 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV15 v14 v15 vss sky130_fd_pr__res_high_po_5p73 l=32
+XRV16 v15 vcm vss sky130_fd_pr__res_high_po_5p73 l=32
 XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vcm against the cells' input kick
 
 .ends

@@ -39,7 +39,7 @@ XMC2 corn rf c2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.5
 * ~4 kohm a side sets gm_corr; 1.41 um wide so that it follows r_l over temperature
 XRC1 c1 ctail vss sky130_fd_pr__res_high_po_1p41 l=17
 XRC2 c2 ctail vss sky130_fd_pr__res_high_po_1p41 l=17
-XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 $ 58 ua, +-15 mv at the input over every corner
+XMCT ctail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=62 $ 62 ua, +-15 mv at the input over every corner at a gain of 5.2
 
 * reference
 * replica of the ota's diode side at twice its current, so vint rests where the ota is balanced
