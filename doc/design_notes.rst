@@ -30,6 +30,9 @@ Gain of 5.0 with a half-size replica
 Cell headroom at a gain of 5.0
    The pair stays at gm/Id of about 17.6 at ff_hot, so V_L rises to 0.57 V there. The least V_DS - V_dsat of the limited cells is 0.088 V at ff_hot_lv_res_high. Deeper weak inversion would need a pair so wide that its capacitance pulls the cell pole under 30 MHz.
 
+Law error at the bottom with mismatch
+   At a cell gain of 5.0 the drawn chain read its largest law error at 100 uV, where the line meets the pedestal: 0.71 dB at tt and 0.88 dB at ff_hot_lv_res_high without mismatch, and 0.93 to 1.14 dB over three samples at ff_hot and ff_hot_lv_res_high, because the samples' offsets raise the reading near the bottom. The servo ratio is now 26 : 5 units with I_x of 1 uA (14 mV of replica input), which gives a cell gain of 5.2 and moves the bottom of the law down by about 1.7 dB. The range row of the correction pair grew to 103 uA with it, so its tail is 62 units. The extra cell current was paid for by running vcm and the servo's tail diode at half their current.
+
 Rectifier and output filter
 ---------------------------
 
@@ -82,7 +85,13 @@ Cell gain under mismatch
    Eight samples of a servo-biased cell spread 4.40 to 4.71 (sigma 2.1 %) against 4.365 to 4.635. A replica of four times the area (w=362 l=2) left the spread unchanged and moved the nominal gain 1.4 % low, because the longer replica has more output resistance than the cells. A debug bench then showed the servo OTA's input offset (sigma 1.36 mV against 88 mV of comparison) as the main term, most of it from the 2 um^2 followers and the PMOS loads. The followers are now w=8 l=4, the PMOS loads and output mirror w=4 l=20, and the OTA pair w=40 l=5, which brings the OTA offset to sigma 0.85 mV. The larger PMOS gates cost 9 degrees of servo margin at ss_cold, so the integrating capacitor went from 9.8 to 14 pF (72.6 degrees). With the replica back at the cells' l=1, the eight tt samples read 4.426 to 4.633.
 
 Input noise over the chain's bandwidth
-   At a cell gain of 4.5 the whole chain's input noise, source included and referred to the 10.7 MHz gain, was 46 uV rms at tt and 51 uV at ff_hot. Nearly half came from the first pair's thermal noise, which for a held gain follows R_L. The cells now run at about 260 uA with R_L of about 1.89 kohm and 360 um wide pairs, the correction reference is filtered, and the input bias resistors are 3 Mohm, because below about 1 MHz their noise current rises on the coupling capacitors. The chain reads 38.0 uV at tt, 41.9 uV at ff_hot and 44.3 uV at ff_hot_lv_res_high, where R_L is highest, against 42 uV. A lower R_L costs more cell current than the 3.4 mW design power leaves, so that corner stays open.
+   At a cell gain of 4.5 the whole chain's input noise, source included and referred to the 10.7 MHz gain, was 46 uV rms at tt and 51 uV at ff_hot. Nearly half came from the first pair's thermal noise. With the gain held by the servo the first pair's gm is A/R_L, so its noise and the loads' follow R_L and the temperature, whatever the current density, and the corner with high resistors at 85 C is the worst. Three attempts were recorded against the 42 uV budget, all on the chain with the drawn stage except the first.
+
+   1. Cells at about 260 uA with R_L of about 1.89 kohm, 360 um pairs, a filtered correction reference and 3 Mohm input bias resistors: 39.3 uV at tt, 42.7 uV at ff_hot and 46.4 uV at ff_hot_lv_res_high, at 3.30 mW.
+   2. R_L 9 % lower with pairs 10 % wider: 38.5, 41.8 and 45.2 uV, at 3.56 mW. Not kept, because the power leaves nothing of the 3.6 mW row.
+   3. Cell gain of 5.2 at the first R_L (kept for the law, see below): 38.9, 42.1 and 46.1 uV, at 3.38 mW.
+
+   The source and the bias resistors give about a quarter of the noise power, and nearly all of the rest follows R_L. Reaching 42 uV at ff_hot_lv_res_high needs about 30 % less of that part, so about 40 % more cell current, which is about 1 mW more than the 3.6 mW row allows. The row stays open in ``signoff/pending`` with its best figure. The no-signal reading with this noise (``floor_noise``) stays under its 50 uV row.
 
 Filter capacitor wired as a diode
    The gate capacitor of the reference filter was first written with its drain on the filtered node and its gate on vss, so it acted as a junction and the 4 Mohm filter resistor gave 2.4 % of the chain's noise. The gate is on the filtered node.
@@ -101,6 +110,12 @@ Dummy transistors kept by LVS
 
 Load segments and contact resistance
    Each load is drawn as two series segments so that the loads interleave as ABBA. Segments 0.6 um shorter than half of the schematic length, chosen to make up for the extra contact, failed LVS, because lengths are compared after series segments are merged. The segments are now exactly half of the schematic length, so each drawn load carries one more contact resistance (68 ohm in the res_high_po_5p73 model), 2.6 % of R_L at l = 45. The replica servo holds the cell gain to the ratio of its own loads, so the replica's loads must be split the same way, or the drawn cells run 2.6 % above the servo's gain.
+
+Simulation time of the drawn stage
+   The first drawing had the input pair in 32 fingers a side, each a device of its own in the extraction, so a stage simulated with 114 devices against 15 in the schematic, and a chain run took 2.3 times as long. The pair is now 16 fingers a side (w=22.5), which gives 62 devices a stage and brings a chain run back near its schematic time. Fingers of 22.5 um reach more than 15 um from the tap row below (LU.2), so rows of wide fingers get a tap row above them too.
+
+Fold regulation after the wider PMOS
+   The fold's PMOS grew to w=60 for the output's top, and their gate capacitance pulled the follower's pole down toward the fold loop's crossing. A small current step on the summing node overshot by 17 to 20 % at every corner. The capacitor on the summing node is now 2 pF (w=32 l=32), which gives 0.6 to 4.9 %. The offset OTA's mirror overshot by 8.6 % at ss_cold_res_low, and its node capacitor went from w=8 to w=11.
 
 Units drawn over old ones
    Magic's ``load`` reads a saved cell of the same name, and the generator then draws over it, so a resized unit came out merged with the previous one. The unit folder is emptied before every build.
@@ -133,3 +148,12 @@ Reference loop margin
 
 Top of the output at 1.62 V
    With V_REF 8 % high and all six detectors saturated, the fold's output PMOS kept only 0.023 V of V_SD - V_dsat at ss, -40 C, 1.62 V with low resistors, because the filter node sits a follower V_GS (0.65 V) above out. The fold's PMOS were widened to w=60, the PMOS bank to w=30, and the follower and its replica to w=10 units, which halves their current density. The replica now lifts the filter node by 8/9 of the follower's V_GS (r_t of 4.5 units against r_f of 2), so out at no signal drops by about 0.07 V to 0.24 to 0.31 V. The fold keeps 0.13 V at that crossing.
+
+Benches
+-------
+
+Noise source held 1 ns a sample
+   The ``floor_noise`` bench first held each sample of its seeded Gaussian source for 1 ns. Every sample is a breakpoint, so on the drawn chain one corner took more than 15 minutes. Each sample is now held 4 ns, and the sinc^2 shape of the held source's density (0.95 at 30 MHz) is taken into the source's gain to t5 when its size is set, so the noise at t5 still equals the .noise integral. A corner takes about 4 minutes, and the reading at tt moved from 42.05 to 42.43 uV.
+
+Current injected into a port's inner name
+   The first ``stability`` bench injected its step into ``xdut.xfilter.isum``. That name is a port of the filter, whose net is ``xdut.isum``, so ngspice made a new floating node, and the loop showed no response at all. The bench now drives each block in isolation and injects only into inner nets, and the overshoot script fails on a response with no step.
