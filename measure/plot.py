@@ -18,7 +18,7 @@ def main(log, picture):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     upper.plot(decibels, [reading * 1e3 for reading in readings], "o-", markersize=3)
     upper.set_ylabel("out (mV)")
-    upper.set_title(f"law at tt, schematic: {figures['slope_mv_db']:.2f} mV/dB, "
+    upper.set_title(f"law at tt, stages extracted: {figures['slope_mv_db']:.2f} mV/dB, "
                     f"intercept {figures['intercept_dbv']:.1f} dBV")
     upper.grid(True)
     lower.plot([level_dbv(level) for level, _ in figures["errors"]], [error for _, error in figures["errors"]], "o-", markersize=3)

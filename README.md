@@ -1,6 +1,6 @@
 # weyr-logamp
 
-weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of a radio receiver, on SKY130 at 1.8 V. It is a successive-detection logarithmic amplifier whose output reads the input level linearly in dB over 60 dB from 100 uV rms, with offsets untrimmed. Five identical limiting cells amplify the IF signal, and six full-wave rectifiers (one on the input, one after each cell) sum their currents on one wire. The rectifiers are cross-coupled unbalanced pairs with a square law at small input, so they have no dead zone. A gm-C loop nulls the chain's offset at the last tap, and a replica servo holds every cell's gain to a resistor ratio. The summed current is folded into an RC filter and read out by a source follower into the ADC's 10 pF sampling capacitor. The rectifiers' tail current is V_REF/R_U, set by a zero-TC MOS voltage across units of the filter's own resistor, so the slope does not follow the resistor corner.
+weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of a radio receiver, on SKY130 at 1.8 V. It is a successive-detection logarithmic amplifier whose output reads the input level linearly in dB over 60 dB from 100 uV rms, with offsets untrimmed. Five identical limiting cells amplify the IF signal, and six full-wave rectifiers (one on the input, one after each cell) sum their currents on one wire. The rectifiers are cross-coupled unbalanced pairs with a square law at small input, so they have no dead zone. A gm-C loop nulls the chain's offset at the last tap, and a replica servo holds every cell's gain at 5.2, the ratio of two resistor strings. The summed current is folded into an RC filter and read out by a source follower into the ADC's 10 pF sampling capacitor. The rectifiers' tail current is V_REF/R_U, set by a zero-TC MOS voltage across units of the filter's own resistor, so the slope does not follow the resistor corner.
 
 ```
             Cc  +------+   +------+   +------+   +------+   +------+
@@ -11,10 +11,10 @@ weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of
               |   +------------------ offset_loop <-----------------------+
               +-----+----------+----------+----------+----------+----+
                     isum (one wire) -> out_filter -> out (10 pF ADC)
- ibias (10 uA from the bench) -> bias: replica gain servo, mirrors, vcm
+ ibias (10 uA from the bench) -> bias: replica gain servo, slope reference, mirrors, vcm
 ```
 
-The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The first stage (a limiting cell with its rectifier) is drawn and signed off alone on its extracted netlist (see Layout). Every figure in the results below comes from the schematic.
+The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (the offset loop's integrator and its reference filter are nfet_01v8 gate capacitors). A cell with the rectifier on its output forms a stage, and the stage is drawn (see Layout). Every chain simulation below uses the drawn stage's extracted netlist (capacitance only) for all five stages, and the schematics of the other blocks.
 
 ## Ports
 
@@ -22,55 +22,66 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| inp, inn | input | differential IF input, AC coupled on chip (10.4 pF a side, 1 Mohm to vcm) |
+| inp, inn | input | differential IF input, AC coupled on chip (10.4 pF a side, 3 Mohm to vcm) |
 | ibias | input | 10 uA sunk from vdd |
-| out | output | reading, about 0.28 V with no signal at tt, rising about 6 mV/dB, for a 10 pF load |
+| out | output | reading, about 0.28 V with no signal at tt, rising about 5.6 mV/dB, for a 10 pF load |
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-20, on the schematic, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. The model rows are not measured because the model is not built yet.
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-20, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. The model rows are not measured because the model is not built yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 98.2 mV | ff_hot | met |
-| log conformance, 100 uV to 100 mV | <= 1.0 dB | 0.97 dB | ff_hot, sample 3 | met |
-| log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.35 dB | ss_cold, sample 3 | met |
-| slope | 4.8 to 7.2 mV/dB | 5.14 to 5.70 mV/dB | ff_hot to tt | met |
-| intercept (reported) | | -148.1 to -140.1 dBV | | |
-| no-signal reading from offsets (8 samples) | <= 50 uV | 42.5 uV | ff_hot, sample 4 | met |
+| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 102.1 mV | ff_hot_lv_res_high | met |
+| log conformance, 100 uV to 100 mV (3 corners, 3 samples) | <= 1.0 dB | 0.92 dB | ff_hot, sample 2 | met |
+| log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.53 dB | tt, sample 3 | missed (stretch) |
+| slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.31 to 5.92 mV/dB | ss_cold to ff_hot | met |
+| intercept (reported) | | -148.3 to -134.2 dBV | | |
+| no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 29.3 uV | ff_hot, sample 5 | met |
 | no-signal reading, model with noise | <= 50 uV | | | not built |
-| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 6.82 nV/rtHz | ff_hot | met |
-| noise bandwidth to the last tap | <= 30 MHz | 26.8 MHz | ff_hot | met |
-| settling after a 40 dB step | <= 2 us | 0.73 us | ss_cold | met |
-| ripple at 100 mV rms | <= 0.5 dB | 0.030 dB | ff_hot | met |
-| offset loop phase margin | >= 60 deg | 66.3 deg | ff_hot | met |
-| high-pass corner | <= 1 MHz | 0.337 MHz | ff_hot | met |
-| gain servo phase margin | >= 60 deg | 72.6 deg | ss_cold | met |
-| power at tt | <= 3.6 mW | 2.39 mW | tt, 100 mV rms | met |
+| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.92 nV/rtHz | ff_hot_lv_res_high | met |
+| noise bandwidth to the last tap | <= 30 MHz | 27.2 MHz | ff_hot_lv_res_high | met |
+| settling after a 40 dB step | <= 2 us | 0.80 us | ff_hot_lv_res_high | met |
+| ripple at 100 mV rms | <= 0.5 dB | 0.049 dB | ss_cold_res_low | met |
+| offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
+| high-pass corner | <= 1 MHz | 0.384 MHz | ss_cold_res_low | met |
+| gain servo phase margin | >= 60 deg | 73.4 deg | ss_cold_res_low | met |
+| power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
 | model conformance and agreement | <= 1.0 dB, <= 0.5 dB | | | not built |
 
-The configuration also holds the project's own rows, which come from the review of the plan (doc/design_review.rst). From the same run:
+The configuration also holds the project's own rows, which come from the design reviews (doc/design_review.rst). From the same run:
 
-| row | bound | worst |
-|---|---|---|
-| cell gain of a servo-biased cell, 8 samples at tt | 4.365 to 4.635 | 4.426 to 4.633 |
-| cell gain after a 1 us and a 100 us vdd ramp | 4.365 to 4.635 | 4.530 to 4.592 |
-| settling after a step down that follows a lasting strong signal | <= 2 us | 0.64 us |
-| least out, no signal to a 1 V rms overload | >= 0.2 V | 0.303 V |
-| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.878 V |
-| least V_DS - V_dsat of the limited cells | >= 0 V | 0.168 V |
-| least V_DS - V_dsat of the rectifier at 0.33 V peak | >= 0 V | 0.355 V |
-| least V_SD - V_dsat of the fold output, all detectors saturated | >= 0 V | 0.082 V |
-| correction current span of the offset loop | >= 52 uA | 54.7 uA |
-| law error at 100 uV (reported) | | -0.15 to 0.97 dB |
-| input noise over the chain's bandwidth, source included (reported) | | 40.4 to 51.1 uV |
-| share of the input bias resistors (reported) | | 7.0 to 10.7 uV |
+| row | bound | worst | status |
+|---|---|---|---|
+| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7) | met |
+| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.5 to 46.1) | missed at ff_hot and ff_hot_lv_res_high |
+| log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.98 dB at ff_hot_lv_res_high, sample 2 | met |
+| slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.36 to 5.65 mV/dB | met |
+| no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.3 uV | met |
+| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.074 to 5.302 | met |
+| cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.176 to 5.261 | met |
+| V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.948 to 0.954 V | met |
+| full-scale step of one detector at out | 72.7 to 85.3 mV | 75.2 to 81.9 mV | met |
+| slope reference loop phase margin | >= 60 deg | 68.0 deg | met |
+| largest overshoot of a step in a local loop | <= 10 % | 4.9 % | met |
+| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.7 dB | met |
+| settling after a step down that follows a lasting strong signal | <= 2 us | 1.57 us | met |
+| least out, no signal to a 1 V rms overload | >= 0.2 V | 0.242 V | met |
+| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.885 V | met |
+| vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.818 V | met |
+| least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V | met |
+| least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | 0.306 V | met |
+| least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.128 V | met |
+| correction current span of the offset loop | >= 103 uA | 107.1 uA | met |
+| law error at 100 uV (reported) | | 0.40 to 0.92 dB | |
+| chain gain to t5 at 10.7 MHz (reported) | | 67.1 to 68.0 dB | |
+| share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV) and ff_hot_lv_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model.
 
 ![law at tt](doc/plots/law_tt.png)
 
-The plot comes from `make`: the law bench at tt with no mismatch, on the schematic. Its conformance is 0.73 dB, set by the bottom of the range, where the last rectifier's half-scale (108 mV rms against the plan's 80 mV) puts 100 uV close to the knee of the law.
+The plot comes from `make`: the law bench at tt with no mismatch, with the drawn stages extracted. Its conformance is 0.52 dB, largest at 100 uV, where the line begins to meet the pedestal.
 
 ## Set-up and use
 
@@ -79,11 +90,11 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | command | what it does |
 |---|---|
 | `make` | makes a Python environment in build/venv, simulates the law at tt and writes doc/plots/law_tt.png (reading and conformance error against input level) |
-| `make test` | runs the measurement tests (pytest) and `signoff run signoff/rssi.toml`, whole |
+| `make test` | runs the measurement tests (pytest), builds the layout, and runs `signoff run signoff/rssi.toml` and `signoff run signoff/stage.toml`, whole |
 
-The project needs the `signoff` sign-off tool, ngspice and the sky130A PDK under `$PDK_ROOT`, which the machine image provides. `signoff` builds nothing. It runs the benches at each corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`, which the machine image provides. `signoff` builds nothing. It runs the benches at each corner and holds each figure to the specification, and for the drawn stage it also runs DRC, LVS and the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-While designing, one bench at one corner is run with `signoff sim signoff/rssi.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (slow transistors with low resistors, fast ones with high resistors, fast and hot at 1.62 V), outside CI. Its last results are in doc/crossings.rst.
+While designing, one bench at one corner is run with `signoff sim signoff/rssi.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at fast transistors, 85 C and 1.98 V with high resistors, the one crossing of the specification's ranges that is not a CI corner. Its last results are in doc/crossings.rst.
 
 ## Benches
 
@@ -91,36 +102,45 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 | bench | figures | runs | seconds a run |
 |---|---|---|---|
-| func | min_decade_mv, out_low_v, out_top_margin_v | 3 | 72 to 85 |
-| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 9 | 416 to 493 |
-| floor | floor_uv | 24 | 82 to 97 |
-| noise | en_nv | 3 | 1 |
-| nbw | nbw_mhz, gain_10m7_db | 3 | 6 to 8 |
-| step | settle_us | 3 | 96 to 123 |
-| recovery | settle_us | 9 | 97 to 99 |
-| ripple | ripple_db | 3 | 79 to 97 |
-| loop | pm_deg, fhp_mhz | 3 | 4 to 7 |
-| servo | pm_deg, cell_gain | 11 | 2 |
-| power | power_mw | 1 | 19 |
-| input_noise | input_noise_uv, rb_share_uv | 3 | 7 to 10 |
-| startup, lim_cell_ac, lim_cell_limit, fwr_law, out_filter_dc, out_filter_ac, offset_loop_gm, reference | block figures | 3 each | 1 to 5 |
+| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 110 to 121 |
+| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 550 to 666 |
+| floor | floor_uv | 28 | 60 to 131 |
+| floor_noise | floor_uv (with the injected noise) | 5 | 269 to 343 |
+| step | settle_us | 5 | 159 to 176 |
+| recovery | settle_us | 9 | 143 to 155 |
+| ripple | ripple_db | 5 | 130 to 174 |
+| noise | en_nv | 5 | 1 |
+| nbw | nbw_mhz, gain_10m7_db | 5 | 6 to 9 |
+| input_noise | input_noise_uv, rb_share_uv | 5 | 10 to 15 |
+| loop | pm_deg, fhp_mhz | 5 | 5 to 13 |
+| servo | pm_deg, cell_gain | 13 | 5 to 12 |
+| power | power_mw | 1 | 25 |
+| supply | rejection_db | 5 | 2 to 4 |
+| stability | overshoot_pct | 5 | 6 |
+| reference | vref_v, pm_deg, unit_ua | 13 | 1 |
+| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 14 to 22 |
+| fwr_law | half_mv, headroom_v | 5 | 45 to 73 |
+| lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 |
 
-The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each. Alone, one law run takes 200 s of CPU at tt and 217 s at ss_cold. The whole `signoff run` took 15 to 17 minutes on 8 cores.
+The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 265 minutes, and the whole `.ci/run` took 36.5 minutes on 8 cores, over the 30 minutes aimed at. The 13 law runs are 48 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Layout
 
-`make layout` runs layout/stage.py, which has Magic's own generators draw the load resistors and MIM caps into build/layout/units, draws the transistor rows as plain shapes, wires them, and writes build/layout/stage.gds. `make layout-plot` writes doc/plots/stage_layout.png. Every device size is a constant at the top of the script.
+`make layout` runs layout/stage.py, which has Magic's own generators draw the load resistors into build/layout/units, draws the transistor rows as plain shapes, wires them, and writes build/layout/stage.gds. `make layout-plot` writes doc/plots/stage_layout.png. Every device size is a constant at the top of the script.
 
 | part | arrangement |
 |---|---|
-| input pair | rows of two-finger units, ABBA in one row and BAAB in the next, a shorted dummy at each row end |
+| input pair | two rows of two-finger units (w=22.5 a finger), ABBA in one row and BAAB in the next, a shorted dummy at each row end |
+| cell tail | one row of six fingers between dummies |
 | rectifier pairs | one row, the eight big units around the two small ones, mirror-symmetric, shorted dummies at the ends |
 | rectifier tails | one row of fourteen w=1 units, the two tails interleaved |
 | loads | two series segments a load, ABBA, between dummy resistors |
 | wiring | metal2 tracks beside each row, one metal3 column a net at the left, ports labelled on metal3 |
-| substrate | guard ring on vss and a tap row under every transistor row |
+| substrate | guard ring on vss, a tap row under every transistor row and one above each row of wide fingers |
 
-`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage (benches/stage_noise.sp, biased from the bench with the servo's tail current at each corner) and the planted layout fault. On the drawn stage at present sizes it passes: 89.2 x 121.3 um, 287 fF of extracted wiring, and 6.40, 5.67 and 6.80 nV/rtHz at tt, ss_cold and ff_hot. The run takes about 10 s.
+The cell has no load capacitors: the next pair's gates and the wiring set its pole. The schematic draws each load as two segments too, and so does the servo's replica, because the second segment adds one head resistance (3.6 % of R_L).
+
+`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage and the planted layout fault. The bench (benches/stage_noise.sp) loads the drawn stage with a second one and biases both from an instance of the bias block, so the tail current is the servo's at each corner. The run of 2026-12-20 passed: 58.3 x 137.1 um (8046 um^2 by signoff's count), 335 fF of extracted wiring, and 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. The planted fault (the gate of a rectifier device drawn on the wrong output) was caught by LVS. The run takes about 10 s.
 
 ![first stage](doc/plots/stage_layout.png)
 
@@ -128,11 +148,11 @@ The seconds are wall time for one run inside the whole sign-off run with eight j
 
 | folder | contents |
 |---|---|
-| ip/ | one subcircuit a file: lim_cell, fwr, stage, offset_loop, out_filter, bias, rssi |
+| ip/ | one block a file: lim_cell, fwr, stage, offset_loop, out_filter, bias, rssi |
 | layout/ | the first stage's layout script and its plot |
 | benches/ | ngspice testbenches |
 | measure/ | measurement scripts that the benches' post steps run |
-| signoff/ | sign-off configuration, the locked limits, and the list of open items |
+| signoff/ | sign-off configurations, the locked limits, and the list of open items |
 | tests/ | tests of the measurement scripts, and planted faults in tests/faults/ |
 | sweeps/ | configurations run outside CI by make targets |
 | doc/ | design review table, design notes, crossing results, plots |
