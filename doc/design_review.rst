@@ -110,12 +110,12 @@ The first circuit was read as netlists and simulated at its corners, with a .noi
    * - R13
      - With the chain's own noise injected at the input, the first circuit read 50.0 uV with no signal at tt and 55.8 uV at ff_hot. At a cell gain of 4.5 the best-fit line meets the pedestal near 33 uV before any noise, and 100 uV sits on the law's knee.
      - blocks a row
-     - Cell gain 5.0 from a servo ratio of 10 : 2 resistor units, and less chain noise (R14). Budget 40 uV with noise.
+     - Cell gain 5.2 from a servo ratio of 26 : 5 resistor units, and less chain noise (R14). Budget 40 uV with noise. The estimate reads 33.5 to 46.7 uV over the five corners, under the row's 50 uV and over the budget at tt, ff_hot and ff_hot_lv_res_high.
      - own row ``floor_noise`` (an estimate on transistors) at five corners, and the locked row ``floor`` on the model once it exists
    * - R14
      - Chain noise referred to the 10.7 MHz gain was 46 uV at tt and 51 uV at ff_hot against 32 to 37 uV, nearly half of it the first pair's thermal noise.
      - blocks a row with R13
-     - Cells at about 260 uA with R_L of about 1.9 kohm and 360 um pairs, a filtered correction reference, 3 Mohm input bias resistors, all five cells identical.
+     - Cells at about 270 uA with R_L of about 1.9 kohm and 360 um pairs, a filtered correction reference, 3 Mohm input bias resistors, all five cells identical. The chain reads 32.5 to 46.1 uV and misses at ff_hot and ff_hot_lv_res_high after three recorded attempts (design notes), and stays open.
      - own gating row ``input_noise`` (42 uV) at five corners
    * - R15
      - The detector current copied the constant IBIAS, so the slope followed R_F and read 4.4 mV/dB at ss, -40 C, 1.62 V with low resistors.
@@ -145,7 +145,7 @@ The first circuit was read as netlists and simulated at its corners, with a .noi
    * - R20
      - The offset loop's gain grows as A^5, so at A = 5.2 with the first circuit's Gm/C the high-pass corner would double and the margin fall to 34 to 44 degrees.
      - blocks a row
-     - Loop gain retuned for the lower R_L and the higher A, with a gate-capacitor integrator whose oxide does not follow the resistor corner, and a zero across each OTA source resistor.
+     - Loop gain retuned for the lower R_L and the higher A, with a gate-capacitor integrator whose oxide does not follow the resistor corner, and a zero across each OTA source resistor. The corner spans 0.24 to 0.38 MHz with 66 to 77 degrees, 0.01 MHz under the planned 0.25 MHz at ff_hot_lv_res_high.
      - locked ``loop_phase_margin`` and ``highpass_corner`` at five corners
    * - R21
      - At 1.62 V, with 14 dB a stage and V_REF high, the top of out leaves the fold's PMOS about 0.1 V.
