@@ -102,27 +102,27 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 | bench | figures | runs | seconds a run |
 |---|---|---|---|
-| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 110 to 121 |
-| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 550 to 666 |
-| floor | floor_uv | 28 | 60 to 131 |
-| floor_noise | floor_uv (with the injected noise) | 5 | 269 to 343 |
-| step | settle_us | 5 | 159 to 176 |
-| recovery | settle_us | 9 | 143 to 155 |
-| ripple | ripple_db | 5 | 130 to 174 |
+| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 97 to 109 |
+| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 423 to 483 |
+| floor | floor_uv | 28 | 54 to 83 |
+| floor_noise | floor_uv (with the injected noise) | 5 | 251 to 275 |
+| step | settle_us | 5 | 134 to 141 |
+| recovery | settle_us | 9 | 131 to 163 |
+| ripple | ripple_db | 5 | 96 to 134 |
 | noise | en_nv | 5 | 1 |
-| nbw | nbw_mhz, gain_10m7_db | 5 | 6 to 9 |
-| input_noise | input_noise_uv, rb_share_uv | 5 | 10 to 15 |
-| loop | pm_deg, fhp_mhz | 5 | 5 to 13 |
-| servo | pm_deg, cell_gain | 13 | 5 to 12 |
+| nbw | nbw_mhz, gain_10m7_db | 5 | 7 to 8 |
+| input_noise | input_noise_uv, rb_share_uv | 5 | 14 to 16 |
+| loop | pm_deg, fhp_mhz | 5 | 5 to 10 |
+| servo | pm_deg, cell_gain | 13 | 5 to 11 |
 | power | power_mw | 1 | 25 |
-| supply | rejection_db | 5 | 2 to 4 |
-| stability | overshoot_pct | 5 | 6 |
+| supply | rejection_db | 5 | 3 to 6 |
+| stability | overshoot_pct | 5 | 4 to 6 |
 | reference | vref_v, pm_deg, unit_ua | 13 | 1 |
-| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 14 to 22 |
-| fwr_law | half_mv, headroom_v | 5 | 45 to 73 |
+| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 12 to 16 |
+| fwr_law | half_mv, headroom_v | 5 | 45 to 77 |
 | lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 |
 
-The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 265 minutes, and the whole `.ci/run` took 36.5 minutes on 8 cores, over the 30 minutes aimed at. The 13 law runs are 48 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 213 minutes, and the whole `.ci/run` on a clean clone took 30.8 minutes on 8 cores, just over the 30 minutes aimed at. The 13 law runs are 45 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Layout
 
