@@ -122,7 +122,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | fwr_law | half_mv, headroom_v | 5 | 45 to 77 |
 | lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 |
 
-The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 213 minutes, and the whole `.ci/run` on a clean clone took 30.8 minutes on 8 cores, just over the 30 minutes aimed at. The 13 law runs are 45 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 213 minutes, and the whole `.ci/run` on a clean clone took 30.8 and 34.6 minutes in two runs on 8 cores, over the 30 minutes aimed at. The 13 law runs are 45 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Layout
 
