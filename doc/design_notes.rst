@@ -157,3 +157,9 @@ Noise source held 1 ns a sample
 
 Current injected into a port's inner name
    The first ``stability`` bench injected its step into ``xdut.xfilter.isum``. That name is a port of the filter, whose net is ``xdut.isum``, so ngspice made a new floating node, and the loop showed no response at all. The bench now drives each block in isolation and injects only into inner nets, and the overshoot script fails on a response with no step.
+
+Planted rectifier fault missed after the stage was drawn
+   The planted fault that wires the rectifier's cross-coupling straight patched only ip/fwr.spice. Once the chain simulated the drawn stage's extraction, only det0 still came from that file, so ``function_tt`` read 107.9 mV a decade and the fault went uncaught. The patch now makes the same slip in the layout script as well, and the fault entry rebuilds the layout, so all six rectifiers are wired straight and ``function_tt`` reads 56.6 mV.
+
+Stage noise bench biased by a table
+   The first noise bench of the drawn stage set its tail current from a table of the servo's currents, picked by the corner's supply voltage, which went stale whenever the cell changed. Listing the bias block as an undrawn cell of ``signoff/stage.toml`` failed that configuration's noise row, because the block has no layout. The bench now includes ip/bias.spice and biases both stages from an instance of it, so the tails follow the servo at every corner.
