@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all law test test-measure signoff crossings clean layout layout-plot
+.PHONY: all law test test-measure signoff crossings clean layout layout-plot \
+	records records-parameters records-law records-fading records-overload records-distance
 
 all: law
 
@@ -36,3 +37,31 @@ clean:
 
 crossings: $(VENV)/ready layout
 	signoff run sweeps/crossings.toml
+
+RECORD_CORNERS := tt ss_cold ff_hot ss_cold_res_low ff_hot_lv_res_high
+OVERLOAD_CORNERS := tt ss_cold
+
+records: records-law records-fading records-overload records-distance
+
+records-parameters: $(VENV)/ready layout
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim signoff/rssi.toml model_floor --corner $$corner --samples 0 --out build/records/$$corner || exit 1; \
+	done
+
+records-law: records-parameters
+	python3 -m model.records law $(RECORD_CORNERS)
+
+records-fading: records-parameters
+	python3 -m model.records fading $(RECORD_CORNERS)
+
+# two corners of about 15 minutes each, run side by side
+records-overload: $(VENV)/ready layout
+	pids=; for corner in $(OVERLOAD_CORNERS); do \
+		signoff sim sweeps/records.toml overload --corner $$corner --out build/records/overload_$$corner & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
+	python3 -m model.records overload $(OVERLOAD_CORNERS)
+
+records-distance: records-law
+	python3 -m model.records distance
