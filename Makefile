@@ -39,7 +39,7 @@ crossings: $(VENV)/ready layout
 	signoff run sweeps/crossings.toml
 
 RECORD_CORNERS := tt ss_cold ff_hot ss_cold_res_low ff_hot_lv_res_high
-OVERLOAD_CORNERS := tt ss_cold
+OVERLOAD_CORNERS := tt ss_cold ff_hot
 
 records: records-law records-fading records-overload records-distance
 
@@ -54,13 +54,10 @@ records-law: records-parameters
 records-fading: records-parameters
 	python3 -m model.records fading $(RECORD_CORNERS)
 
-# two corners of about 15 minutes each, run side by side
+# about 7 minutes a corner, two at once
 records-overload: $(VENV)/ready layout
-	pids=; for corner in $(OVERLOAD_CORNERS); do \
-		signoff sim sweeps/records.toml overload --corner $$corner --out build/records/overload_$$corner & \
-		pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || exit 1; done
+	printf '%s\n' $(OVERLOAD_CORNERS) | xargs -P 2 -I CORNER \
+		signoff sim sweeps/records.toml overload --corner CORNER --out build/records/overload_CORNER
 	python3 -m model.records overload $(OVERLOAD_CORNERS)
 
 records-distance: records-law

@@ -96,6 +96,8 @@ The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Pytho
 
 While designing, one bench at one corner is run with `signoff sim signoff/rssi.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at fast transistors, 85 C and 1.98 V with high resistors, the one crossing of the specification's ranges that is not a CI corner. Its last results are in doc/crossings.rst.
 
+`make records` runs the records that are too long for CI, and writes their tables and CSV files into build/records: the model's law from 10 uV to 1 V rms at the five corners, readings under Rayleigh fading, weak signals after a lasting 1 V rms overload on transistors (sweeps/records.toml), and the distance error that the worst conformance error gives. Each part has its own target (`records-law`, `records-fading`, `records-overload`, `records-distance`). Their last results are in doc/records.rst.
+
 ## Benches
 
 Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The reading is out averaged over eight whole periods of the carrier after 2.25 us. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
@@ -154,5 +156,5 @@ The cell has no load capacitors: the next pair's gates and the wiring set its po
 | measure/ | measurement scripts that the benches' post steps run |
 | signoff/ | sign-off configurations, the locked limits, and the list of open items |
 | tests/ | tests of the measurement scripts, and planted faults in tests/faults/ |
-| sweeps/ | configurations run outside CI by make targets |
-| doc/ | design review table, design notes, crossing results, plots |
+| sweeps/ | configurations and decks run outside CI by make targets |
+| doc/ | design review table, design notes, crossing and record results, plots |
