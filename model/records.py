@@ -176,10 +176,10 @@ def two_poles(signal, rate_hz, poles_hz):
 
 
 class QuasiStatic:
-    """The chain's law on a 0.25 dB table, read at each instant; levels off the table read its end."""
+    """The chain's law on a 0.5 dB table, read at each instant; levels off the table read its end."""
 
     def __init__(self, chain):
-        self.table_dbv = numpy.arange(-130, 6.01, 0.25)
+        self.table_dbv = numpy.arange(-130, 6.01, 0.5)
         self.table_v = numpy.asarray(chain.law(10 ** (self.table_dbv / 20)), dtype=float)
         levels = 10 ** (self.table_dbv / 20)
         inside = (levels >= FIT_LOW * (1 - 1e-6)) & (levels <= FIT_HIGH * (1 + 1e-6))
