@@ -54,7 +54,7 @@ def find_blocks(folder):
     found = sorted(folder.glob("**/blocks.json"))
     if not found:
         raise RecordError(f"{folder}: no blocks.json; run signoff sim signoff/rssi.toml model_floor "
-                          f"--corner CORNER --samples 0 --out {folder}")
+                          f"--corner {folder.name} --samples 0 --out {folder}")
     if len(found) > 1:
         raise RecordError(f"{folder}: {len(found)} blocks.json files, expected one")
     return found[0]
@@ -79,9 +79,9 @@ def load_parameters(path):
 
 
 def build_chain(folder):
+    parameters = load_parameters(find_blocks(folder))
     from model.rssi_model import Chain
 
-    parameters = load_parameters(find_blocks(folder))
     return parameters["corner"]["name"], Chain(parameters)
 
 
