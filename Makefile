@@ -39,7 +39,7 @@ crossings: $(VENV)/ready layout
 	signoff run sweeps/crossings.toml
 
 RECORD_CORNERS := tt ss_cold ff_hot ss_cold_res_low ff_hot_lv_res_high
-OVERLOAD_CORNERS := tt ss_cold ff_hot
+OVERLOAD_CORNERS := tt ss_cold ff_hot ff_hot_lv_res_high
 
 records: records-law records-fading records-overload records-distance
 

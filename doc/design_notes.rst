@@ -103,7 +103,7 @@ Supply ripple through the correction reference
    The correction pair compared the integrator, which sits on its capacitor to vss, with a reference built down from vdd. Supply ripple entered t1 as a difference, -39.6 dB at 1 MHz referred to the input at tt. The reference now reaches the pair through 4 Mohm and a gate capacitor to vss (about 2 kHz), so both gates see vss. The worst over 0.1 to 10 MHz is -69.4 dB or lower at the five corners.
 
 Slow return after a lasting overload at ff_hot
-   After 20 us of 1 V rms and a step down to 100 uV, the reading at ff_hot took 3.39 us to come within 1 dB, against 0.91 us at tt and 0.80 us at ss_cold (sample 0, ``sweeps/overload.sp``). The loop ends the overload with its integrator at 1.711 V and an offset of -5 mV stored at t1, which keeps t5 limited and out about 24 dB high until the integrator has walked 18 mV back, near 3 us later. The settled reading is within 0.01 dB of the law's. No row of the specification covers an 80 dB step after an overload, and no change was made.
+   After 20 us of 1 V rms and a step down to 100 uV, the reading at ff_hot took 3.39 us to come within 1 dB, against 0.80 to 0.91 us at tt, ss_cold and ff_hot_lv_res_high (sample 0, ``sweeps/overload.sp``). The loop ends the overload with its integrator at 1.711 V and an offset of -5 mV stored at t1, which keeps t5 limited and out about 24 dB high until the integrator has walked 18 mV back, near 3 us later. The settled reading is within 0.01 dB of the law's. No row of the specification covers an 80 dB step after an overload, and no change was made.
 
 Drawn first stage
 -----------------

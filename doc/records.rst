@@ -20,7 +20,7 @@ Records that take too long for CI are make targets. ``make records`` runs them a
      - fading.csv, fading.md
    * - records-overload
      - weak signals after 20 us of 1 V rms
-     - transistors, tt, ss_cold and ff_hot
+     - transistors, tt, ss_cold, ff_hot and ff_hot_lv_res_high
      - overload_CORNER.csv, overload.md
    * - records-distance
      - distance error from the worst conformance error
@@ -67,10 +67,17 @@ The table is from ``make records-overload`` on 2026-12-21, transistors, sample 0
      - +0.005, +0.005, -0.001 dB
      - 3.39, 0.92, 0.44 us
      - 8.4 min
+   * - ff_hot_lv_res_high
+     - 100 uV, 1 mV, 10 mV
+     - 0.735 V
+     - 0.354, 0.457, 0.568 V
+     - +0.010, +0.012, +0.008 dB
+     - 0.85, 0.80, 0.71 us
+     - 8.6 min
 
-Every settled reading lies within 0.01 dB of the reading of the same level alone, so the overload leaves no lasting error. At ff_hot the 100 uV reading takes 3.39 us to come within 1 dB, which is longer than the 2 us that the specification's settling row and the recovery row allow for their 40 dB steps. Neither row covers an 80 dB step after 1 V rms, so no limit is missed, but the case is slower than either. A probe of the same case at ff_hot shows the cause. The offset loop ends the overload with the integrator at 1.711 V, and right after the step t1 carries a stored difference of -5 mV, which holds t5 limited at -0.59 V and out about 24 dB high. The integrator walks 18 mV down to 1.693 V over the next 3 us, t5 leaves its limit near 23 us, and out falls to its level within 0.5 us of that. At tt and ss_cold the stored offset is smaller and the reading is within 1 dB by 0.91 us.
+Every settled reading lies within 0.012 dB of the reading of the same level alone, so the overload leaves no lasting error. At ff_hot the 100 uV reading takes 3.39 us to come within 1 dB, which is longer than the 2 us that the specification's settling row and the recovery row allow for their 40 dB steps. Neither row covers an 80 dB step after 1 V rms, so no limit is missed, but the case is slower than either. A probe of the same case at ff_hot shows the cause. The offset loop ends the overload with the integrator at 1.711 V, and right after the step t1 carries a stored difference of -5 mV, which holds t5 limited at -0.59 V and out about 24 dB high. The integrator walks 18 mV down to 1.693 V over the next 3 us, t5 leaves its limit near 23 us, and out falls to its level within 0.5 us of that. At the other three corners the reading is within 1 dB by 0.91 us. Their integrators end the overload at 1.39 V (tt), 1.05 V (ss_cold) and 1.30 V (ff_hot_lv_res_high), and the offsets stored there were not probed.
 
 Not run
 -------
 
-The overload record was run at tt, ss_cold and ff_hot only, with no mismatch. A mismatch sample stores a larger offset (the recovery bench bounds the OTA's offset at 0.5 % of V_L), so the ff_hot case with samples would be slower still, and it has not been run.
+The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample stores a larger offset (the recovery bench bounds the OTA's offset at 0.5 % of V_L), so the ff_hot case with samples would be slower still, and it has not been run.

@@ -343,7 +343,7 @@ def main(arguments=None):
     fading_command.add_argument("--doppler", type=float, action="append")
     fading_command.add_argument("--seed", type=int, default=7)
     overload_command = commands.add_parser("overload")
-    overload_command.add_argument("corners", nargs="*", default=["tt", "ss_cold", "ff_hot"])
+    overload_command.add_argument("corners", nargs="*", default=["tt", "ss_cold", "ff_hot", "ff_hot_lv_res_high"])
     distance_command = commands.add_parser("distance")
     distance_command.add_argument("--values", default="build/signoff/rssi/spec/values.csv")
     options = parser.parse_args(arguments)
