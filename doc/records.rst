@@ -27,7 +27,39 @@ Records that take too long for CI are make targets. ``make records`` runs them a
      - model records and the CI values when present
      - distance.md
 
-MODEL_SECTIONS
+The model's law and fading
+--------------------------
+
+``records-law`` reads the model at 201 levels, 0.5 dB apart from 10 uV to 1 V rms, at each of the five corners with no mismatch, once without noise and once with the chain's own noise (seed 1). Each curve is held against its own best-fit line over 100 uV to 100 mV. The lowest level read within 1 dB is the lowest level from which every level up to 100 mV lies within 1 dB of that line, and the highest is found the same way upward from 100 mV.
+
+``records-fading`` draws a complex Gaussian envelope with the classical Doppler spectrum, S(f) proportional to 1/sqrt(1 - (f/f_D)^2) inside |f| < f_D, by shaping seeded white noise in frequency (seed 7, 2^19 samples), and scales the record to its mean power, so that its magnitude is a Rayleigh envelope of the chosen rms level. The records run at f_D of 10 Hz and 100 Hz, far below the filter, and at 100 kHz, where the filter's two poles smooth the reading. The sample rate is 32 f_D, and 20 times the upper pole where the lower pole lies within 1000 f_D. Each instant is read through the model's law without noise as if the level were static, and the readings then pass through the filter's two real poles. The quasi-static reading holds because the envelope moves slowly against the chain's own bandwidth. The mean reading is converted into an input level through the best-fit line of the same corner and compared with the record's mean power, at 100 uV, 1 mV, 10 mV and 100 mV. The log of a Rayleigh envelope averages 10 log10(e^-gamma) = -2.51 dB under its mean power (gamma being Euler's constant), with a spread of 5.57 dB, so a log amplifier reads a fading signal about 2.5 dB low. The tests check that figure on an ideal law.
+
+Neither record has been run, because the model (model/rssi_model.py) and its ``model_floor`` bench were not yet part of the project when these records were made. Both commands have been run only on the stand-in law of their tests.
+
+Distance error
+--------------
+
+A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading e dB above the true level gives an estimated distance 10^(-e/(10 n)) times the true one. A conformance band of +-e is quoted as 100 (10^(|e|/(10 n)) - 1) %, the overestimate of a reading |e| dB low, because it is larger than the underestimate that a reading |e| dB high gives. ``records-distance`` applies it to the worst conformance error of the model's law records and to the rows of ``law.conf_db`` in the values of a CI run in build/signoff/rssi, where present. Neither was present for this record, so the table takes the specification's limit and the transistor figures that the README gives from the CI run of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worst conformance error
+     - source
+     - n = 2
+     - n = 3.5
+   * - 1.0 dB
+     - limit of the specification
+     - 12.2 %
+     - 6.8 %
+   * - 0.98 dB
+     - transistors, ff_hot_lv_res_high, sample 2 (row conformance_crossings)
+     - 11.9 %
+     - 6.7 %
+   * - 0.92 dB
+     - transistors, ff_hot, sample 2 (row conformance)
+     - 11.2 %
+     - 6.2 %
 
 Weak signals after an overload
 ------------------------------
@@ -80,4 +112,4 @@ Every settled reading lies within 0.012 dB of the reading of the same level alon
 Not run
 -------
 
-The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample stores a larger offset (the recovery bench bounds the OTA's offset at 0.5 % of V_L), so the ff_hot case with samples would be slower still, and it has not been run.
+The model's law, fading and distance records were not run (see above). The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
