@@ -14,7 +14,7 @@ rsourcen sourcen inn 500
 xdut vdd 0 inp inn ibias out rssi
 cload out 0 10p
 
-.tran 1n 3u
+.tran 1n 2.25u
 .save v(out)
 
 .control
@@ -23,7 +23,7 @@ foreach lvl 0.0001 0.000125893 0.000158489 0.000199526 0.000251189 0.0003 0.0003
   alterparam level = $lvl
   reset
   run
-  meas tran reading avg v(out) from=2.252336u to=3u
+  meas tran reading avg v(out) from=1.504673u to=2.25u
   echo "point law $lvl $&reading"
   destroy
 end
