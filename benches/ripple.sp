@@ -14,14 +14,14 @@ rsourcen sourcen inn 500
 xdut vdd 0 inp inn ibias out rssi
 cload out 0 10p
 
-.tran 0.25n 3u
+.tran 0.25n 2.25u
 .save v(out)
 
 .control
 run
-meas tran reading avg v(out) from=2.252336u to=3u
-meas tran highest max v(out) from=2.252336u to=3u
-meas tran lowest min v(out) from=2.252336u to=3u
+meas tran reading avg v(out) from=1.504673u to=2.25u
+meas tran highest max v(out) from=1.504673u to=2.25u
+meas tran lowest min v(out) from=1.504673u to=2.25u
 echo "point mean 0.1 $&reading"
 echo "point extreme 1 $&highest"
 echo "point extreme -1 $&lowest"
@@ -31,7 +31,7 @@ destroy
 alterparam level = 50m
 reset
 run
-meas tran below avg v(out) from=2.252336u to=3u
+meas tran below avg v(out) from=1.504673u to=2.25u
 echo "point mean 0.05 $&below"
 .endc
 .end
