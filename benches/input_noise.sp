@@ -27,5 +27,21 @@ let input_noise_uv = total*1e6
 let rb_share_uv = share*1e6
 echo "input_noise_uv = $&input_noise_uv"
 echo "rb_share_uv = $&rb_share_uv"
+
+* output density at t5 on a coarse log grid, ten points a decade from 100 khz
+* the analysis grid is linear, so the lowest points repeat and are printed once
+let spacing = frequency[1]-frequency[0]
+let last = -1
+let k = 0
+while k < 37
+  let index = floor((1e5*10^(k/10)-frequency[0])/spacing+0.5)
+  if index > last
+    let fk = frequency[index]
+    let density = onoise_spectrum[index]
+    echo "point spectrum $&fk $&density"
+    let last = index
+  end
+  let k = k + 1
+end
 .endc
 .end

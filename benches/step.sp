@@ -47,7 +47,17 @@ foreach case 1 2 3 4
   echo "point final $case $&settled"
   set table = case{$case}.dat
   wrdata $table v(out)
-  destroy
+
+  * out every 20 ns for the datasheet, on a uniform grid after the figures are taken
+  linearize v(out)
+  let index = 0
+  while index < length(time)
+    let instant = time[index]
+    let level = v(out)[index]
+    echo "point wave $case $&instant $&level"
+    let index = index + 20
+  end
+  destroy all
 end
 echo "point span 1 2"
 echo "point span 2 1"

@@ -9,11 +9,13 @@ class MeasureError(Exception):
     pass
 
 
-POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+POINT = re.compile(r"^point\s+(\S+)((?:\s+\S+)+)\s*$")
 
 
-def read_points(path, tag):
-    """Rows (x, y) of the lines `point TAG x y` in a bench log, in the order printed."""
+def read_rows(path, tag, columns):
+    """Rows of `columns` numbers from the lines `point TAG ...` in a bench log, in the order printed.
+
+    Lines of other tags may carry any number of fields, so a bench can print several kinds of point."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
@@ -26,16 +28,24 @@ def read_points(path, tag):
             raise MeasureError(f"{path}:{number}: unreadable point line: {line.strip()!r}")
         if match[1] != tag:
             continue
+        words = match[2].split()
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} values, not {columns}, in {line.strip()!r}")
         try:
-            x, y = float(match[2]), float(match[3])
+            values = tuple(float(word) for word in words)
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not (math.isfinite(x) and math.isfinite(y)):
+        if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: not finite in {line.strip()!r}")
-        rows.append((x, y))
+        rows.append(values)
     if not rows:
         raise MeasureError(f"{path}: no '{tag}' points")
     return rows
+
+
+def read_points(path, tag):
+    """Rows (x, y) of the lines `point TAG x y` in a bench log, in the order printed."""
+    return read_rows(path, tag, 2)
 
 
 def read_table(path, columns):
