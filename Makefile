@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all law test test-measure signoff crossings clean layout layout-plot
+.PHONY: all law plots test test-measure signoff crossings clean layout layout-plot
 
 all: law
 
@@ -15,6 +15,19 @@ $(VENV)/ready: requirements.txt
 law: $(VENV)/ready
 	signoff sim signoff/rssi.toml law --corner tt --samples 0
 	python3 -m measure.plot build/signoff/rssi.sim.law/spec/law/tt/run.log doc/plots/law_tt.png
+
+# the datasheet's plots and tables; the step and input_noise benches may come from other runs
+RUN ?= build/signoff/rssi
+RUN_LABEL ?=
+STEP_RUN ?= $(RUN)
+STEP_LABEL ?=
+NOISE_RUN ?= $(RUN)
+NOISE_LABEL ?=
+
+plots: $(VENV)/ready
+	PYTHONPATH=$(CURDIR) python3 doc/plots/datasheet.py --run "$(RUN)" --label "$(RUN_LABEL)" \
+		--step-run "$(STEP_RUN)" --step-label "$(STEP_LABEL)" \
+		--noise-run "$(NOISE_RUN)" --noise-label "$(NOISE_LABEL)" --out doc/plots
 
 test: test-measure signoff
 

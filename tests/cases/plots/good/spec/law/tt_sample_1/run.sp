@@ -1,0 +1,3 @@
+test deck
+xdut vdd 0 inp inn ibias out rssi
+.end
