@@ -1,0 +1,207 @@
+weyr-logamp datasheet
+=====================
+
+weyr-logamp is a received-signal-strength indicator for a 10.7 MHz IF strip, built on SKY130 for a 1.8 V supply. It is a successive-detection logarithmic amplifier. Its output voltage rises linearly with the input level in dB over 60 dB from 100 uV rms, with offsets untrimmed, and drives the 10 pF sampling capacitor of an ADC. The circuit uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 devices and needs no trimming, clock or logic.
+
+Five identical limiting cells amplify the input. Six full-wave rectifiers, one on the coupled input and one after each cell, sum their output currents on one wire (``isum``). A gm-C loop nulls the chain's offset at the last tap. A replica servo holds the gain of every cell to the ratio of two resistor strings, and a slope reference sets the rectifiers' currents so that the slope follows no resistor corner. The summed current is folded into a two-pole RC filter and buffered by a source follower.
+
+Block diagram
+-------------
+
+::
+
+               Cc  +------+   +------+   +------+   +------+   +------+
+    inp/inn --||-+-| cell1|-t1| cell2|-t2| cell3|-t3| cell4|-t4| cell5|-t5--+
+    (1 kohm)     | +------+ | +------+ | +------+ | +------+ | +------+  |  |
+     Rb to vcm   |   ^corr  |          |          |          |           |  |
+               det0  |     det1       det2       det3       det4        det5 |
+                 |   +------------------ offset_loop <-----------------------+
+                 +-----+----------+----------+----------+----------+----+
+                       isum (one wire) -> out_filter -> out (10 pF ADC)
+    ibias (10 uA) -> bias: replica gain servo, slope reference, mirrors, vcm
+
+A cell and the rectifier on its output form a ``stage``, the unit that is drawn. The top level is the subcircuit ``rssi`` in ip/rssi.spice.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - input
+     - differential IF input, AC coupled on chip by 10.4 pF a side and biased through 3 Mohm a side to ``vcm``
+   * - ibias
+     - input
+     - bias current, 10 uA sunk from vdd by this pin
+   * - out
+     - output
+     - reading, about 0.28 V with no signal at tt, rising by the slope below, for a 10 pF load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - condition
+     - value
+     - note
+   * - supply vdd
+     - 1.62 to 1.98 V
+     -
+   * - temperature
+     - -40 to 85 C
+     -
+   * - IBIAS
+     - 10 uA
+     - sunk from vdd into ``ibias``
+   * - source
+     - 1 kohm differential
+     - 500 ohm a side, AC coupled on chip
+   * - carrier
+     - 10.7 MHz
+     - level given as the source EMF in V rms, differential
+   * - load on out
+     - 10 pF
+     - ADC sampling capacitor
+
+IBIAS sets the bias block's mirrors, the offset loop's currents and the follower's current, but neither the cell gain nor the slope to first order. The cell gain is the ratio of two resistor strings that carry the same 1 uA copy of IBIAS, so IBIAS moves only the replica's input level. The slope is set by V_REF, the gate-source voltage of a diode-connected nfet_01v8 near its zero-TC density, and that diode is fed by a 5 uA copy of IBIAS. Near this density V_GS moves about 0.19 V for each factor of e in current, so an IBIAS error of 5 % moves V_REF, and with it the slope, by about 1 %. The servo's tail current is capped by a copy of IBIAS a little above its need at ff_hot, so an IBIAS well below 10 uA starves the cells at the fast, hot corners and lowers the gain and the range. No bench runs the chain at another IBIAS, and these statements come from the circuit's equations.
+
+Electrical characteristics
+--------------------------
+
+The table holds the figures of the sign-off run named below, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Min and max are taken over every corner and mismatch sample of the row. Typical is the value at tt, or the mean of its samples where the row draws mismatch. The column netlist says what was simulated. "chain, stage extracted" is the whole IP with the drawn stage's extraction (capacitance only) in all five stages and the other blocks as schematics, "stage extracted" is the extracted stage with the bias block as schematic, "schematic" is a block bench on schematics, and "model" is the Python model of the chain. Rows marked "from the model bench, not yet run" have no figure yet. |table source|
+
+.. include:: plots/characteristics.rst
+
+Reading against input level
+---------------------------
+
+.. figure:: plots/law_corners.png
+
+   Reading (top) and its error against each run's own least-squares line from 100 uV to 100 mV rms (bottom). The dashed lines are the specification's 1 dB. |law source|
+
+.. figure:: plots/slope_temperature.png
+
+   Slope of each law run's best-fit line against the corner's temperature. Filled markers are the locked corners, open ones the two crossings. The dashed lines are the specification's 4.8 and 7.2 mV/dB. |slope source|
+
+Theory of the law
+-----------------
+
+Successive detection
+   The input and the five taps t1 to t5 each drive a rectifier. A tap's carrier amplitude is the input's times G^n, where G is the stage gain at 10.7 MHz. As the input rises, each rectifier in turn passes from its square law to full saturation, starting at t5 and moving toward the input, and every rectifier that saturates adds the same current step ΔI_D to ``isum``. The steps are one stage gain apart in input level, so the mean output grows by one step per G in dB, which is a logarithmic law.
+
+Slope
+   The rectifier's full-scale step is ΔI_D = I_T (k - 1)/(k + 1) with k = 4 and I_T the tail current of each of its two pairs. The fold carries half of the summed current into R_F, so one detector moves out by ΔI_D R_F / 2, and the slope is
+
+   .. math::
+
+      S = \frac{\Delta I_D \, R_F / 2}{G_{dB}} = \frac{k - 1}{k + 1} \cdot \frac{7\,V_{REF}}{46.8\,R_U} \cdot \frac{2 R_U}{2} \cdot \frac{1}{G_{dB}} = 0.090 \, \frac{V_{REF}}{G_{dB}}
+
+   with R_F = 2 R_U and seven tail units of V_REF/(46.8 R_U) a pair. R_U cancels. With V_REF at 0.954 V one detector's step is 86 mV in this ideal form. At tt the ``out_filter_dc`` bench reads a step of 79.4 mV, and the ``nbw`` bench a gain of 67.6 dB to t5, which is 13.5 dB a stage. Their ratio, 5.9 mV/dB, lies just above the 5.57 to 5.75 mV/dB fitted to the law at tt.
+
+Square law and no dead zone
+   Each rectifier is two cross-coupled unbalanced NMOS pairs of width ratio k. The small device of one pair has its gate on ``inn``, that of the other on ``inp``, and their drains sum. Near weak inversion the summed current at a differential input v is
+
+   .. math::
+
+      i(v) = I_T \left[ \frac{1}{1 + k\,e^{v/nU_T}} + \frac{1}{1 + k\,e^{-v/nU_T}} \right]
+           \approx \frac{2 I_T}{k + 1} + I_T \frac{k (k - 1)}{(k + 1)^3} \left(\frac{v}{n U_T}\right)^2
+
+   The terms odd in v cancel, and the first even term is the square. The mean current of a small carrier therefore grows with its power from zero amplitude, with no threshold to cross, so there is no dead zone at weak signal. At large amplitude one pair's small device takes all of its tail and the other none, which gives the full-scale step of (k - 1)/(k + 1) I_T. The ``fwr_law`` bench reads half of that step at 95 to 122 mV rms over the corners.
+
+Pedestal and intercept
+   With no signal every rectifier passes 2 I_T/(k + 1), so the six together pass 2.4 I_T. This idle current (the pedestal) is kept, and together with the follower's V_GS replica it sets out's no-signal level of 0.24 to 0.31 V over the corners. The best-fit line meets the no-signal level at 18 to 29 uV of input over the corners and samples, which is the no-signal reading from offsets. The intercept is the input level at which the best-fit line would reach 0 V, -148.3 to -134.2 dBV in the run above. It is a property of the fit and lies far under the range.
+
+Ripple between taps
+   The sum of S-shaped detector laws one stage gain apart is a line with a periodic deviation whose period is G in dB (13.5 dB). Its size is set by the width of the rectifier's transition against the tap spacing. The error plot shows it as a periodic error of a few tenths of a dB, and it is what leaves the narrow conformance row (300 uV to 30 mV) at 0.53 dB against its 0.5 dB stretch goal. At the bottom of the range the law bends toward the pedestal, which gives the largest error, at 100 uV.
+
+Step response and noise
+-----------------------
+
+.. figure:: plots/step_tt.png
+
+   Out after 40 dB steps of input level at 2.5 us, up (left) and down (right). Before 2.5 us out rises from its no-signal level to the first level. |step source|
+
+The filter's two real poles together give -90 degrees near 1.3 MHz at tt. Out settles to within 1 dB of its final value in 0.44 to 0.80 us over the corners. After a lasting strong signal, a step down settles in at most 1.6 us (row ``settling_after_history``), because the offset loop must first release the offset that the strong signal stored (see below).
+
+.. figure:: plots/noise_tt.png
+
+   Output noise density of the chain at t5 (differential), source and bias resistors included, chain at rest. |noise source|
+
+The density at t5 has a broad peak near 0.5 MHz, just above the offset loop's corner, stays within a factor of two up to 10 MHz and falls steeply above the cells' poles. Referred to the 10.7 MHz gain it integrates to 38.9 uV at tt.
+
+Offset loop
+-----------
+
+An OTA senses t5, degenerated so that it stays linear over the limited swing, and integrates into an nfet gate capacitor. Its output drives a degenerated correction pair whose drain currents flow into cell 1's output nodes, so the loop corrects the offsets of cells 1 to 5 and leaves the input's coupling alone. The correction pair's reference reaches it through a filter of about 2 kHz to vss, which keeps supply ripple out of t1 (row ``supply_rejection``). The loop turns the chain into a high-pass whose corner is the loop's crossing,
+
+.. math::
+
+   f_{HP} \approx \frac{A^4 \, g_{mc} R_L \, G_m}{2 \pi C_I}
+
+with A the cell gain, g_mc the correction pair's transconductance, R_L the cell load, G_m the OTA's and C_I the integrating gate capacitance. Because R_L = A/g_m1 at a held gain, the corner grows as A^5. A 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz for margin. The run reads a corner of 0.24 to 0.38 MHz and 65.7 to 76.6 degrees of phase margin. The coupling capacitors and the 3 Mohm bias resistors set a corner far under the loop's. Under a strong signal the loop balances the OTA's own offset through the duty cycle of the limited t5, and stores an input offset that a later step down must remove. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers within the settling row.
+
+Gain servo
+----------
+
+A replica cell of the cells' device sizes, current density and split loads is driven by an input of I_x R_a, with I_x a 1 uA copy of IBIAS and R_a five resistor units (about 14 mV). An OTA compares the replica's output difference with I_x R_b over 26 units of the same resistor and moves the replica's tail until the two match. The cells' tails copy the replica's tail gate through an RC filter that keeps the cells' kick at twice the carrier out of the replica. Every cell's gain is then
+
+.. math::
+
+   A = \frac{R_b}{R_a} = \frac{26}{5} = 5.2
+
+at low frequency, with its output resistance inside the loop. The drawn stage biased by the servo reads 5.07 to 5.30 over eight mismatch samples at tt. The servo's tail current is capped by a copy of IBIAS, so that the servo has no second stable state with its tail gate at the rail, and the ``startup`` bench reads a gain of 5.18 to 5.26 after 1 us and 100 us supply ramps. The servo keeps 73.4 to 84.8 degrees of phase margin.
+
+Slope reference
+---------------
+
+An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. V_REF seen by twelve tail units stays within 0.948 to 0.954 V over the five corners, and its spread over eight mismatch samples at tt is reported by its own row. The reference loop keeps at least 68 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
+
+Layout
+------
+
+.. figure:: plots/stage_layout.png
+
+   The drawn stage (limiting cell and its rectifier), from ``make layout-plot``.
+
+The stage measures 58.3 x 137.1 um (8046 um^2 by signoff's count) and carries 335 fF of extracted wiring. The input pair is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
+
+Known limits
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - row
+     - status
+     - note
+   * - input_noise (project row, 42 uV)
+     - missed
+     - 42.1 uV at ff_hot and 46.1 uV at ff_hot_lv_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
+   * - conformance_narrow (stretch)
+     - missed
+     - 0.53 dB against 0.5 dB at tt, from the ripple between taps.
+   * - floor, model_conformance, model_agreement
+     - not run
+     - The model bench is not built. The model's no-signal reading is to be compared with the transistor estimate ``floor_noise`` (33.5 to 46.7 uV).
+   * - distance_error (stretch)
+     - not run
+     - Needs the model.
+
+The specification's no-signal row ``floor`` is judged on the model. The ``floor_noise`` row is an estimate on transistors, because ngspice's devices are silent in a transient: the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there.
+
+.. include:: plots/sources.rst
