@@ -163,3 +163,6 @@ Planted rectifier fault missed after the stage was drawn
 
 Stage noise bench biased by a table
    The first noise bench of the drawn stage set its tail current from a table of the servo's currents, picked by the corner's supply voltage, which went stale whenever the cell changed. Listing the bias block as an undrawn cell of ``signoff/stage.toml`` failed that configuration's noise row, because the block has no layout. The bench now includes ip/bias.spice and biases both stages from an instance of it, so the tails follow the servo at every corner.
+
+Point lines of several shapes in one log
+   The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.

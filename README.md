@@ -90,6 +90,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | command | what it does |
 |---|---|
 | `make` | makes a Python environment in build/venv, simulates the law at tt and writes doc/plots/law_tt.png (reading and conformance error against input level) |
+| `make plots` | writes the datasheet's plots and its table of characteristics (doc/plots/) from a sign-off run folder, `RUN=build/signoff/rssi` by default; `STEP_RUN` and `NOISE_RUN` take the step and input_noise benches from other runs, and `RUN_LABEL`, `STEP_LABEL` and `NOISE_LABEL` name the runs in the captions |
 | `make test` | runs the measurement tests (pytest), builds the layout, and runs `signoff run signoff/rssi.toml` and `signoff run signoff/stage.toml`, whole |
 
 The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`, which the machine image provides. `signoff` builds nothing. It runs the benches at each corner and holds each figure to the specification, and for the drawn stage it also runs DRC, LVS and the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -155,4 +156,4 @@ The cell has no load capacitors: the next pair's gates and the wiring set its po
 | signoff/ | sign-off configurations, the locked limits, and the list of open items |
 | tests/ | tests of the measurement scripts, and planted faults in tests/faults/ |
 | sweeps/ | configurations run outside CI by make targets |
-| doc/ | design review table, design notes, crossing results, plots |
+| doc/ | datasheet, design review table, design notes, crossing results, plots and the script that makes the datasheet's plots |
