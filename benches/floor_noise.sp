@@ -46,8 +46,8 @@ foreach lvl 1e-4 1e-3 1e-2 1e-1
   alterparam level = $lvl
   alterparam sigma = 0
   reset
-  tran 1n 3u
-  meas tran reading avg v(out) from=2.252336u to=3u
+  tran 1n 2.25u
+  meas tran reading avg v(out) from=1.504673u to=2.25u
   echo "point floor $lvl $&reading"
   destroy
 end

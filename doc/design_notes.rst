@@ -165,7 +165,7 @@ Stage noise bench biased by a table
    The first noise bench of the drawn stage set its tail current from a table of the servo's currents, picked by the corner's supply voltage, which went stale whenever the cell changed. Listing the bias block as an undrawn cell of ``signoff/stage.toml`` failed that configuration's noise row, because the block has no layout. The bench now includes ip/bias.spice and biases both stages from an instance of it, so the tails follow the servo at every corner.
 
 Law runs over the time aimed at for CI
-   Each of the law bench's 33 levels was a 3 us transient from the rest point, read over the last eight periods, and the 13 law runs took 45 % of CI. A run of five levels at ff_hot_lv_res_high, where the offset loop's corner is lowest, moved by at most 0.015 mV when it stopped at 2.25 us (read from 1.50 us) and by 0.5 mV when it stopped at 1.75 us, so the law and the floor bench now stop at 2.25 us. The floor bench reads its no-signal point from the operating point, which is that case's steady state. Its two samples at ff_hot_lv_res_high read 27.05 and 27.27 uV, against 27.06 and 27.28 uV before. The func and ripple benches stop at 2.25 us as well, and func reads its no-signal point from the operating point too. At ff_hot_lv_res_high func read 102.16 mV a decade against 102.14 mV before, with out_low and out_top unchanged, and ripple at ss_cold_res_low read 0.050 dB against 0.049 dB. A maximum time step of 2 ns saved 20 % but moved readings by up to 0.1 mV, and KLU was no faster, so neither was kept.
+   Each of the law bench's 33 levels was a 3 us transient from the rest point, read over the last eight periods, and the 13 law runs took 45 % of CI. A run of five levels at ff_hot_lv_res_high, where the offset loop's corner is lowest, moved by at most 0.015 mV when it stopped at 2.25 us (read from 1.50 us) and by 0.5 mV when it stopped at 1.75 us, so the law and the floor bench now stop at 2.25 us. The floor bench reads its no-signal point from the operating point, which is that case's steady state. Its two samples at ff_hot_lv_res_high read 27.05 and 27.27 uV, against 27.06 and 27.28 uV before. The func and ripple benches stop at 2.25 us as well, and func reads its no-signal point from the operating point too. At ff_hot_lv_res_high func read 102.16 mV a decade against 102.14 mV before, with out_low and out_top unchanged, and ripple at ss_cold_res_low read 0.050 dB against 0.049 dB. The noiseless levels of the floor_noise bench stop at 2.25 us too, and its reading at tt moved from 40.15 to 40.14 uV. A maximum time step of 2 ns saved 20 % but moved readings by up to 0.1 mV, and KLU was no faster, so neither was kept.
 
 Point lines of several shapes in one log
    The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.
