@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all law plots test test-measure signoff crossings clean layout layout-plot
+.PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
+	records records-parameters records-law records-fading records-overload records-distance
 
 all: law
 
@@ -49,3 +50,28 @@ clean:
 
 crossings: $(VENV)/ready layout
 	signoff run sweeps/crossings.toml
+
+RECORD_CORNERS := tt ss_cold ff_hot ss_cold_res_low ff_hot_lv_res_high
+OVERLOAD_CORNERS := tt ss_cold ff_hot
+
+records: records-law records-fading records-overload records-distance
+
+records-parameters: $(VENV)/ready layout
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim signoff/rssi.toml model_floor --corner $$corner --samples 0 --out build/records/$$corner || exit 1; \
+	done
+
+records-law: records-parameters
+	python3 -m model.records law $(RECORD_CORNERS)
+
+records-fading: records-parameters
+	python3 -m model.records fading $(RECORD_CORNERS)
+
+# about 7 minutes a corner, two at once
+records-overload: $(VENV)/ready layout
+	printf '%s\n' $(OVERLOAD_CORNERS) | xargs -P 2 -I CORNER \
+		signoff sim sweeps/records.toml overload --corner CORNER --out build/records/overload_CORNER
+	python3 -m model.records overload $(OVERLOAD_CORNERS)
+
+records-distance: records-law
+	python3 -m model.records distance
