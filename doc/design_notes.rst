@@ -163,3 +163,20 @@ Planted rectifier fault missed after the stage was drawn
 
 Stage noise bench biased by a table
    The first noise bench of the drawn stage set its tail current from a table of the servo's currents, picked by the corner's supply voltage, which went stale whenever the cell changed. Listing the bias block as an undrawn cell of ``signoff/stage.toml`` failed that configuration's noise row, because the block has no layout. The bench now includes ip/bias.spice and biases both stages from an instance of it, so the tails follow the servo at every corner.
+
+Model block simulations
+-----------------------
+
+The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. It gives the taps at rest, the response from the source to each tap and the noise at each tap. ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest.
+
+Every DC point needed gmin stepping
+   With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
+
+Noise analysis with a save list
+   ``.noise`` with an active ``save`` list stops with "no data saved for Noise analysis" and prints no spectrum, so no deck that runs ``.noise`` sets one.
+
+Six digits from echo
+   ngspice's ``echo`` of a vector keeps six significant digits, which leaves 10 uV steps in a tap voltage near 1.5 V. The chain deck prints each offset as a difference computed in the simulator.
+
+Filter poles
+   The filter's response from the sum current to out is not two real poles. A second-order fit gives 1.28 MHz and Q = 0.72 at tt, and ``out_filter_ac`` reads 1.03 MHz at -3 dB and 1.25 MHz at -90 degrees. A fit held to two real poles therefore lands on a double pole (1.40 MHz at tt). The parameter set carries both the real pair and the second-order fit.
