@@ -172,3 +172,20 @@ Law runs over the time aimed at for CI
 
 Point lines of several shapes in one log
    The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.
+
+Model block simulations
+-----------------------
+
+The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. It gives the taps at rest, the response from the source to each tap and the noise at each tap. ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest.
+
+Every DC point needed gmin stepping
+   With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
+
+Noise analysis with a save list
+   ``.noise`` with an active ``save`` list stops with "no data saved for Noise analysis" and prints no spectrum, so no deck that runs ``.noise`` sets one.
+
+Six digits from echo
+   ngspice's ``echo`` of a vector keeps six significant digits, which leaves 10 uV steps in a tap voltage near 1.5 V. The chain deck prints each offset as a difference computed in the simulator.
+
+Filter poles
+   The filter's response from the sum current to out is not two real poles. A second-order fit gives 1.28 MHz and Q = 0.72 at tt, and ``out_filter_ac`` reads 1.03 MHz at -3 dB and 1.25 MHz at -90 degrees. A fit held to two real poles therefore lands on a double pole (1.40 MHz at tt). The parameter set carries both the real pair and the second-order fit.
