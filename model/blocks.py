@@ -323,13 +323,28 @@ def as_plain(value):
     return value
 
 
+def nominal_header(folder, header):
+    """The corner's header with mismatch switched off.
+
+    A lone block instance draws its own mismatch, not that of the chain's sample, so the blocks
+    are simulated at the corner without mismatch, biased from the sample's own bias nets. The
+    sample enters through the chain: its rest point, its taps' gains and its noise."""
+    text = pathlib.Path(header).read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=[01]\s*$", text, flags=re.M):
+        raise SimulationError(f"{header}: no '.param MC_MM_SWITCH' line to switch mismatch off")
+    nominal = pathlib.Path(folder) / "header_nominal.spice"
+    nominal.write_text(re.sub(r"^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text, flags=re.M))
+    return nominal
+
+
 def simulate_blocks(folder, header, netlist):
     """Simulate every block parameter into folder and return the set, also written to folder/blocks.json."""
     folder = pathlib.Path(folder)
     text = run_ngspice(folder, "chain", chain_deck(header, netlist))
     chain, bench = read_chain(text, folder / "chain.log")
-    cell = read_cell(run_ngspice(folder, "cell", cell_deck(header, netlist, bench)), folder / "cell.log")
-    text = run_ngspice(folder, "blocks", blocks_deck(header, netlist, bench))
+    nominal = nominal_header(folder, header)
+    cell = read_cell(run_ngspice(folder, "cell", cell_deck(nominal, netlist, bench)), folder / "cell.log")
+    text = run_ngspice(folder, "blocks", blocks_deck(nominal, netlist, bench))
     parameters = {"corner": corner_from_environment(), "carrier_hz": CARRIER_HZ}
     parameters.update(chain)
     parameters["cell"] = cell

@@ -1,0 +1,337 @@
+"""The successive-detection chain as equations, with parameters from block simulations.
+
+A cell is its odd DC transfer T followed by one pole, so that a limited cell shares its swing
+between signal and noise as the transistors do. The reading is the filter's DC transfer of the
+summed detector means, each detector being its even DC law applied to its tap's waveform.
+"""
+
+import json
+import math
+import pathlib
+
+import numpy
+
+
+class ModelError(Exception):
+    pass
+
+
+SAMPLES_PER_PERIOD = 64
+NOISE_PERIODS = 2048
+BALANCE_STEPS = 60
+REQUIRED = {
+    "carrier_hz": None,
+    "chain": ["tap_offset_v", "isum_v", "out_v"],
+    "chain_ac": ["freq_hz", "tap_gain"],
+    "noise": ["freq_hz", "tap_density_v"],
+    "cell": ["input_v", "output_v", "gain", "carrier_gain"],
+    "detector": ["input", "tap", "carrier"],
+    "filter": ["current_a", "out_v", "poles_hz"],
+}
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter set")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: unreadable parameter set ({error})") from None
+    return parameters
+
+
+def check(parameters):
+    for group, keys in REQUIRED.items():
+        if group not in parameters:
+            raise ModelError(f"parameter set has no '{group}'")
+        for key in keys or []:
+            if key not in parameters[group]:
+                raise ModelError(f"parameter set has no '{group}.{key}'")
+
+
+def table(xs, ys, name):
+    xs = numpy.asarray(xs, dtype=float)
+    ys = numpy.asarray(ys, dtype=float)
+    if xs.ndim != 1 or xs.shape != ys.shape or len(xs) < 3:
+        raise ModelError(f"{name}: needs three or more (x, y) pairs of equal count")
+    if not (numpy.all(numpy.isfinite(xs)) and numpy.all(numpy.isfinite(ys))):
+        raise ModelError(f"{name}: not finite")
+    order = numpy.argsort(xs)
+    xs, ys = xs[order], ys[order]
+    if numpy.any(numpy.diff(xs) <= 0):
+        raise ModelError(f"{name}: repeated x")
+    return xs, ys
+
+
+def odd_part(xs, ys):
+    """T(v) = (f(v) - f(-v)) / 2 on a grid symmetric about zero, which drops the block's own offset."""
+    span = min(-xs[0], xs[-1])
+    grid = numpy.linspace(-span, span, 2 * len(xs) + 1)
+    values = numpy.interp(grid, xs, ys)
+    return grid, (values - values[::-1]) / 2
+
+
+def even_part(xs, ys):
+    """I(v) = (f(v) + f(-v)) / 2 as a table over v^2, in which a square law interpolates exactly."""
+    span = min(-xs[0], xs[-1])
+    grid = numpy.linspace(0, span, len(xs))
+    values = (numpy.interp(grid, xs, ys) + numpy.interp(-grid, xs, ys)) / 2
+    return grid ** 2, values
+
+
+def detector_mean(law, wave):
+    squares, currents = law
+    return numpy.interp(numpy.square(wave), squares, currents).mean()
+
+
+def single_pole_hz(gain, carrier_gain, carrier_hz):
+    """Pole of A0 / (1 + j f / fp) that gives |A(carrier)| = carrier_gain."""
+    if gain <= 0 or carrier_gain <= 0:
+        raise ModelError("a cell gain must be positive")
+    ratio = gain / carrier_gain
+    if ratio <= 1:
+        return math.inf
+    return carrier_hz / math.sqrt(ratio ** 2 - 1)
+
+
+def shaped_noise(density, frequencies, count, sample_rate, seed):
+    """A seeded Gaussian record whose one-sided density (V/rtHz) follows density(frequencies)."""
+    generator = numpy.random.default_rng(seed)
+    white = numpy.fft.rfft(generator.standard_normal(count))
+    bins = numpy.fft.rfftfreq(count, 1 / sample_rate)
+    shape = numpy.interp(bins, frequencies, density, left=density[0], right=0.0)
+    shape[0] = 0.0
+    return numpy.fft.irfft(white * shape * math.sqrt(sample_rate / 2), count)
+
+
+class Chain:
+    def __init__(self, parameters):
+        check(parameters)
+        self.parameters = parameters
+        self.carrier_hz = float(parameters["carrier_hz"])
+        chain = parameters["chain"]
+        self.tap_offset = numpy.asarray(chain["tap_offset_v"], dtype=float)
+        if len(self.tap_offset) != 6:
+            raise ModelError("chain.tap_offset_v needs six taps, t0 to t5")
+
+        # cell: odd transfer, gain and pole
+        cell = parameters["cell"]
+        self.cell_in, self.cell_out = odd_part(*table(cell["input_v"], cell["output_v"], "cell"))
+        self.cell_gain = float(cell["gain"])
+        self.cell_pole_hz = single_pole_hz(self.cell_gain, float(cell["carrier_gain"]), self.carrier_hz)
+
+        # detectors: even laws at the input's and the taps' common mode
+        detector = parameters["detector"]
+        self.input_law = even_part(*table(detector["input"]["input_v"], detector["input"]["current_a"], "detector.input"))
+        self.tap_law = even_part(*table(detector["tap"]["input_v"], detector["tap"]["current_a"], "detector.tap"))
+        carrier = detector["carrier"]
+        self.carrier_peak, self.carrier_current = table(carrier["peak_v"], carrier["current_a"], "detector.carrier")
+
+        # filter: DC transfer and its two poles
+        filter_ = parameters["filter"]
+        self.filter_current, self.filter_out = table(filter_["current_a"], filter_["out_v"], "filter")
+        self.filter_poles_hz = [float(pole) for pole in filter_["poles_hz"]]
+        if len(self.filter_poles_hz) != 2 or min(self.filter_poles_hz) <= 0:
+            raise ModelError("filter.poles_hz needs two positive poles")
+
+        # input coupling, and each cell's gain and phase at the carrier from the chain's own .ac
+        ac = parameters["chain_ac"]
+        frequencies = numpy.asarray(ac["freq_hz"], dtype=float)
+        gains = numpy.asarray(ac["tap_gain"], dtype=float)
+        phases = numpy.unwrap(numpy.radians(numpy.asarray(ac.get("tap_phase_deg", []), dtype=float)), axis=1) \
+            if "tap_phase_deg" in ac else None
+        if gains.shape != (6, len(frequencies)) or phases is None or phases.shape != gains.shape:
+            raise ModelError("chain_ac needs the gain and phase of six taps on the frequency grid")
+        at_carrier = numpy.array([numpy.interp(self.carrier_hz, frequencies, tap) for tap in gains])
+        phase_at_carrier = numpy.array([numpy.interp(self.carrier_hz, frequencies, tap) for tap in phases])
+        self.input_gain = at_carrier[0]
+        self.stage_carrier_gain = at_carrier[1:] / at_carrier[:-1]
+        self.stage_carrier_phase = numpy.diff(phase_at_carrier)
+
+        # The offset loop closes around t1 to t5, and at the carrier its small residual gain lifts the
+        # chain's t1/t0 by a few percent at rest. A limited t5 opens that path, so cell 1 takes the
+        # carrier gain and phase of the lone loaded cell instead.
+        self.stage_carrier_gain[0] = float(cell["carrier_gain"])
+        self.stage_carrier_phase[0] = math.radians(float(cell.get("carrier_phase_deg", math.nan)))
+        if not numpy.all(numpy.isfinite(self.stage_carrier_phase)):
+            raise ModelError("cell.carrier_phase_deg is missing or not finite")
+
+        # Each cell is its transfer on a scaled input, then one pole. The pole comes from the phase at
+        # the carrier. The cell loses a little more gain there than that pole explains, and the scale
+        # takes it, so the limited swing stays that of the DC transfer.
+        self.stage_pole_hz = []
+        self.input_scale = numpy.ones(5)
+        slope = self.small_signal_gain(0.0)
+        for index in range(5):
+            lag = -self.stage_carrier_phase[index]
+            pole = self.carrier_hz / math.tan(lag) if 0 < lag < math.pi / 2 else math.inf
+            self.stage_pole_hz.append(pole)
+            mid_band = self.stage_carrier_gain[index] * math.sqrt(1 + (self.carrier_hz / pole) ** 2)
+            self.input_scale[index] = mid_band / slope
+
+        # each cell's input offset, so that the rest point is the chain's
+        self.cell_offset = numpy.zeros(5)
+        self.correction_rest = self.tap_offset[1] - self.transfer(self.input_scale[0] * self.tap_offset[0])
+        for index in range(2, 6):
+            inverse = numpy.interp(self.tap_offset[index], self.cell_out, self.cell_in) / self.input_scale[index - 1]
+            self.cell_offset[index - 1] = inverse - self.tap_offset[index - 1]
+
+        # input-referred noise, so that the small-signal noise at t5 is .noise's
+        noise = parameters["noise"]
+        self.noise_freq = numpy.asarray(noise["freq_hz"], dtype=float)
+        densities = numpy.asarray(noise["tap_density_v"], dtype=float)
+        if densities.shape != (6, len(self.noise_freq)):
+            raise ModelError("noise.tap_density_v needs six taps on the frequency grid")
+        self.tap_density = densities
+        self.input_density = densities[5] / numpy.abs(self.linear_response(self.noise_freq, 0, 5))
+
+        # pedestal: the model's rest reading is the chain's operating point
+        self.pedestal_offset = 0.0
+        rest_current = self.detector_currents(self.rest_taps(), carrier_peaks=numpy.zeros(6)).sum()
+        wanted = numpy.interp(float(chain["out_v"]), self.filter_out, self.filter_current)
+        self.pedestal_offset = wanted - rest_current
+
+    # cell
+
+    def transfer(self, volts):
+        return numpy.interp(volts, self.cell_in, self.cell_out)
+
+    def small_signal_gain(self, volts, step=1e-4):
+        return float((self.transfer(volts + step) - self.transfer(volts - step)) / (2 * step))
+
+    def pole(self, index, frequencies):
+        pole = self.stage_pole_hz[index]
+        if math.isinf(pole):
+            return numpy.ones_like(frequencies, dtype=complex)
+        return 1 / (1 + 1j * frequencies / pole)
+
+    def linear_response(self, frequencies, first, last):
+        """Small-signal gain of the model from tap `first` to tap `last`, at the rest point."""
+        response = numpy.ones_like(frequencies, dtype=complex)
+        for index in range(first, last):
+            operating = self.input_scale[index] * (self.tap_offset[index] + self.cell_offset[index])
+            response = response * self.input_scale[index] * self.small_signal_gain(operating) * self.pole(index, frequencies)
+        return response
+
+    def propagate(self, input_wave, sample_rate, correction):
+        """Tap waveforms t0 to t5 for a periodic record at t0."""
+        frequencies = numpy.fft.rfftfreq(len(input_wave), 1 / sample_rate)
+        taps = [input_wave]
+        for index in range(5):
+            limited = self.transfer(self.input_scale[index] * (taps[-1] + self.cell_offset[index]))
+            wave = numpy.fft.irfft(numpy.fft.rfft(limited) * self.pole(index, frequencies), len(input_wave))
+            if index == 0:
+                wave = wave + correction
+            taps.append(wave)
+        return taps
+
+    def rest_taps(self):
+        return [numpy.array([offset]) for offset in self.tap_offset]
+
+    # detectors and reading
+
+    def carrier_ratio(self, peak):
+        """Mean detector step at the carrier over the step that the DC law gives for the same sine.
+
+        Below a fiftieth of the carrier sweep's largest step the averaged currents carry more
+        numerical noise than signal, so the ratio of the smallest reliable peak is held there."""
+        steps = self.carrier_current - self.carrier_current[0]
+        reliable = numpy.nonzero(steps >= steps.max() / 50)[0]
+        if len(reliable) == 0:
+            raise ModelError("the detector's carrier law has no step")
+        peak = min(max(peak, self.carrier_peak[reliable[0]]), self.carrier_peak[-1])
+        phase = numpy.linspace(0, 2 * math.pi, 256, endpoint=False)
+        rest = numpy.interp(0.0, *self.tap_law)
+        static = detector_mean(self.tap_law, peak * numpy.sin(phase)) - rest
+        measured = numpy.interp(peak, self.carrier_peak, steps)
+        if static <= 0:
+            raise ModelError(f"the detector's DC law has no step at {peak:g} V peak")
+        return measured / static
+
+    def detector_currents(self, taps, carrier_peaks):
+        currents = []
+        for index, wave in enumerate(taps):
+            law = self.input_law if index == 0 else self.tap_law
+            rest = numpy.interp(0.0, *law)
+            mean = detector_mean(law, wave)
+            currents.append(rest + (mean - rest) * self.carrier_ratio(carrier_peaks[index]))
+        return numpy.array(currents)
+
+    def balanced_taps(self, input_wave, sample_rate):
+        """Taps with the offset loop's correction set so that t5's mean is its rest value."""
+        target = self.tap_offset[5]
+        error_at = lambda correction: self.propagate(input_wave, sample_rate, correction)[5].mean() - target
+        low, high = self.correction_rest - 0.05, self.correction_rest + 0.05
+        low_error, high_error = error_at(low), error_at(high)
+        if low_error * high_error > 0:
+            raise ModelError("the offset loop cannot balance t5 within 50 mV of its rest correction")
+
+        # regula falsi, Illinois variant
+        side = 0
+        for _ in range(BALANCE_STEPS):
+            middle = (low * high_error - high * low_error) / (high_error - low_error)
+            error = error_at(middle)
+            if abs(error) < 1e-7:
+                break
+            if (error > 0) == (high_error > 0):
+                high, high_error = middle, error
+                if side == 1:
+                    low_error /= 2
+                side = 1
+            else:
+                low, low_error = middle, error
+                if side == -1:
+                    high_error /= 2
+                side = -1
+        else:
+            raise ModelError("the offset loop's balance did not converge")
+        return self.propagate(input_wave, sample_rate, middle), middle
+
+    def carrier_wave(self, level_vrms, periods):
+        """t0 for a sine of level_vrms (source EMF, differential), before the chain's noise."""
+        sample_rate = SAMPLES_PER_PERIOD * self.carrier_hz
+        time = numpy.arange(periods * SAMPLES_PER_PERIOD) / sample_rate
+        peak = level_vrms * math.sqrt(2) * self.input_gain
+        return peak * numpy.sin(2 * math.pi * self.carrier_hz * time) + self.tap_offset[0]
+
+    def reading(self, level_vrms, noise=False, seed=1):
+        """Mean of out for a 10.7 MHz sine of level_vrms, with or without the chain's own noise."""
+        sample_rate = SAMPLES_PER_PERIOD * self.carrier_hz
+        taps, _ = self.balanced_taps(self.carrier_wave(level_vrms, 1), sample_rate)
+        peaks = [float(numpy.max(numpy.abs(tap - tap.mean()))) for tap in taps]
+        if noise:
+            count = NOISE_PERIODS * SAMPLES_PER_PERIOD
+            wave = self.carrier_wave(level_vrms, NOISE_PERIODS)
+            wave = wave + shaped_noise(self.input_density, self.noise_freq, count, sample_rate, seed)
+            taps, _ = self.balanced_taps(wave, sample_rate)
+        total = self.detector_currents(taps, peaks).sum() + self.pedestal_offset
+        return float(numpy.interp(total, self.filter_current, self.filter_out))
+
+    def tap_noise_rms(self, tap):
+        """Small-signal noise at a tap, the .noise integral."""
+        density = self.tap_density[tap]
+        return float(numpy.sqrt(numpy.trapezoid(density ** 2, self.noise_freq)))
+
+    def law(self, levels, noise=False, seed=1):
+        return [self.reading(level, noise=noise, seed=seed) for level in levels]
+
+    def ripple_db(self, level_vrms, slope_v_db):
+        """Peak ripple of out at twice the carrier as dB of input, through the filter's two poles."""
+        count = SAMPLES_PER_PERIOD
+        sample_rate = SAMPLES_PER_PERIOD * self.carrier_hz
+        taps, _ = self.balanced_taps(self.carrier_wave(level_vrms, 1), sample_rate)
+        current = numpy.zeros(count)
+        for index, tap in enumerate(taps):
+            squares, currents = self.input_law if index == 0 else self.tap_law
+            current += numpy.interp(numpy.square(tap), squares, currents)
+        spectrum = numpy.fft.rfft(current) / count * 2
+        frequencies = numpy.fft.rfftfreq(count, 1 / sample_rate)
+        transimpedance = numpy.gradient(self.filter_out, self.filter_current)
+        dc_gain = numpy.interp(current.mean() + self.pedestal_offset, self.filter_current, transimpedance)
+        poles = numpy.ones_like(frequencies, dtype=complex)
+        for pole in self.filter_poles_hz:
+            poles = poles / (1 + 1j * frequencies / pole)
+        ripple = numpy.fft.irfft(spectrum * poles * count / 2, count) * abs(dc_gain)
+        ripple = ripple - ripple.mean()
+        return float(numpy.max(numpy.abs(ripple)) / slope_v_db)

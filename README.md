@@ -101,7 +101,7 @@ While designing, one bench at one corner is run with `signoff sim signoff/rssi.t
 
 ## Benches
 
-Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The reading is out averaged over eight whole periods of the carrier after 2.25 us. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
+Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The reading is out averaged over eight whole periods of the carrier from 1.5 us, in a transient that starts at the rest point. With no signal the reading is the rest point itself, taken from the operating point. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
 
 | bench | figures | runs | seconds a run |
 |---|---|---|---|
