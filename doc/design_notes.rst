@@ -176,7 +176,7 @@ Point lines of several shapes in one log
 Model block simulations
 -----------------------
 
-The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. It gives the taps at rest, the response from the source to each tap and the noise at each tap. ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest.
+The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. It gives the taps at rest, the response from the source to each tap and the noise at each tap. ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest. These two decks run at the corner without mismatch (see Block instances under mismatch).
 
 Every DC point needed gmin stepping
    With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
@@ -189,3 +189,31 @@ Six digits from echo
 
 Filter poles
    The filter's response from the sum current to out is not two real poles. A second-order fit gives 1.28 MHz and Q = 0.72 at tt, and ``out_filter_ac`` reads 1.03 MHz at -3 dB and 1.25 MHz at -90 degrees. A fit held to two real poles therefore lands on a double pole (1.40 MHz at tt). The parameter set carries both the real pair and the second-order fit.
+
+Model of the chain
+------------------
+
+Detector law between sweep points
+   The rectifier's DC law is swept in 2.5 mV steps, and linear interpolation on that grid overstates a square law below a few millivolts by up to three times. At 1 mV rms in, the model read 3.8 mV high at tt. The even part of the law is now a table over v^2, on which a square law interpolates exactly.
+
+Carrier law at small peaks
+   Below about 10 mV peak the rectifier's mean current at the carrier moves by less than the six digits that ngspice prints, and the ratio of carrier law to DC law came out as 0.28 at 1 mV. The ratio is now taken only where the carrier step is at least a fiftieth of its largest value, and held below that. It lies between 0.988 and 1.018 at tt.
+
+Cell 1's gain at the carrier
+   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 1 mV gives 4.85 and the lone loaded cell 4.82. At rest the offset loop's small residual gain at the carrier, around t1 to t5, lifts t1. A limited t5 opens that path, so cell 1 takes the lone cell's gain and phase at the carrier. The other cells take their gains from the chain's own .ac.
+
+Block instances under mismatch
+   A lone block instance draws its own mismatch, not that of the chain's sample. With every deck under mismatch, the model's slope at tt fell from 5.52 to 5.02 and 5.07 mV/dB in two samples while the transistors read 5.57 and 5.75, and the agreement with the transistor law was 1.00 and 1.11 dB. The cell and rectifier decks now run at the corner without mismatch, biased from the sample's own bias nets, and the sample enters through the chain deck: its rest point, its taps' gains and phases and its noise.
+
+Cell pole from the gain alone
+   A single pole placed to give the cell's gain at the carrier (26.3 MHz at tt) made the limited taps too round. At 100 mV in, t3 read 0.436 V rms against 0.471 V on transistors, and the model's law fell 6 mV under the transistors' at the top. The cell's phase at the carrier (-19.5 degrees) gives a pole of 30 MHz, and the remaining 1.7 % of gain is taken as a scale on the cell's input, which keeps the limited swing of the DC transfer. Agreement at tt without mismatch went from 0.58 to 0.44 dB.
+
+Load capacitance that falls with limiting
+   The next pair's gate capacitance collapses when that pair is steered, so a pole that speeds up with limiting was tried as well, with 30 % of the tap capacitance held fixed. It brought the tap swings within 1 % of the transistors' at 1, 10 and 100 mV, but the zero crossings slowed, the rectified current fell, and the agreement did not improve (0.50 to 0.59 dB with the fixed share guessed, not simulated). It was not kept, and a time-stepped cell would also cost a noisy law about 10 times more.
+
+Model agreement
+   The largest difference between the model's conformance curve and the transistors', each against its own line, is 0.44 dB at tt without mismatch, and 0.46 and 0.61 dB at tt samples 1 and 2, against 0.5. The attempts are recorded above: cell poles from the gain alone (0.58 dB at tt), blocks at the sample's own mismatch and then at the corner without it (1.00 to 1.11, then 0.58 to 0.72 dB at the samples), and the pole from the phase (0.44, 0.46 and 0.61 dB). The worst differences lie at the bottom of the range in samples with a large bottom error on transistors. What the model leaves out there is each rectifier's own full-scale step and offset, and cell 1's gain, in the sample. The chain deck cannot separate them, because the rectifiers share one summing wire inside the drawn stages.
+
+Fold fault and the slope
+   The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.
+

@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S3
      - Conformance is never checked with mismatch and noise together: ``law`` has samples and no noise, the model has noise and no samples.
      - blocks a row
-     - The model bench adds the model's noise-induced rise to each sampled transistor law and reports the worst conformance.
-     - the model is not built yet (``signoff/pending``)
+     - The model carries each sample's offsets, taken from the chain's rest point, and the chain's noise through its limiters in one curve, and the locked row holds that curve's conformance at three corners with three samples each.
+     - ``model`` (row ``model_conformance``)
    * - S4
      - The output is the filter node less the follower's V_GS. At ss transistors with low resistors the output can fall to 0.09 V, and no bench reported its distance from the rails.
      - blocks rows
@@ -111,7 +111,7 @@ The first circuit was read as netlists and simulated at its corners, with a .noi
      - With the chain's own noise injected at the input, the first circuit read 50.0 uV with no signal at tt and 55.8 uV at ff_hot. At a cell gain of 4.5 the best-fit line meets the pedestal near 33 uV before any noise, and 100 uV sits on the law's knee.
      - blocks a row
      - Cell gain 5.2 from a servo ratio of 26 : 5 resistor units, and less chain noise (R14). Budget 40 uV with noise. The estimate reads 33.5 to 46.7 uV over the five corners, under the row's 50 uV and over the budget at tt, ff_hot and ff_hot_lv_res_high.
-     - own row ``floor_noise`` (an estimate on transistors) at five corners, and the locked row ``floor`` on the model once it exists
+     - own row ``floor_noise`` (an estimate on transistors) at five corners, and the locked row ``floor`` on the model (``model_floor``), with own rows at the two crossings
    * - R14
      - Chain noise referred to the 10.7 MHz gain was 46 uV at tt and 51 uV at ff_hot against 32 to 37 uV, nearly half of it the first pair's thermal noise.
      - blocks a row with R13

@@ -127,6 +127,21 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 213 minutes, and the whole `.ci/run` on a clean clone took 30.8 and 34.6 minutes in two runs on 8 cores, over the 30 minutes aimed at. The 13 law runs are 45 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
+## Model
+
+model/rssi_model.py models the chain with the parameters of one corner and one mismatch sample. A cell is its DC transfer (odd part, so that the lone cell's own offset drops out) on a slightly scaled input, followed by one pole. The pole comes from the cell's phase at 10.7 MHz, and the scale takes the rest of the cell's gain loss there, so the limited swing V_L stays that of the DC transfer. Each cell's input offset is set so that the model's taps at rest equal the chain's. A rectifier is its DC law (even part, tabulated over v^2), corrected by the ratio of its 10.7 MHz law to the DC law at the same sine peak. The offset loop's balance is kept by a correction at t1 that holds t5's mean at its rest value. The reading is the filter's DC transfer of the summed rectifier means, offset so that the model's reading at rest equals the chain's.
+
+The model works on a record of 64 samples a carrier period. Without noise one period is enough. With noise, a seeded Gaussian record of 2048 periods is added at t0, shaped so that the model's small-signal noise at t5 equals the chain's .noise spectrum there. It passes the limiters as the signal does, so a limited cell shares its swing between the two.
+
+model/blocks.py makes the parameters. The command benches `model` and `model_floor` run three decks in their own folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. benches/model_chain.sp is the chain as the law bench builds it (with the sample's mismatch), and gives its rest point, the source-to-tap response and the .noise spectrum at each tap. benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. These two run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cell 1 takes the lone cell's gain and phase. The others take theirs from the chain's .ac, where the offset loop's residual gain at the carrier lifts only t1.
+
+| bench | figures | what it runs |
+|---|---|---|
+| model | conf_db (with noise and the sample's offsets), agree_db, dist_err_pct, and the reported conf_clean_db, slope_mv_db, ripple_db, conf_transistors_db | the three decks, the model's law with and without noise on the law bench's grid, and, in runs that draw a mismatch sample, the transistor law from the law bench's own deck |
+| model_floor | floor_uv, conf_db, slope_mv_db, and the reported floor_offsets_uv, noise_t5_mv | the three decks, and the model's reading at rest with noise through the best-fit line of its law with noise |
+
+The transistor law costs most of a `model` run, and only the agreement needs it. Every row on `model.agree_db` draws mismatch samples, so runs without a sample (the stretch row `distance_error`) skip it and print no agree_db. The planted fault tests/faults/fold_one_to_one.patch draws the fold 1:1, and is aimed at the own row `model_conformance_typical` on model_floor's conformance at tt.
+
 ## Layout
 
 `make layout` runs layout/stage.py, which has Magic's own generators draw the load resistors into build/layout/units, draws the transistor rows as plain shapes, wires them, and writes build/layout/stage.gds. `make layout-plot` writes doc/plots/stage_layout.png. Every device size is a constant at the top of the script.
@@ -155,6 +170,7 @@ The cell has no load capacitors: the next pair's gates and the wiring set its po
 | layout/ | the first stage's layout script and its plot |
 | benches/ | ngspice testbenches |
 | measure/ | measurement scripts that the benches' post steps run |
+| model/ | the chain's model, its block simulations, the command benches `model` and `model_floor`, the records and the distance error |
 | signoff/ | sign-off configurations, the locked limits, and the list of open items |
 | tests/ | tests of the measurement scripts, and planted faults in tests/faults/ |
 | sweeps/ | configurations and decks run outside CI by make targets |
