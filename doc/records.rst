@@ -27,19 +27,158 @@ Records that take too long for CI are make targets. ``make records`` runs them a
      - model records and the CI values when present
      - distance.md
 
-The model's law and fading
---------------------------
+The model's law
+---------------
 
 ``records-law`` reads the model at 201 levels, 0.5 dB apart from 10 uV to 1 V rms, at each of the five corners with no mismatch, once without noise and once with the chain's own noise (seed 1). Each curve is held against its own best-fit line over 100 uV to 100 mV. The lowest level read within 1 dB is the lowest level from which every level up to 100 mV lies within 1 dB of that line, and the highest is found the same way upward from 100 mV.
 
-``records-fading`` draws a complex Gaussian envelope with the classical Doppler spectrum, S(f) proportional to 1/sqrt(1 - (f/f_D)^2) inside |f| < f_D, by shaping seeded white noise in frequency (seed 7, 2^19 samples), and scales the record to its mean power, so that its magnitude is a Rayleigh envelope of the chosen rms level. The records run at f_D of 10 Hz and 100 Hz, far below the filter, and at 100 kHz, where the filter's two poles smooth the reading. The sample rate is 32 f_D, and 20 times the upper pole where the lower pole lies within 1000 f_D. Each instant is read through the model's law without noise as if the level were static, and the readings then pass through the filter's two real poles. The quasi-static reading holds because the envelope moves slowly against the chain's own bandwidth. The mean reading is converted into an input level through the best-fit line of the same corner and compared with the record's mean power, at 100 uV, 1 mV, 10 mV and 100 mV. The log of a Rayleigh envelope averages 10 log10(e^-gamma) = -2.51 dB under its mean power (gamma being Euler's constant), with a spread of 5.57 dB, so a log amplifier reads a fading signal about 2.5 dB low. The tests check that figure on an ideal law.
+The table is from the commands of ``make records-law`` on 2026-12-21, model, sample 0, with the parameters of each corner's ``model_floor`` run. The run took 2.6 min for tt and ss_cold and 3.5 min for the other three, most of it in the readings with noise.
 
-Neither record has been run, because the model (model/rssi_model.py) and its ``model_floor`` bench were not yet part of the project when these records were made. Both commands have been run only on the stand-in law of their tests.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - noise
+     - conformance
+     - slope
+     - intercept
+     - lowest within 1 dB
+     - highest within 1 dB
+   * - tt
+     - no
+     - 0.513 dB
+     - 5.534 mV/dB
+     - -143.6 dBV
+     - 44.7 uV
+     - 178 mV
+   * - tt
+     - yes
+     - 0.511 dB
+     - 5.532 mV/dB
+     - -143.7 dBV
+     - 63.1 uV
+     - 178 mV
+   * - ss_cold
+     - no
+     - 0.527 dB
+     - 5.281 mV/dB
+     - -140.2 dBV
+     - 35.5 uV
+     - 168 mV
+   * - ss_cold
+     - yes
+     - 0.519 dB
+     - 5.278 mV/dB
+     - -140.3 dBV
+     - 50.1 uV
+     - 168 mV
+   * - ff_hot
+     - no
+     - 0.568 dB
+     - 5.689 mV/dB
+     - -147.2 dBV
+     - 59.6 uV
+     - 251 mV
+   * - ff_hot
+     - yes
+     - 0.558 dB
+     - 5.684 mV/dB
+     - -147.3 dBV
+     - 66.8 uV
+     - 251 mV
+   * - ss_cold_res_low
+     - no
+     - 0.567 dB
+     - 5.460 mV/dB
+     - -138.9 dBV
+     - 29.9 uV
+     - 178 mV
+   * - ss_cold_res_low
+     - yes
+     - 0.553 dB
+     - 5.457 mV/dB
+     - -138.9 dBV
+     - 47.3 uV
+     - 178 mV
+   * - ff_hot_lv_res_high
+     - no
+     - 0.627 dB
+     - 5.291 mV/dB
+     - -146.5 dBV
+     - 50.1 uV
+     - 200 mV
+   * - ff_hot_lv_res_high
+     - yes
+     - 0.616 dB
+     - 5.288 mV/dB
+     - -146.6 dBV
+     - 70.8 uV
+     - 200 mV
+
+The model meets the specification's 1 dB conformance at every corner, with and without noise, the worst being 0.627 dB at ff_hot_lv_res_high. The law stays within 1 dB of its line from 30 to 60 uV without noise, and the chain's noise raises that bottom to 47 to 71 uV. The top lies at 168 to 251 mV, where the first detector saturates. Note that these curves have no mismatch, whereas the CI rows of the model draw three samples.
+
+Fading
+------
+
+``records-fading`` draws a complex Gaussian envelope with the classical Doppler spectrum, S(f) proportional to 1/sqrt(1 - (f/f_D)^2) inside |f| < f_D, by shaping seeded white noise in frequency (seed 7, 2^19 samples), and scales the record to its mean power, so that its magnitude is a Rayleigh envelope of the chosen rms level. Each instant is read through the model's law without noise as if the level were static, and the readings then pass through the filter's two real poles (1.10 to 1.82 MHz over the corners, a double pole in the fit). The quasi-static reading holds because the envelope moves slowly against the chain's own bandwidth. The mean reading is converted into an input level through the best-fit line of the same corner and compared with the record's mean power. The log of a Rayleigh envelope averages 10 log10(e^-gamma) = -2.51 dB under its mean power (gamma being Euler's constant), with a spread of 5.57 dB, and the tests check that figure on an ideal law.
+
+The records run at f_D of 10 Hz and 100 Hz (32 samples a Doppler period, 1638 s and 164 s long) and 100 kHz (20 samples a time constant of the upper pole, about 19 ms long). At 10 Hz and 100 Hz the filter has no effect, so both are the same sequence of samples and give the same figures. The table is from the command of ``make records-fading`` on 2026-12-21, model, sample 0, and gives the range over the five corners. The column "less the law's own error" takes out the steady law's error at the mean level. The run took 13 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mean power
+     - f_D
+     - mean reading less mean power
+     - less the law's own error
+     - spread of the reading
+   * - 100 uV
+     - 10 and 100 Hz
+     - -2.15 to -1.63 dB
+     - -2.03 to -1.93 dB
+     - 4.25 to 4.57 dB
+   * - 100 uV
+     - 100 kHz
+     - -2.18 to -1.61 dB
+     - -2.06 to -1.97 dB
+     - 4.18 to 4.57 dB
+   * - 1 mV
+     - 10 and 100 Hz
+     - -2.58 to -2.46 dB
+     - -2.59 to -2.40 dB
+     - 5.51 to 5.68 dB
+   * - 1 mV
+     - 100 kHz
+     - -2.66 to -2.49 dB
+     - -2.62 to -2.38 dB
+     - 5.45 to 5.66 dB
+   * - 10 mV
+     - 10 and 100 Hz
+     - -2.43 to -2.32 dB
+     - -2.71 to -2.33 dB
+     - 5.49 to 5.58 dB
+   * - 10 mV
+     - 100 kHz
+     - -2.51 to -2.31 dB
+     - -2.74 to -2.38 dB
+     - 5.44 to 5.59 dB
+   * - 100 mV
+     - 10 and 100 Hz
+     - -2.95 to -2.78 dB
+     - -2.49 to -2.21 dB
+     - 5.23 to 5.33 dB
+   * - 100 mV
+     - 100 kHz
+     - -3.00 to -2.84 dB
+     - -2.53 to -2.21 dB
+     - 5.11 to 5.36 dB
+
+From 1 mV to 100 mV the model reads a Rayleigh signal 2.2 to 2.7 dB under its mean power once the law's own error is taken out, close to the -2.51 dB of an ideal log law. At 100 uV the deep fades fall into the bottom of the law, which reads them high, so the offset shrinks to about -2.0 dB and the spread to about 4.4 dB. At 100 mV the peaks reach the top of the law and the mean reading falls a further 0.3 to 0.5 dB. At 100 kHz the filter's poles, more than ten times faster than the fading, change the spread by at most 0.14 dB, so a fading record would have to move faster than about 1 MHz before the filter averages it.
 
 Distance error
 --------------
 
-A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading e dB above the true level gives an estimated distance 10^(-e/(10 n)) times the true one. A conformance band of +-e is quoted as 100 (10^(|e|/(10 n)) - 1) %, the overestimate of a reading |e| dB low, because it is larger than the underestimate that a reading |e| dB high gives. ``records-distance`` applies it to the worst conformance error of the model's law records and to the rows of ``law.conf_db`` in the values of a CI run in build/signoff/rssi, where present. Neither was present for this record, so the table takes the specification's limit and the transistor figures that the README gives from the CI run of 2026-12-20.
+A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading e dB above the true level gives an estimated distance 10^(-e/(10 n)) times the true one. A conformance band of +-e is quoted as 100 (10^(|e|/(10 n)) - 1) %, the overestimate of a reading |e| dB low, because it is larger than the underestimate that a reading |e| dB high gives. ``records-distance`` applies it to the worst conformance error of the model's law records and to the rows of ``law.conf_db`` in the values of a CI run in build/signoff/rssi, where present. No CI values were present for this record, so the table adds the transistor figures that the README gives from the CI run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -52,6 +191,14 @@ A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading 
      - limit of the specification
      - 12.2 %
      - 6.8 %
+   * - 0.627 dB
+     - model without noise, ff_hot_lv_res_high, sample 0 (records-law)
+     - 7.5 %
+     - 4.2 %
+   * - 0.616 dB
+     - model with noise, ff_hot_lv_res_high, sample 0 (records-law)
+     - 7.4 %
+     - 4.1 %
    * - 0.98 dB
      - transistors, ff_hot_lv_res_high, sample 2 (row conformance_crossings)
      - 11.9 %
@@ -66,7 +213,7 @@ Weak signals after an overload
 
 The deck ``sweeps/overload.sp`` (run through ``sweeps/records.toml``, which includes ``signoff/rssi.toml``) drives the chain with 1 V rms from the 1 kohm source for 20 us, then steps the envelope down within 10 ns to 100 uV, 1 mV or 10 mV and runs on to 30 us. The same deck reads each weak level alone, as the law bench does, and the slope between the 100 uV and 10 mV readings alone converts volts of out into dB. The settled reading is out averaged over eight carrier periods before 30 us. The settling time is measured on out itself, to within 1 dB of the settled reading. build/records/overload_CORNER.csv holds out averaged over eight carrier periods every two periods, with its error against the reading alone.
 
-The table is from ``make records-overload`` on 2026-12-21, transistors, sample 0.
+The table is from the commands of ``make records-overload``, run one corner at a time on 2026-12-21, transistors, sample 0.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +259,4 @@ Every settled reading lies within 0.012 dB of the reading of the same level alon
 Not run
 -------
 
-The model's law, fading and distance records were not run (see above). The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
+The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.

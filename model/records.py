@@ -105,7 +105,7 @@ def law_figures(levels, readings):
         highest += 1
     return {"conf_db": fit["conf_db"], "slope_mv_db": fit["slope_mv_db"], "intercept_dbv": fit["intercept_dbv"],
             "errors_db": errors, "lowest_vrms": float(levels[lowest]), "highest_vrms": float(levels[highest]),
-            "bottom_reached": lowest == 0}
+            "bottom_reached": bool(lowest == 0)}
 
 
 def law_record(chain, seed=1):
@@ -117,8 +117,10 @@ def law_record(chain, seed=1):
 
 
 def run_law(folder, corners):
+    """Law records of the corners given; law.json and law.md keep the corners of earlier runs."""
     folder = pathlib.Path(folder)
-    summary, rows = {}, []
+    summary_path = folder / "law.json"
+    records = {}
     for corner in corners:
         name, chain = build_chain(folder / corner)
         levels, cases = law_record(chain)
@@ -129,14 +131,18 @@ def run_law(folder, corners):
                   [[f"{level:.6e}", f"{20 * math.log10(level):.2f}", f"{a:.6f}", f"{b:.4f}", f"{c:.6f}", f"{d:.4f}"]
                    for level, a, b, c, d in zip(levels, quiet, quiet_figures["errors_db"], noisy,
                                                 noisy_figures["errors_db"])])
-        summary[corner] = {}
-        for case, (_, figures) in cases.items():
-            summary[corner][case] = {key: figures[key] for key in
-                                     ["conf_db", "slope_mv_db", "intercept_dbv", "lowest_vrms", "highest_vrms"]}
+        records[name] = {case: {key: figures[key] for key in ["conf_db", "slope_mv_db", "intercept_dbv", "lowest_vrms",
+                                                               "highest_vrms", "bottom_reached"]}
+                         for case, (_, figures) in cases.items()}
+    summary = json.loads(summary_path.read_text()) if summary_path.is_file() else {}
+    summary.update(records)
+    summary_path.write_text(json.dumps(summary, indent=1) + "\n")
+    rows = []
+    for name in [corner for corner in CORNERS if corner in summary] + [corner for corner in summary if corner not in CORNERS]:
+        for case, figures in summary[name].items():
             lowest = f"{figures['lowest_vrms'] * 1e6:.1f}" + (" (bottom)" if figures["bottom_reached"] else "")
             rows.append([name, case, f"{figures['conf_db']:.3f}", f"{figures['slope_mv_db']:.3f}",
                          f"{figures['intercept_dbv']:.1f}", lowest, f"{figures['highest_vrms'] * 1e3:.0f}"])
-    (folder / "law.json").write_text(json.dumps(summary, indent=1) + "\n")
     write_table(folder / "law.md", ["corner", "case", "conformance (dB)", "slope (mV/dB)", "intercept (dBV)",
                                     "lowest within 1 dB (uV)", "highest within 1 dB (mV)"], rows)
 
