@@ -105,3 +105,8 @@ def test_a_failed_run_writes_nothing(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no value of row"):
         datasheet.main(["--run", str(CASES / "good"), "--out", str(tmp_path)])
     assert list(tmp_path.iterdir()) == []
+
+
+def test_a_run_without_model_laws_fails():
+    with pytest.raises(datasheet.DatasheetError, match="model bench"):
+        datasheet.model_runs(CASES / "good", CONFIG["corners"])

@@ -169,6 +169,53 @@ def plot_law(runs, corners, picture):
     save(figure, picture)
 
 
+# model against transistors
+
+def model_runs(run, corners):
+    """Each model run that simulated the transistor law, as (corner, sample, folder)."""
+    folder = bench_folder(run, "model")
+    runs = []
+    for entry in sorted(folder.iterdir()):
+        if entry.is_dir() and (entry / "law.log").is_file():
+            corner, sample = split_where(entry.name, corners)
+            runs.append((corner, sample, entry))
+    if not runs:
+        raise DatasheetError(f"{folder}: no model run with a transistor law")
+    order = list(corners)
+    return sorted(runs, key=lambda entry: (order.index(entry[0]), entry[1] or 0))
+
+
+def plot_model(runs, corners, picture):
+    from model.blocks import SimulationError, law_grid, read_law
+    from model.rssi_model import Chain, ModelError, load
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    labelled = set()
+    for corner, sample, folder in runs:
+        try:
+            chain = Chain(load(folder / "blocks.json"))
+            law = read_law((folder / "law.log").read_text(errors="replace"), folder / "law.log", law_grid())
+        except (SimulationError, ModelError) as error:
+            raise DatasheetError(str(error)) from None
+        pairs = [(level, reading) for level, reading in zip(law["level_vrms"], law["reading_v"])
+                 if 100e-6 * (1 - 1e-6) <= level <= 100e-3 * (1 + 1e-6)]
+        levels = [level for level, _ in pairs]
+        transistors = conformance(levels, [reading for _, reading in pairs], 100e-6, 100e-3)
+        modelled = conformance(levels, chain.law(levels), 100e-6, 100e-3)
+        colour = COLOURS[list(corners).index(corner) % len(COLOURS)]
+        label = None if corner in labelled else corner
+        labelled.add(corner)
+        axes.plot([level_dbv(level) for level in levels], [error for _, error in transistors["errors"]],
+                  color=colour, linewidth=0.8, label=label)
+        axes.plot([level_dbv(level) for level in levels], [error for _, error in modelled["errors"]],
+                  color=colour, linewidth=0.8, linestyle="--")
+    axes.set_xlabel("input (dBV rms, differential EMF)")
+    axes.set_ylabel("error against own line (dB)")
+    axes.legend(fontsize=7, loc="upper left", title="solid: transistors, dashed: model", title_fontsize=7)
+    axes.grid(True)
+    save(figure, picture)
+
+
 # slope against temperature
 
 def plot_slope(values, config, picture):
@@ -403,6 +450,8 @@ def main(arguments=None):
         plot_step(step_run, scratch / "step_tt.png")
         plot_spectrum(noise_run, scratch / "noise_tt.png")
         write_table(characteristics(values, config, options.run), label, scratch / "characteristics.rst")
+        models = model_runs(options.run, config["corners"])
+        plot_model(models, config["corners"], scratch / "model_law.png")
 
         law_corners = sorted({corner for corner, _, _, _ in runs}, key=list(config["corners"]).index)
         write_sources({
@@ -413,6 +462,9 @@ def main(arguments=None):
             "noise source": f"Input_noise bench at tt without mismatch, from {noise_label}, "
                             f"{netlist(noise_run, 'input_noise')}.",
             "table source": f"From {label}.",
+            "model source": f"Bench model, {len(models)} runs with mismatch samples, from {label}: each run's "
+                            f"transistor law ({netlist(options.run, 'law')}) and the model without noise, "
+                            f"on parameters from the same run's block simulations.",
         }, scratch / "sources.rst")
         for made in sorted(scratch.iterdir()):
             shutil.copyfile(made, out / made.name)
