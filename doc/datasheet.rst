@@ -82,7 +82,7 @@ IBIAS sets the bias block's mirrors, the offset loop's currents and the follower
 Electrical characteristics
 --------------------------
 
-The table holds the figures of the sign-off run named below, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Min and max are taken over every corner and mismatch sample of the row. Typical is the value at tt, or the mean of its samples where the row draws mismatch. The column netlist says what was simulated. "chain, stage extracted" is the whole IP with the drawn stage's extraction (capacitance only) in all five stages and the other blocks as schematics, "stage extracted" is the extracted stage with the bias block as schematic, "schematic" is a block bench on schematics, and "model" is the Python model of the chain. Rows marked "from the model bench, not yet run" have no figure yet. |table source|
+The table holds the figures of the sign-off run named below, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Min and max are taken over every corner and mismatch sample of the row. Typical is the value at tt, or the mean of its samples where the row draws mismatch. The column netlist says what was simulated. "chain, stage extracted" is the whole IP with the drawn stage's extraction (capacitance only) in all five stages and the other blocks as schematics, "stage extracted" is the extracted stage with the bias block as schematic, "schematic" is a block bench on schematics, and "model" is the Python model of the chain. |table source|
 
 .. include:: plots/characteristics.rst
 
@@ -195,13 +195,83 @@ Known limits
    * - conformance_narrow (stretch)
      - missed
      - 0.53 dB against 0.5 dB at tt, from the ripple between taps.
-   * - floor, model_conformance, model_agreement
-     - not run
-     - The model bench is not built. The model's no-signal reading is to be compared with the transistor estimate ``floor_noise`` (33.5 to 46.7 uV).
+   * - model_agreement
+     - missed
+     - 0.41 to 0.69 dB against 0.5 dB over nine samples, six of them outside. The model carries each sample's offsets, tap gains and noise from the chain, but not each rectifier's own full-scale step or cell 1's gain in the sample, which the chain's summing wire hides. See Model below.
    * - distance_error (stretch)
-     - not run
-     - Needs the model.
+     - reported
+     - 5.5 to 6.8 % at n = 2 for the model's worst reading error at the five corners without mismatch.
 
 The specification's no-signal row ``floor`` is judged on the model. The ``floor_noise`` row is an estimate on transistors, because ngspice's devices are silent in a transient: the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there.
+
+Model
+-----
+
+The Python model in model/rssi_model.py reproduces the law from block simulations of the same corner and sample, and it carries the chain's own noise through the limiters. Each cell is its DC transfer followed by one pole, each rectifier is its DC law corrected by its 10.7 MHz law, the offset loop holds t5's mean at its rest value, and the reading is the filter's DC transfer of the summed rectifier currents. Every parameter comes from the ``model`` or ``model_floor`` bench's own simulations of the chain, a loaded cell, lone rectifiers and the filter. The README gives the equations and the benches.
+
+.. figure:: plots/model_law.png
+
+   Conformance error against each curve's own line, transistors (solid) and the model without noise (dashed), for the nine runs of the ``model`` bench. |model source|
+
+The model follows the ripple between taps and the rise at the bottom, but its bumps near -56 and -42 dBV are up to 0.3 dB larger than the transistors', and it does not follow the spread between samples. The table sets the model beside the transistors at each corner (the CI run named above). The transistor estimate with injected noise (row ``floor_noise``) has no mismatch, and the other columns range over the samples of their rows. The model's readings from offsets at the two crossings come from the ``model_floor`` runs' logs, which no row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - no-signal reading, transistors with injected noise (uV)
+     - no-signal reading, model with noise (uV)
+     - from offsets, transistors (uV)
+     - from offsets, model (uV)
+   * - tt
+     - 40.1
+     - 38.9 to 42.0
+     - 20.1 to 26.8
+     - 20.2 to 25.7
+   * - ss_cold
+     - 36.2
+     - 34.5 to 36.7
+     - 18.5 to 24.2
+     - 18.3 to 22.6
+   * - ff_hot
+     - 43.2
+     - 42.3 to 46.1
+     - 21.5 to 29.3
+     - 21.9 to 28.6
+   * - ss_cold_res_low
+     - 33.5
+     - 33.9 to 34.1
+     - 20.3 to 21.0
+     - 20.0 to 20.3
+   * - ff_hot_lv_res_high
+     - 46.7
+     - 46.6 to 47.0
+     - 27.1 to 27.3
+     - 26.2 to 26.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - conformance, transistors (dB)
+     - conformance, model without noise (dB)
+     - conformance, model with noise (dB)
+     - largest difference of the curves (dB)
+   * - tt
+     - 0.60 to 0.80
+     - 0.49 to 0.50
+     - 0.48 to 0.49
+     - 0.46 to 0.69
+   * - ss_cold
+     - 0.50 to 0.66
+     - 0.54 to 0.55
+     - 0.53 to 0.54
+     - 0.41 to 0.69
+   * - ff_hot
+     - 0.74 to 0.92
+     - 0.53 to 0.54
+     - 0.52 to 0.53
+     - 0.48 to 0.65
+
 
 .. include:: plots/sources.rst

@@ -58,7 +58,7 @@ def test_characteristics_take_min_tt_and_max_in_both_orders():
     assert "4 runs with mismatch" in lines[0][1]
     assert lines[1][2:6] == ["4.00", "5.00", "6.00", "<= 8"]
     assert lines[2][2:5] == ["3.30", "", "3.40"]
-    assert lines[3][2] == datasheet.NOT_RUN and lines[3][-1] == "model"
+    assert lines[3][2:5] == ["0.40", "0.50", "0.70"] and lines[3][-1] == "model"
     reversed_lines = datasheet.characteristics(values[::-1], CONFIG, CASES / "good", table)
     assert [line[2:5] for line in reversed_lines] == [line[2:5] for line in lines]
 

@@ -322,7 +322,7 @@ CHARACTERISTICS = [
     ("Intercept", ["intercept"], "best-fit line", 4),
     ("No-signal reading, offsets", ["floor_offsets", "floor_offsets_crossings"], "source terminated, as input level", 3),
     ("No-signal reading, chain noise injected", ["floor_noise"], "estimate on transistors", 3),
-    ("No-signal reading, model", ["floor"], "offsets and .noise in the model", 3),
+    ("No-signal reading, model", ["floor", "floor_crossings"], "offsets and .noise in the model", 3),
     ("Input noise density", ["noise"], "first stage at 10.7 MHz", 3),
     ("Input noise over the bandwidth", ["input_noise"], "source included", 3),
     ("Noise bandwidth to t5", ["noise_bandwidth"], "", 3),
@@ -343,7 +343,6 @@ CHARACTERISTICS = [
     ("Model agreement with transistors", ["model_agreement"], "conformance curve, same sample", 2),
 ]
 MODEL_BENCHES = ("model", "model_floor")
-NOT_RUN = "from the model bench, not yet run"
 
 
 def significant(value, digits):
@@ -383,9 +382,6 @@ def characteristics(values, config, run, table=CHARACTERISTICS):
         bench = first["figure"].split(".")[0]
         unit = first.get("unit", "")
         chosen = [entry for entry in values if entry["row"] in names]
-        if bench in MODEL_BENCHES:
-            lines.append([parameter, conditions, NOT_RUN, "", "", limit_text(first), unit, "model"])
-            continue
         if not chosen:
             raise DatasheetError(f"values.csv holds no value of row {names[0]}")
         where = [split_where(entry["where"], corners) for entry in chosen]
@@ -398,7 +394,8 @@ def characteristics(values, config, run, table=CHARACTERISTICS):
             text += f", {len(chosen)} runs with mismatch"
         lines.append([parameter, text, significant(min(numbers), digits),
                       significant(sum(typical) / len(typical), digits) if typical else "",
-                      significant(max(numbers), digits), limit_text(first), unit, netlist(run, bench)])
+                      significant(max(numbers), digits), limit_text(first), unit,
+                      "model" if bench in MODEL_BENCHES else netlist(run, bench)])
     return lines
 
 

@@ -28,26 +28,28 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-20, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. The model rows are not measured because the model is not built yet.
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 102.1 mV | ff_hot_lv_res_high | met |
+| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 102.2 mV | ff_hot_lv_res_high | met |
 | log conformance, 100 uV to 100 mV (3 corners, 3 samples) | <= 1.0 dB | 0.92 dB | ff_hot, sample 2 | met |
 | log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.53 dB | tt, sample 3 | missed (stretch) |
 | slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.31 to 5.92 mV/dB | ss_cold to ff_hot | met |
 | intercept (reported) | | -148.3 to -134.2 dBV | | |
 | no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 29.3 uV | ff_hot, sample 5 | met |
-| no-signal reading, model with noise | <= 50 uV | | | not built |
 | input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.92 nV/rtHz | ff_hot_lv_res_high | met |
 | noise bandwidth to the last tap | <= 30 MHz | 27.2 MHz | ff_hot_lv_res_high | met |
 | settling after a 40 dB step | <= 2 us | 0.80 us | ff_hot_lv_res_high | met |
-| ripple at 100 mV rms | <= 0.5 dB | 0.049 dB | ss_cold_res_low | met |
+| ripple at 100 mV rms | <= 0.5 dB | 0.050 dB | ss_cold_res_low | met |
 | offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
 | high-pass corner | <= 1 MHz | 0.384 MHz | ss_cold_res_low | met |
 | gain servo phase margin | >= 60 deg | 73.4 deg | ss_cold_res_low | met |
 | power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
-| model conformance and agreement | <= 1.0 dB, <= 0.5 dB | | | not built |
+| no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 46.1 uV | ff_hot, sample 5 | met |
+| log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.54 dB | ss_cold, sample 2 | met |
+| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.69 dB (0.41 to 0.69) | ss_cold, sample 3 | missed at 6 of 9 |
+| distance error at n = 2 for the model's worst error (stretch) | | 5.5 to 6.8 % | | reported |
 
 The configuration also holds the project's own rows, which come from the design reviews (doc/design_review.rst). From the same run:
 
@@ -58,6 +60,10 @@ The configuration also holds the project's own rows, which come from the design 
 | log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.98 dB at ff_hot_lv_res_high, sample 2 | met |
 | slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.36 to 5.65 mV/dB | met |
 | no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.3 uV | met |
+| no-signal reading of the model with offsets and .noise at the two crossings (2 samples) | <= 50 uV | 47.0 uV at ff_hot_lv_res_high (33.9 to 47.0) | met |
+| log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.46 dB | met |
+| no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 18.3 to 28.6 uV | |
+| log conformance of the model without noise (reported) | | 0.49 to 0.55 dB | |
 | gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.074 to 5.302 | met |
 | cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.176 to 5.261 | met |
 | V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.948 to 0.954 V | met |
@@ -77,7 +83,19 @@ The configuration also holds the project's own rows, which come from the design 
 | chain gain to t5 at 10.7 MHz (reported) | | 67.1 to 68.0 dB | |
 | share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV) and ff_hot_lv_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV) and ff_hot_lv_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
+
+The model agrees with the transistors within 0.5 dB in three of the nine samples only (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, but not each rectifier's own full-scale step or cell 1's gain in the sample, because the rectifiers of the drawn stages share one summing wire and no block instance can draw the chain's mismatch. The row stays open after three recorded attempts (doc/design_notes.rst, model agreement).
+
+| corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
+|---|---|---|---|---|
+| tt | 40.1 uV | 38.9 to 42.0 uV | 0.60 to 0.80 dB | 0.49 to 0.50 dB |
+| ss_cold | 36.2 uV | 34.5 to 36.7 uV | 0.50 to 0.66 dB | 0.54 to 0.55 dB |
+| ff_hot | 43.2 uV | 42.3 to 46.1 uV | 0.74 to 0.92 dB | 0.53 to 0.54 dB |
+| ss_cold_res_low | 33.5 uV | 33.9 to 34.1 uV | | |
+| ff_hot_lv_res_high | 46.7 uV | 46.6 to 47.0 uV | | |
+
+The datasheet (doc/datasheet.rst) plots both conformance curves of every sample.
 
 ![law at tt](doc/plots/law_tt.png)
 
