@@ -212,7 +212,7 @@ Load capacitance that falls with limiting
    The next pair's gate capacitance collapses when that pair is steered, so a pole that speeds up with limiting was tried as well, with 30 % of the tap capacitance held fixed. It brought the tap swings within 1 % of the transistors' at 1, 10 and 100 mV, but the zero crossings slowed, the rectified current fell, and the agreement did not improve (0.50 to 0.59 dB with the fixed share guessed, not simulated). It was not kept, and a time-stepped cell would also cost a noisy law about 10 times more.
 
 Model agreement
-   The largest difference between the model's conformance curve and the transistors', each against its own line, is 0.44 dB at tt without mismatch, and 0.46 and 0.61 dB at tt samples 1 and 2, against 0.5. The attempts are recorded above: cell poles from the gain alone (0.58 dB at tt), blocks at the sample's own mismatch and then at the corner without it (1.00 to 1.11, then 0.58 to 0.72 dB at the samples), and the pole from the phase (0.44, 0.46 and 0.61 dB). The worst differences lie at the bottom of the range in samples with a large bottom error on transistors. What the model leaves out there is each rectifier's own full-scale step and offset, and cell 1's gain, in the sample. The chain deck cannot separate them, because the rectifiers share one summing wire inside the drawn stages.
+   The largest difference between the model's conformance curve and the transistors', each against its own line, is 0.44 dB at tt without mismatch, and 0.41 to 0.69 dB over the nine samples of the CI run at tt, ss_cold and ff_hot, six of them over the 0.5 dB row. The model's curves hardly change from sample to sample, while the transistors' conformance spreads from 0.50 to 0.92 dB. The attempts are recorded above: cell poles from the gain alone (0.58 dB at tt), blocks at the sample's own mismatch and then at the corner without it (1.00 to 1.11, then 0.58 to 0.72 dB at the samples), and the pole from the phase (0.44, 0.46 and 0.61 dB). The worst differences lie at the bottom of the range in samples with a large bottom error on transistors. What the model leaves out there is each rectifier's own full-scale step and offset, and cell 1's gain, in the sample. The chain deck cannot separate them, because the rectifiers share one summing wire inside the drawn stages.
 
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.
