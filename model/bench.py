@@ -32,14 +32,17 @@ def floor_uv(line, rest_reading):
     return 10 ** ((rest_reading / slope + intercept) / 20) * 1e6
 
 
-def run_model(folder, header, netlist):
-    parameters = blocks.simulate_blocks(folder, header, netlist)
-    chain = Chain(parameters)
+def model_laws(folder, header, netlist):
+    """The model of this corner and sample, its levels, and its law with and without noise."""
+    chain = Chain(blocks.simulate_blocks(folder, header, netlist))
     levels = in_range(blocks.law_grid())
-
-    # model with noise and this sample's offsets
     noisy = conformance(levels, chain.law(levels, noise=True, seed=NOISE_SEED), LOW, HIGH)
     clean = conformance(levels, chain.law(levels), LOW, HIGH)
+    return chain, levels, noisy, clean
+
+
+def run_model(folder, header, netlist):
+    chain, levels, noisy, clean = model_laws(folder, header, netlist)
     print(f"conf_db = {noisy['conf_db']:.4f}")
     print(f"slope_mv_db = {noisy['slope_mv_db']:.4f}")
     print(f"conf_clean_db = {clean['conf_db']:.4f}")
@@ -66,11 +69,7 @@ def run_model(folder, header, netlist):
 
 
 def run_floor(folder, header, netlist):
-    parameters = blocks.simulate_blocks(folder, header, netlist)
-    chain = Chain(parameters)
-    levels = in_range(blocks.law_grid())
-    noisy = conformance(levels, chain.law(levels, noise=True, seed=NOISE_SEED), LOW, HIGH)
-    clean = conformance(levels, chain.law(levels), LOW, HIGH)
+    chain, _, noisy, clean = model_laws(folder, header, netlist)
     print(f"floor_uv = {floor_uv(noisy, chain.reading(0.0, noise=True, seed=NOISE_SEED)):.3f}")
     print(f"conf_db = {noisy['conf_db']:.4f}")
     print(f"slope_mv_db = {noisy['slope_mv_db']:.4f}")

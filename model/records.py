@@ -61,15 +61,12 @@ def find_blocks(folder):
 
 
 def load_parameters(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such parameter file")
+    from model.rssi_model import ModelError, load
+
     try:
-        parameters = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: not readable as JSON ({error})") from None
-    if not isinstance(parameters, dict):
-        raise RecordError(f"{path}: the parameter set must be a JSON object")
+        parameters = load(path)
+    except ModelError as error:
+        raise RecordError(str(error)) from None
     missing = [key for key in BLOCK_KEYS if key not in parameters]
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")

@@ -33,11 +33,13 @@ REQUIRED = {
 def load(path):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise ModelError(f"{path}: no parameter set")
+        raise ModelError(f"{path}: no such parameter file")
     try:
         parameters = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: unreadable parameter set ({error})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not readable as JSON ({error})") from None
+    if not isinstance(parameters, dict):
+        raise ModelError(f"{path}: the parameter set must be a JSON object")
     return parameters
 
 

@@ -113,9 +113,9 @@ def test_floor_reads_the_rest_through_the_line():
 def test_missing_and_garbled_parameters_fail(tmp_path):
     broken = tmp_path / "blocks.json"
     broken.write_text('{"carrier_hz": 10.7e6, "chain": ')
-    with pytest.raises(ModelError, match="unreadable"):
+    with pytest.raises(ModelError, match="not readable as JSON"):
         rssi_model.load(broken)
-    with pytest.raises(ModelError, match="no parameter set"):
+    with pytest.raises(ModelError, match="no such parameter file"):
         rssi_model.load(tmp_path / "absent.json")
     incomplete = parameters()
     del incomplete["filter"]
