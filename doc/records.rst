@@ -178,7 +178,7 @@ From 1 mV to 100 mV the model reads a Rayleigh signal 2.2 to 2.7 dB under its me
 Distance error
 --------------
 
-A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading e dB above the true level gives an estimated distance 10^(-e/(10 n)) times the true one. A conformance band of +-e is quoted as 100 (10^(|e|/(10 n)) - 1) %, the overestimate of a reading |e| dB low, because it is larger than the underestimate that a reading |e| dB high gives. ``records-distance`` applies it to the worst conformance error of the model's law records and to the rows of ``law.conf_db`` in the values of a CI run in build/signoff/rssi, where present. No CI values were present for this record, so the table adds the transistor figures that the README gives from the CI run of 2026-12-20.
+A received level maps to distance through RSSI = -10 n log10(d) + P1. A reading e dB above the true level gives an estimated distance 10^(-e/(10 n)) times the true one. A conformance band of +-e is quoted as 100 (10^(|e|/(10 n)) - 1) %, the overestimate of a reading |e| dB low, because it is larger than the underestimate that a reading |e| dB high gives. ``records-distance`` applies it to the worst conformance error of the model's law records and to the rows of ``law.conf_db`` in the values of a CI run in build/signoff/rssi, where present. No CI values were present for this record, so the table adds the transistor figures that the README gave from the CI run of 2026-12-20. The clean-clone CI run of 2026-12-21 reads the same worst figures (0.92 and 0.98 dB).
 
 .. list-table::
    :header-rows: 1

@@ -87,16 +87,6 @@ def detector_mean(law, wave):
     return numpy.interp(numpy.square(wave), squares, currents).mean()
 
 
-def single_pole_hz(gain, carrier_gain, carrier_hz):
-    """Pole of A0 / (1 + j f / fp) that gives |A(carrier)| = carrier_gain."""
-    if gain <= 0 or carrier_gain <= 0:
-        raise ModelError("a cell gain must be positive")
-    ratio = gain / carrier_gain
-    if ratio <= 1:
-        return math.inf
-    return carrier_hz / math.sqrt(ratio ** 2 - 1)
-
-
 def shaped_noise(density, frequencies, count, sample_rate, seed):
     """A seeded Gaussian record whose one-sided density (V/rtHz) follows density(frequencies)."""
     generator = numpy.random.default_rng(seed)
@@ -120,8 +110,6 @@ class Chain:
         # cell: odd transfer, gain and pole
         cell = parameters["cell"]
         self.cell_in, self.cell_out = odd_part(*table(cell["input_v"], cell["output_v"], "cell"))
-        self.cell_gain = float(cell["gain"])
-        self.cell_pole_hz = single_pole_hz(self.cell_gain, float(cell["carrier_gain"]), self.carrier_hz)
 
         # detectors: even laws at the input's and the taps' common mode
         detector = parameters["detector"]
