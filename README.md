@@ -121,29 +121,25 @@ While designing, one bench at one corner is run with `signoff sim signoff/rssi.t
 
 Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The reading is out averaged over eight whole periods of the carrier from 1.5 us, in a transient that starts at the rest point. With no signal the reading is the rest point itself, taken from the operating point. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
 
-| bench | figures | runs | seconds a run |
-|---|---|---|---|
-| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 97 to 109 |
-| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 423 to 483 |
-| floor | floor_uv | 28 | 54 to 83 |
-| floor_noise | floor_uv (with the injected noise) | 5 | 251 to 275 |
-| step | settle_us | 5 | 134 to 141 |
-| recovery | settle_us | 9 | 131 to 163 |
-| ripple | ripple_db | 5 | 96 to 134 |
-| noise | en_nv | 5 | 1 |
-| nbw | nbw_mhz, gain_10m7_db | 5 | 7 to 8 |
-| input_noise | input_noise_uv, rb_share_uv | 5 | 14 to 16 |
-| loop | pm_deg, fhp_mhz | 5 | 5 to 10 |
-| servo | pm_deg, cell_gain | 13 | 5 to 11 |
-| power | power_mw | 1 | 25 |
-| supply | rejection_db | 5 | 3 to 6 |
-| stability | overshoot_pct | 5 | 4 to 6 |
-| reference | vref_v, pm_deg, unit_ua | 13 | 1 |
-| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 12 to 16 |
-| fwr_law | half_mv, headroom_v | 5 | 45 to 77 |
-| lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 |
+| bench | figures | runs | seconds a run | minutes, all runs |
+|---|---|---|---|---|
+| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 293 to 374 | 69.3 |
+| model | conf_db, agree_db, dist_err_pct and reported figures | 9 with a sample, 5 without | 397 to 431 with the transistor law, 46 to 51 without | 65.8 |
+| recovery | settle_us | 9 | 157 to 220 | 30.5 |
+| model_floor | floor_uv, conf_db, slope_mv_db and reported figures | 29 | 41 to 56 | 23.7 |
+| floor_noise | floor_uv (with the injected noise) | 5 | 210 to 250 | 18.7 |
+| floor | floor_uv | 28 | 29 to 51 | 16.7 |
+| step | settle_us | 5 | 110 to 116 | 9.4 |
+| ripple | ripple_db | 5 | 66 to 85 | 6.2 |
+| fwr_law | half_mv, headroom_v | 5 | 47 to 77 | 5.1 |
+| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 49 to 54 | 4.3 |
+| input_noise | input_noise_uv, rb_share_uv | 5 | 16 to 21 | 1.5 |
+| servo | pm_deg, cell_gain | 13 | 5 to 7 | 1.3 |
+| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 13 to 16 | 1.1 |
+| nbw, loop, noise, power, supply, stability, reference | their figures | 5 each (power 1, reference 13) | 1 to 17 | 2.0 |
+| lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 | 1.0 |
 
-The seconds are wall time for one run inside the whole sign-off run with eight jobs at once, one ngspice thread each, with the drawn stage extracted. The runs add up to 213 minutes, and the whole `.ci/run` on a clean clone took 30.8 and 34.6 minutes in two runs on 8 cores, over the 30 minutes aimed at. The 13 law runs are 45 % of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run (one process, one ngspice thread) inside the whole sign-off run with eight jobs at once, so they stand for each run's CPU time under a full machine. They come from the final clean-clone `.ci/run` of 2026-12-21, whose runs add up to 257 minutes. That `.ci/run` took 35.1 minutes on 8 cores (an earlier one of the same figures 34.3), over the 30 minutes aimed at. The model's agreement row needs its own transistor law at nine samples (about 60 of the 66 minutes of `model`), because benches share no results, and stopping the level transients at 2.25 us instead of 3 us paid back only part of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
@@ -176,7 +172,7 @@ The transistor law costs most of a `model` run, and only the agreement needs it.
 
 The cell has no load capacitors: the next pair's gates and the wiring set its pole. The schematic draws each load as two segments too, and so does the servo's replica, because the second segment adds one head resistance (3.6 % of R_L).
 
-`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage and the planted layout fault. The bench (benches/stage_noise.sp) loads the drawn stage with a second one and biases both from an instance of the bias block, so the tail current is the servo's at each corner. The run of 2026-12-20 passed: 58.3 x 137.1 um (8046 um^2 by signoff's count), 335 fF of extracted wiring, and 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. The planted fault (the gate of a rectifier device drawn on the wrong output) was caught by LVS. The run takes about 10 s.
+`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage and the planted layout fault. The bench (benches/stage_noise.sp) loads the drawn stage with a second one and biases both from an instance of the bias block, so the tail current is the servo's at each corner. The clean-clone run of 2026-12-21 passed: 58.3 x 137.1 um (8046 um^2 by signoff's count), 335 fF of extracted wiring, and 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. The planted fault (the gate of a rectifier device drawn on the wrong output) was caught by LVS. The run takes about 10 s.
 
 ![first stage](doc/plots/stage_layout.png)
 
