@@ -28,7 +28,7 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit ef70c05 on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
