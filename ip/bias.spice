@@ -89,7 +89,7 @@ XP2 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * about 14 uA into the diode, a little above its need at ff_hot; this caps the
 * cell tails so that the servo has no stable state at full current during start-up
-XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 nbl pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 1/32 of a cell tail
 XM1 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
@@ -114,7 +114,7 @@ XM1A pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM1B pr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1A pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 ua a unit, long for the copies' ratio
 XP1B pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 vr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua into the zero-tc diode
+XP2 vr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua into the zero-tc diode
 XP3 oa pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the amplifier tail
 
 * v_ref, the nmos zero-tc point near 2.5 ua/um at l=8
@@ -123,7 +123,7 @@ XM2 vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * error amplifier; oa rises when x is above v_ref
 XMA oa vr tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 a side, offset under 0.3 % of v_ref
 XMB vdd x tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
+XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
 XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ dominant pole, 14 pf for 68 degrees at ss_cold
 
 .ends
@@ -132,7 +132,7 @@ XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ dominant pole, 14 pf for 68 de
 
 * follower down to the pass gate, which sits near 0.36 v at ss_cold
 XF vdd oa gp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a small v_gs
-XFT gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
+XFT gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
 
 * pass device of two units and its copy of four, so the copy carries 2 i_ref
 XPP1 x gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a small v_sg at 1.62 v
@@ -178,7 +178,7 @@ XMO6 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 .subckt bias vdd vss ibias nbl nbd nbx vcm
 
 * ibias master, ten w=1 l=2 units so that one unit copies exactly 1 uA
-XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * detector tails take v_ref / r_u from the slope reference, so the slope follows no resistor corner
 Xreference vdd vss ibias nref bias_reference

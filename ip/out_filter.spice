@@ -3,7 +3,7 @@
 * level-shifted fold, 2:1 into the filter
 * isum sits one pmos vgs below vdd plus one nmos vgs, never a plain pmos diode
 XMN1 vdd isum gp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm, keeps mp1 saturated at ff_hot
-XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ 10 ua puts the gp pole far above the fold loop
+XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10 $ 10 ua puts the gp pole far above the fold loop
 XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ twice mp2, for the 2:1 fold
 XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, v_dsat near 0.1 v, so that it keeps 0.1 v at the top at 1.62 v
@@ -12,9 +12,9 @@ XCS isum vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pmos bank, 8 ua a unit
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
-XMPDT pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2
-XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 $ 2 x feed, so only the replica vgs is left on vf
+XMPDT pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2 mult=2
+XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 mult=4 $ 2 x feed, so only the replica vgs is left on vf
 
 * follower vgs replica
 * vt = vgs of the follower at its current density, and the mirror sinks 2 (i_feed - vt/r_t) from vf,
@@ -60,5 +60,5 @@ XMF5 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 XMF6 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF7 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF8 vdd vg out out sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMFT out nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+XMFT out nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12
 .ends
