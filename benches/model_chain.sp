@@ -4,11 +4,12 @@ weyr-logamp chain at rest for the model
 .include @RSSI@
 
 * built as in law.sp, so that under mismatch its devices draw the same values as in
-* the law bench of the same seed
+* the law bench of the same seed; the rssi netlist is ip/rssi.spice with 0 v sources in each
+* detector's iout and at det0's and cell 1's inputs, which draw no mismatch
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-vsourcep sourcep 0 dc 0 ac 0.5
-vsourcen sourcen 0 dc 0 ac -0.5
+vsourcep sourcep 0 dc 0 ac 0.5 sin(0 0 10.7meg)
+vsourcen sourcen 0 dc 0 ac -0.5 sin(0 0 10.7meg)
 rsourcep sourcep inp 500
 rsourcen sourcen inn 500
 xdut vdd 0 inp inn ibias out rssi
@@ -32,6 +33,10 @@ let nbl = v(xdut.nbl)
 let nbd = v(xdut.nbd)
 let nbx = v(xdut.nbx)
 echo "point rest_bias $&nbl $&nbd $&nbx"
+foreach detector 0 1 2 3 4 5
+  let current = i(v.xdut.vsense{$detector})
+  echo "point sense_rest $detector $&current"
+end
 
 * source emf to each tap
 ac dec 20 1k 500meg
@@ -67,6 +72,45 @@ foreach tap 0 1 2 3 4 5
   end
   setplot const
   let plotno = plotno + 2
+end
+
+* cell 1 at 1 mv rms, where t1 is linear and t5 limited; the last four periods of 0.65 us
+alter @vsourcep[sin] = [ 0 1.414214m 10.7meg ]
+alter @vsourcen[sin] = [ 0 -1.414214m 10.7meg ]
+tran 1n 0.65u 0.2761682u
+let t0 = v(xdut.t0p)-v(xdut.t0n)
+let t1 = v(xdut.t1p)-v(xdut.t1n)
+let t5 = v(xdut.t5p)-v(xdut.t5n)
+let count = length(time)
+let k = 0
+while k < count
+  let a = time[k]
+  let b = t0[k]
+  let c = t1[k]
+  let d = t5[k]
+  echo "point small $&a $&b $&c $&d"
+  let k = k + 1
+end
+echo "point small_level 0.001"
+
+* every tap limited at dc, from 0.3 v across det0's and cell 1's inputs, in both polarities
+foreach polarity 1 -1
+  let drive = 0.15*$polarity
+  alter v.xdut.vdrivep dc = $&drive
+  let drive = -0.15*$polarity
+  alter v.xdut.vdriven dc = $&drive
+  op
+  let t0 = v(xdut.t0pdrive)-v(xdut.t0ndrive)
+  let t1 = v(xdut.t1p)-v(xdut.t1n)
+  let t2 = v(xdut.t2p)-v(xdut.t2n)
+  let t3 = v(xdut.t3p)-v(xdut.t3n)
+  let t4 = v(xdut.t4p)-v(xdut.t4n)
+  let t5 = v(xdut.t5p)-v(xdut.t5n)
+  echo "point limited_taps $polarity $&t0 $&t1 $&t2 $&t3 $&t4 $&t5"
+  foreach detector 0 1 2 3 4 5
+    let current = i(v.xdut.vsense{$detector})
+    echo "point limited $polarity $detector $&current"
+  end
 end
 
 echo "point end 1"

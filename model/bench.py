@@ -32,6 +32,15 @@ def floor_uv(line, rest_reading):
     return 10 ** ((rest_reading / slope + intercept) / 20) * 1e6
 
 
+def print_sample(chain):
+    """Each detector's own rest current and step, and cell 1's gain, as the chain of this sample shows them."""
+    for index in range(6):
+        print(f"det{index}_rest_ua = {chain.detector_rest[index] * 1e6:.4f}")
+        print(f"det{index}_step_ua = {chain.detector_step[index] * 1e6:.4f}")
+    print(f"cell1_gain = {chain.stage_carrier_gain[0]:.4f}")
+    print(f"loop_lift_pct = {(abs(1 / (1 - chain.loop_feedback * chain.onward_gain)) - 1) * 100:.3f}")
+
+
 def model_laws(folder, header, netlist):
     """The model of this corner and sample, its levels, and its law with and without noise."""
     chain = Chain(blocks.simulate_blocks(folder, header, netlist))
@@ -43,6 +52,7 @@ def model_laws(folder, header, netlist):
 
 def run_model(folder, header, netlist):
     chain, levels, noisy, clean = model_laws(folder, header, netlist)
+    print_sample(chain)
     print(f"conf_db = {noisy['conf_db']:.4f}")
     print(f"slope_mv_db = {noisy['slope_mv_db']:.4f}")
     print(f"conf_clean_db = {clean['conf_db']:.4f}")
@@ -70,6 +80,7 @@ def run_model(folder, header, netlist):
 
 def run_floor(folder, header, netlist):
     chain, _, noisy, clean = model_laws(folder, header, netlist)
+    print_sample(chain)
     print(f"floor_uv = {floor_uv(noisy, chain.reading(0.0, noise=True, seed=NOISE_SEED)):.3f}")
     print(f"conf_db = {noisy['conf_db']:.4f}")
     print(f"slope_mv_db = {noisy['slope_mv_db']:.4f}")

@@ -18,6 +18,8 @@ CELL_DECK = ROOT / "benches" / "model_cell.sp"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 LAW_DECK = ROOT / "benches" / "law.sp"
 RSSI = ROOT / "ip" / "rssi.spice"
+DETECTOR_BLOCKS = {"fwr": ROOT / "ip" / "fwr.spice", "stage": ROOT / "ip" / "stage.spice"}
+SENSED_RSSI = "rssi_sensed.spice"
 
 CARRIER_HZ = 10.7e6
 CARRIER_PEAKS_V = [float(peak) for peak in numpy.geomspace(0.3e-3, 0.4, 20)]
@@ -192,8 +194,66 @@ def fill(template, values):
     return text
 
 
-def chain_deck(header, netlist):
-    return fill(CHAIN_DECK, {"HEADER": str(header), "NETLIST": str(netlist), "RSSI": str(RSSI)})
+def subckt_ports(path, name):
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise SimulationError(f"{path}: no subcircuit {name}")
+
+
+def sensed_rssi(text, ports, source="rssi"):
+    """The rssi netlist with 0 V sources between the summing wire and each detector's iout, and at the inputs on t0.
+
+    Instances keep their order, so that under mismatch every device draws what it draws in the
+    law bench; a voltage source draws nothing. Detector k is the k-th instance, in netlist order,
+    of a block named in ports (block name to its port names). Every such instance on t0 (det0 and
+    cell 1) takes t0 through vdrivep and vdriven, which can then put a dc difference on both."""
+    lines = text.splitlines()
+    inside, detectors, driven, rewritten = False, 0, 0, []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words[:2] == [".subckt", "rssi"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        block = words[-1] if words else ""
+        if not (inside and words and words[0][0].lower() == "x" and block in ports):
+            rewritten.append(line)
+            continue
+        if number < len(lines) and lines[number].lstrip().startswith("+"):
+            raise SimulationError(f"{source}:{number}: a detector instance continued on the next line")
+        nodes = words[1:-1]
+        if len(nodes) != len(ports[block]):
+            raise SimulationError(f"{source}:{number}: {words[0]} has {len(nodes)} nodes, {block} has {len(ports[block])} ports")
+        named = dict(zip(ports[block], range(len(nodes))))
+        if nodes[named["iout"]] != "isum":
+            raise SimulationError(f"{source}:{number}: {words[0]} does not put its iout on isum")
+        nodes[named["iout"]] = f"isum{detectors}"
+        if (nodes[named["inp"]], nodes[named["inn"]]) == ("t0p", "t0n"):
+            if driven == 0:
+                rewritten += ["vdrivep t0pdrive t0p 0", "vdriven t0ndrive t0n 0"]
+            nodes[named["inp"]], nodes[named["inn"]] = "t0pdrive", "t0ndrive"
+            driven += 1
+        rewritten.append(" ".join([words[0]] + nodes + [block]))
+        rewritten.append(f"vsense{detectors} isum isum{detectors} 0")
+        detectors += 1
+    if detectors != 6:
+        raise SimulationError(f"{source}: {detectors} detectors on isum, not 6")
+    if driven != 2:
+        raise SimulationError(f"{source}: {driven} detector blocks on t0, not det0 and cell 1")
+    return "\n".join(rewritten) + "\n"
+
+
+def write_sensed_rssi(folder):
+    ports = {block: subckt_ports(path, block) for block, path in DETECTOR_BLOCKS.items()}
+    path = pathlib.Path(folder) / SENSED_RSSI
+    path.write_text(sensed_rssi(RSSI.read_text(), ports, RSSI))
+    return path
+
+
+def chain_deck(header, netlist, rssi):
+    return fill(CHAIN_DECK, {"HEADER": str(header), "NETLIST": str(netlist), "RSSI": str(rssi)})
 
 
 def cell_deck(header, netlist, bench):
@@ -229,6 +289,74 @@ def tap_table(rows, source, name):
     return freq_hz, tables
 
 
+def carrier_fundamental(time_s, values, frequency_hz, harmonics=7):
+    """Complex amplitude of the fundamental of each column, fitted with its mean and harmonics by least squares.
+
+    The transient's own time points are used as they are, so the window must hold whole periods,
+    at least four."""
+    time_s = numpy.asarray(time_s, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim == 1:
+        values = values[:, None]
+    if len(time_s) < 8 * harmonics or numpy.any(numpy.diff(time_s) <= 0):
+        raise SimulationError("a carrier record needs rising time points, enough for its harmonics")
+    periods = (time_s[-1] - time_s[0]) * frequency_hz
+    if periods < 3.999:
+        raise SimulationError(f"a carrier record spans {periods:.3g} periods, fewer than four")
+    whole = time_s <= time_s[0] + math.floor(periods + 1e-3) / frequency_hz * (1 + 1e-9)
+    time_s, values = time_s[whole], values[whole]
+    angle = 2 * math.pi * frequency_hz * (time_s - time_s[0])
+    columns = [numpy.ones_like(angle)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [numpy.cos(harmonic * angle), numpy.sin(harmonic * angle)]
+    fit = numpy.linalg.lstsq(numpy.column_stack(columns), values, rcond=None)[0]
+    return fit[1] - 1j * fit[2]
+
+
+def carrier_response(freq_hz, response, frequency_hz=CARRIER_HZ):
+    """A tap response at the carrier, its gain and unwrapped phase interpolated as the model does."""
+    gain = numpy.interp(frequency_hz, freq_hz, numpy.abs(response))
+    phase = numpy.interp(frequency_hz, freq_hz, numpy.unwrap(numpy.angle(response)))
+    return gain * numpy.exp(1j * phase)
+
+
+def read_sample(points, source, responses, freq_hz):
+    """Each detector's rest and limited currents, cell 1's carrier gain and the loop's feedback, read inside the chain.
+
+    At rest the offset loop's residual output at the carrier lifts t1 (.ac: t1 = A t0 + F t5, t5 = G t1).
+    At 1 mV t1 is linear and t5 limited, so the transient's fundamentals give a second equation, and
+    both cell 1's own gain A and the loop's feedback F follow."""
+    rest = group(points, "sense_rest", 2, source, 6)
+    if list(rest[:, 0]) != list(range(6)):
+        raise SimulationError(f"{source}: the sense_rest points are not detectors 0 to 5 in order")
+    taps = group(points, "limited_taps", 7, source, 2)
+    limited = group(points, "limited", 3, source, 12)
+    if list(taps[:, 0]) != [1, -1] or list(limited[:, 0]) != [1] * 6 + [-1] * 6 \
+            or list(limited[:, 1]) != list(range(6)) * 2:
+        raise SimulationError(f"{source}: the limited points are not both polarities of detectors 0 to 5 in order")
+    currents = limited[:, 2].reshape(2, 6)
+    if numpy.any(rest[:, 1] <= 0) or numpy.any(currents.mean(axis=0) <= rest[:, 1]):
+        raise SimulationError(f"{source}: a detector's current at rest is not positive or not under its limited current")
+    if numpy.any(taps[0, 1:] <= 0) or numpy.any(taps[1, 1:] >= 0):
+        raise SimulationError(f"{source}: the taps do not take the drive's polarity when limited")
+
+    small = group(points, "small", 4, source)
+    t0, t1, t5 = carrier_fundamental(small[:, 0], small[:, 1:], CARRIER_HZ)
+    closed = carrier_response(freq_hz, responses[1]) / carrier_response(freq_hz, responses[0])
+    onward = carrier_response(freq_hz, responses[5]) / carrier_response(freq_hz, responses[1])
+    denominator = t5 - closed * onward * t0
+    if abs(t0) == 0 or abs(denominator) == 0:
+        raise SimulationError(f"{source}: the 1 mV transient gives no carrier at t0 or no limiting at t5")
+    feedback = (t1 - closed * t0) / denominator
+    gain = closed * (1 - feedback * onward)
+    return {"detector_rest_a": list(rest[:, 1]), "detector_limited_v": taps[:, 1:].tolist(),
+            "detector_limited_a": currents.tolist(),
+            "small_level_vrms": group(points, "small_level", 1, source, 1)[0][0],
+            "t0_carrier_v": [t0.real, t0.imag], "t1_carrier_v": [t1.real, t1.imag], "t5_carrier_v": [t5.real, t5.imag],
+            "cell1_carrier_gain": abs(gain), "cell1_carrier_phase_deg": math.degrees(math.atan2(gain.imag, gain.real)),
+            "loop_feedback": [feedback.real, feedback.imag]}
+
+
 def read_chain(text, source):
     """Chain figures at rest, and the bench values that the blocks deck takes from them."""
     points = parse_points(text, source)
@@ -250,11 +378,12 @@ def read_chain(text, source):
 
     noise_freq, tables = tap_table(group(points, "noise", 3, source), source, "noise")
     noise = {"freq_hz": list(noise_freq), "tap_density_v": [list(table[:, 0]) for table in tables]}
+    sample = read_sample(points, source, responses, freq_hz)
 
     # t1 carries the correction pair's current, so t3 stands for the taps
     bench = {"nbl": nbl, "nbd": nbd, "nbx": nbx, "input_cm": common[0], "cell_cm": common[1],
              "tap_cm": common[3], "isum": isum_v}
-    return {"chain": chain, "chain_ac": chain_ac, "noise": noise}, bench
+    return {"chain": chain, "chain_ac": chain_ac, "noise": noise, "sample": sample}, bench
 
 
 def average_ramps(rows, source, grid_points=481):
@@ -340,7 +469,8 @@ def nominal_header(folder, header):
 def simulate_blocks(folder, header, netlist):
     """Simulate every block parameter into folder and return the set, also written to folder/blocks.json."""
     folder = pathlib.Path(folder)
-    text = run_ngspice(folder, "chain", chain_deck(header, netlist))
+    folder.mkdir(parents=True, exist_ok=True)
+    text = run_ngspice(folder, "chain", chain_deck(header, netlist, write_sensed_rssi(folder)))
     chain, bench = read_chain(text, folder / "chain.log")
     nominal = nominal_header(folder, header)
     cell = read_cell(run_ngspice(folder, "cell", cell_deck(nominal, netlist, bench)), folder / "cell.log")

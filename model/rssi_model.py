@@ -19,6 +19,7 @@ class ModelError(Exception):
 SAMPLES_PER_PERIOD = 64
 NOISE_PERIODS = 2048
 BALANCE_STEPS = 60
+LIFT_STEPS = 4
 REQUIRED = {
     "carrier_hz": None,
     "chain": ["tap_offset_v", "isum_v", "out_v"],
@@ -27,6 +28,8 @@ REQUIRED = {
     "cell": ["input_v", "output_v", "gain", "carrier_gain"],
     "detector": ["input", "tap", "carrier"],
     "filter": ["current_a", "out_v", "poles_hz"],
+    "sample": ["detector_rest_a", "detector_limited_v", "detector_limited_a", "cell1_carrier_gain",
+               "cell1_carrier_phase_deg", "loop_feedback"],
 }
 
 
@@ -139,13 +142,15 @@ class Chain:
         self.stage_carrier_gain = at_carrier[1:] / at_carrier[:-1]
         self.stage_carrier_phase = numpy.diff(phase_at_carrier)
 
-        # The offset loop closes around t1 to t5, and at the carrier its small residual gain lifts the
-        # chain's t1/t0 by a few percent at rest. A limited t5 opens that path, so cell 1 takes the
-        # carrier gain and phase of the lone loaded cell instead.
-        self.stage_carrier_gain[0] = float(cell["carrier_gain"])
-        self.stage_carrier_phase[0] = math.radians(float(cell.get("carrier_phase_deg", math.nan)))
-        if not numpy.all(numpy.isfinite(self.stage_carrier_phase)):
-            raise ModelError("cell.carrier_phase_deg is missing or not finite")
+        # At the carrier the offset loop's small residual output adds F t5 at t1, which lifts t1/t0 by
+        # a few percent at rest and by less once t5 limits. Cell 1 takes its own gain and phase in
+        # the chain, without that lift, and the model adds the lift at t1 from t5's fundamental.
+        sample = parameters["sample"]
+        self.loop_feedback = complex(*sample["loop_feedback"])
+        self.stage_carrier_gain[0] = float(sample["cell1_carrier_gain"])
+        self.stage_carrier_phase[0] = math.radians(float(sample["cell1_carrier_phase_deg"]))
+        if not (numpy.all(numpy.isfinite(self.stage_carrier_phase)) and self.stage_carrier_gain[0] > 0):
+            raise ModelError("sample.cell1_carrier_gain or its phase is not a finite gain")
 
         # Each cell is its transfer on a scaled input, then one pole. The pole comes from the phase at
         # the carrier. The cell loses a little more gain there than that pole explains, and the scale
@@ -167,6 +172,8 @@ class Chain:
             inverse = numpy.interp(self.tap_offset[index], self.cell_out, self.cell_in) / self.input_scale[index - 1]
             self.cell_offset[index - 1] = inverse - self.tap_offset[index - 1]
 
+        self.onward_gain = complex(self.linear_response(numpy.array([self.carrier_hz]), 1, 5)[0])
+
         # input-referred noise, so that the small-signal noise at t5 is .noise's
         noise = parameters["noise"]
         self.noise_freq = numpy.asarray(noise["freq_hz"], dtype=float)
@@ -175,6 +182,26 @@ class Chain:
             raise ModelError("noise.tap_density_v needs six taps on the frequency grid")
         self.tap_density = densities
         self.input_density = densities[5] / numpy.abs(self.linear_response(self.noise_freq, 0, 5))
+
+        # each detector's own rest current, and its step to the limited taps against the lone instance's
+        self.detector_rest = numpy.asarray(sample["detector_rest_a"], dtype=float)
+        limited_v = numpy.asarray(sample["detector_limited_v"], dtype=float)
+        limited_a = numpy.asarray(sample["detector_limited_a"], dtype=float)
+        if self.detector_rest.shape != (6,) or limited_v.shape != (2, 6) or limited_a.shape != (2, 6):
+            raise ModelError("sample needs the rest current of six detectors and their currents with the taps limited both ways")
+        if not (numpy.all(numpy.isfinite(limited_v)) and numpy.all(numpy.isfinite(limited_a))
+                and numpy.all(numpy.isfinite(self.detector_rest))):
+            raise ModelError("sample: a detector current is not finite")
+        self.detector_step = limited_a.mean(axis=0) - self.detector_rest
+        lone_step = []
+        for index in range(6):
+            law = detector["input"] if index == 0 else detector["tap"]
+            xs, ys = table(law["input_v"], law["current_a"], "detector law")
+            lone_step.append(numpy.interp(limited_v[:, index], xs, ys).mean() - numpy.interp(0.0, xs, ys))
+        lone_step = numpy.array(lone_step)
+        if numpy.any(self.detector_step <= 0) or numpy.any(lone_step <= 0):
+            raise ModelError("sample: a detector's limited current is not over its rest current")
+        self.detector_scale = self.detector_step / lone_step
 
         # pedestal: the model's rest reading is the chain's operating point
         self.pedestal_offset = 0.0
@@ -204,15 +231,15 @@ class Chain:
             response = response * self.input_scale[index] * self.small_signal_gain(operating) * self.pole(index, frequencies)
         return response
 
-    def propagate(self, input_wave, sample_rate, correction):
-        """Tap waveforms t0 to t5 for a periodic record at t0."""
+    def propagate(self, input_wave, sample_rate, correction, lift=0.0):
+        """Tap waveforms t0 to t5 for a periodic record at t0, with lift added at t1."""
         frequencies = numpy.fft.rfftfreq(len(input_wave), 1 / sample_rate)
         taps = [input_wave]
         for index in range(5):
             limited = self.transfer(self.input_scale[index] * (taps[-1] + self.cell_offset[index]))
             wave = numpy.fft.irfft(numpy.fft.rfft(limited) * self.pole(index, frequencies), len(input_wave))
             if index == 0:
-                wave = wave + correction
+                wave = wave + correction + lift
             taps.append(wave)
         return taps
 
@@ -240,18 +267,36 @@ class Chain:
         return measured / static
 
     def detector_currents(self, taps, carrier_peaks):
+        """Each detector's mean current: the lone instance's law, scaled to the sample's step, on the sample's rest."""
         currents = []
         for index, wave in enumerate(taps):
             law = self.input_law if index == 0 else self.tap_law
             rest = numpy.interp(0.0, *law)
             mean = detector_mean(law, wave)
-            currents.append(rest + (mean - rest) * self.carrier_ratio(carrier_peaks[index]))
+            step = (mean - rest) * self.carrier_ratio(carrier_peaks[index])
+            currents.append(self.detector_rest[index] + self.detector_scale[index] * step)
         return numpy.array(currents)
 
-    def balanced_taps(self, input_wave, sample_rate):
+    def loop_lift(self, t5, periods):
+        """The offset loop's residual output at the carrier, at t1, from t5's fundamental."""
+        count = len(t5)
+        phase = 2 * math.pi * periods * numpy.arange(count) / count
+        fundamental = 2 * numpy.mean(t5 * numpy.exp(-1j * phase))
+        return numpy.real(self.loop_feedback * fundamental * numpy.exp(1j * phase))
+
+    def lifted_taps(self, input_wave, sample_rate, periods):
+        """Balanced taps with the loop's carrier output at t1 found by fixed-point steps."""
+        taps, correction = self.balanced_taps(input_wave, sample_rate)
+        lift = 0.0
+        for _ in range(LIFT_STEPS):
+            lift = self.loop_lift(taps[5], periods)
+            taps, correction = self.balanced_taps(input_wave, sample_rate, lift)
+        return taps, lift
+
+    def balanced_taps(self, input_wave, sample_rate, lift=0.0):
         """Taps with the offset loop's correction set so that t5's mean is its rest value."""
         target = self.tap_offset[5]
-        error_at = lambda correction: self.propagate(input_wave, sample_rate, correction)[5].mean() - target
+        error_at = lambda correction: self.propagate(input_wave, sample_rate, correction, lift)[5].mean() - target
         low, high = self.correction_rest - 0.05, self.correction_rest + 0.05
         low_error, high_error = error_at(low), error_at(high)
         if low_error * high_error > 0:
@@ -276,7 +321,7 @@ class Chain:
                 side = -1
         else:
             raise ModelError("the offset loop's balance did not converge")
-        return self.propagate(input_wave, sample_rate, middle), middle
+        return self.propagate(input_wave, sample_rate, middle, lift), middle
 
     def carrier_wave(self, level_vrms, periods):
         """t0 for a sine of level_vrms (source EMF, differential), before the chain's noise."""
@@ -288,13 +333,13 @@ class Chain:
     def reading(self, level_vrms, noise=False, seed=1):
         """Mean of out for a 10.7 MHz sine of level_vrms, with or without the chain's own noise."""
         sample_rate = SAMPLES_PER_PERIOD * self.carrier_hz
-        taps, _ = self.balanced_taps(self.carrier_wave(level_vrms, 1), sample_rate)
+        taps, lift = self.lifted_taps(self.carrier_wave(level_vrms, 1), sample_rate, 1)
         peaks = [float(numpy.max(numpy.abs(tap - tap.mean()))) for tap in taps]
         if noise:
             count = NOISE_PERIODS * SAMPLES_PER_PERIOD
             wave = self.carrier_wave(level_vrms, NOISE_PERIODS)
             wave = wave + shaped_noise(self.input_density, self.noise_freq, count, sample_rate, seed)
-            taps, _ = self.balanced_taps(wave, sample_rate)
+            taps, _ = self.balanced_taps(wave, sample_rate, numpy.tile(lift, NOISE_PERIODS))
         total = self.detector_currents(taps, peaks).sum() + self.pedestal_offset
         return float(numpy.interp(total, self.filter_current, self.filter_out))
 
@@ -310,11 +355,12 @@ class Chain:
         """Peak ripple of out at twice the carrier as dB of input, through the filter's two poles."""
         count = SAMPLES_PER_PERIOD
         sample_rate = SAMPLES_PER_PERIOD * self.carrier_hz
-        taps, _ = self.balanced_taps(self.carrier_wave(level_vrms, 1), sample_rate)
+        taps, _ = self.lifted_taps(self.carrier_wave(level_vrms, 1), sample_rate, 1)
         current = numpy.zeros(count)
         for index, tap in enumerate(taps):
             squares, currents = self.input_law if index == 0 else self.tap_law
-            current += numpy.interp(numpy.square(tap), squares, currents)
+            step = numpy.interp(numpy.square(tap), squares, currents) - currents[0]
+            current += self.detector_rest[index] + self.detector_scale[index] * step
         spectrum = numpy.fft.rfft(current) / count * 2
         frequencies = numpy.fft.rfftfreq(count, 1 / sample_rate)
         transimpedance = numpy.gradient(self.filter_out, self.filter_current)

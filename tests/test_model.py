@@ -11,6 +11,7 @@ from model.rssi_model import Chain, ModelError, shaped_noise
 
 RESISTANCE = 1e3
 REST_OUT = 0.2
+LIMITED = 0.5
 
 
 def parameters(gain=5.2, limit=None, law=lambda v: 1e-3 * v ** 2, density=0.0, offsets=None):
@@ -40,6 +41,10 @@ def parameters(gain=5.2, limit=None, law=lambda v: 1e-3 * v ** 2, density=0.0, o
         },
         "filter": {"current_a": [0.0, 0.5, 1.0], "out_v": [REST_OUT, REST_OUT + RESISTANCE / 2, REST_OUT + RESISTANCE],
                    "poles_hz": [1e6, 5e6]},
+        "sample": {"detector_rest_a": [float(law(numpy.array(0.0)))] * 6,
+                   "detector_limited_v": [[LIMITED] * 6, [-LIMITED] * 6],
+                   "detector_limited_a": [[float(law(numpy.array(LIMITED)))] * 6, [float(law(numpy.array(-LIMITED)))] * 6],
+                   "cell1_carrier_gain": gain, "cell1_carrier_phase_deg": 0.0, "loop_feedback": [0.0, 0.0]},
     }
 
 
@@ -146,7 +151,7 @@ def test_blocks_take_the_corner_without_mismatch(tmp_path):
 def test_pole_from_the_phase_and_scale_from_the_gain_at_the_carrier():
     known = parameters()
     known["chain_ac"]["tap_phase_deg"] = [[-45.0 * tap] * 4 for tap in range(6)]
-    known["cell"]["carrier_phase_deg"] = -45.0
+    known["sample"]["cell1_carrier_phase_deg"] = -45.0
     chain = Chain(known)
     assert chain.stage_pole_hz == pytest.approx([10.7e6] * 5)
     assert chain.input_scale == pytest.approx([math.sqrt(2)] * 5)
