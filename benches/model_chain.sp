@@ -74,10 +74,10 @@ foreach tap 0 1 2 3 4 5
   let plotno = plotno + 2
 end
 
-* cell 1 at 1 mv rms, where t1 is linear and t5 limited; the last four periods of 0.65 us
+* cell 1 at 1 mv rms, where t1 is linear and t5 limited; four whole periods before 0.65 us
 alter @vsourcep[sin] = [ 0 1.414214m 10.7meg ]
 alter @vsourcen[sin] = [ 0 -1.414214m 10.7meg ]
-tran 1n 0.65u 0.2761682u
+tran 1n 0.65u 0.27u
 let t0 = v(xdut.t0p)-v(xdut.t0n)
 let t1 = v(xdut.t1p)-v(xdut.t1n)
 let t5 = v(xdut.t5p)-v(xdut.t5n)
