@@ -109,3 +109,94 @@ def test_second_order_fit():
     shape = 1j * freq / natural
     response = 17e3 / (1 + shape / quality + shape ** 2)
     assert blocks.fit_second_order(freq, response) == pytest.approx((natural, quality), rel=1e-6)
+
+
+def test_detector_currents_and_cell_gain_read_in_the_chain():
+    parameters, _ = chain_log("chain_good.log")
+    sample = parameters["sample"]
+    assert sample["detector_rest_a"] == pytest.approx([2.9e-6, 2.91e-6, 2.92e-6, 2.93e-6, 2.94e-6, 2.95e-6])
+    assert sample["detector_limited_v"][0][1] == pytest.approx(0.3045)
+    assert sample["detector_limited_v"][1][1] == pytest.approx(-0.3275)
+    assert sample["detector_limited_a"][0][5] == pytest.approx(8.1e-6)
+    assert sample["detector_limited_a"][1][0] == pytest.approx(7.8e-6)
+
+    # the case's 1 mV record was made from a cell gain of 4.7449 at -13.37 degrees and a loop feedback of 1.6e-4 at 10
+    assert sample["cell1_carrier_gain"] == pytest.approx(4.7449, rel=2e-4)
+    assert sample["cell1_carrier_phase_deg"] == pytest.approx(-13.366, abs=0.01)
+    feedback = complex(*sample["loop_feedback"])
+    assert abs(feedback) == pytest.approx(1.6e-4, rel=2e-3)
+    assert math.degrees(numpy.angle(feedback)) == pytest.approx(10.0, abs=0.2)
+
+
+def test_chain_log_without_detector_currents():
+    with pytest.raises(SimulationError, match="no 'sense_rest' points"):
+        chain_log("chain_unsensed.log")
+
+
+def test_detector_currents_out_of_order_or_upside_down():
+    path = CASES / "chain_good.log"
+    text = path.read_text()
+    swapped = text.replace("point limited 1 0 ", "point limited 1 X ").replace("point limited 1 1 ", "point limited 1 0 ")
+    swapped = swapped.replace("point limited 1 X ", "point limited 1 1 ")
+    with pytest.raises(SimulationError, match="not both polarities"):
+        blocks.read_chain(swapped, path)
+    with pytest.raises(SimulationError, match="not under its limited current"):
+        blocks.read_chain(text.replace("point sense_rest 3 2.93e-06", "point sense_rest 3 9e-06"), path)
+    with pytest.raises(SimulationError, match="no 'small' points"):
+        blocks.read_chain("\n".join(line for line in text.splitlines() if not line.startswith("point small ")), path)
+
+
+def test_carrier_fundamental_on_uneven_time_points():
+    frequency = 10.7e6
+    generator = numpy.random.default_rng(4)
+    time = numpy.sort(generator.uniform(0.3e-6, 0.3e-6 + 5.2 / frequency, 4000))
+    angle = 2 * math.pi * frequency * (time - time[0])
+    wave = 0.2 + 1e-3 * numpy.cos(angle - 0.7) + 3e-4 * numpy.cos(3 * angle + 1)
+    other = 2e-3 * numpy.cos(angle + 0.7)
+    first, second = blocks.carrier_fundamental(time, numpy.column_stack([wave, other]), frequency)
+    assert abs(first) == pytest.approx(1e-3, rel=1e-3)
+    assert numpy.angle(first) == pytest.approx(-0.7, abs=1e-3)
+    assert abs(second) == pytest.approx(2e-3, rel=1e-3)
+    assert numpy.angle(second) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_carrier_fundamental_needs_four_rising_periods():
+    frequency = 10.7e6
+    time = numpy.linspace(0, 3.5 / frequency, 300)
+    with pytest.raises(SimulationError, match="fewer than four"):
+        blocks.carrier_fundamental(time, numpy.sin(2 * math.pi * frequency * time), frequency)
+    time = numpy.linspace(0, 5 / frequency, 300)
+    time[100] = time[99]
+    with pytest.raises(SimulationError, match="rising"):
+        blocks.carrier_fundamental(time, numpy.sin(2 * math.pi * frequency * time), frequency)
+
+
+def sensed(text):
+    ports = {block: blocks.subckt_ports(path, block) for block, path in blocks.DETECTOR_BLOCKS.items()}
+    return blocks.sensed_rssi(text, ports, "made-up")
+
+
+def test_sensed_chain_keeps_the_instance_order():
+    original = blocks.RSSI.read_text()
+    text = sensed(original)
+    instances = lambda netlist: [line.split()[0] for line in netlist.splitlines()
+                                 if line.strip() and line.split()[0][0].lower() in "xcr"]
+    assert instances(text) == instances(original)
+    lines = text.splitlines()
+    assert "xdetector0 vdd vss t0pdrive t0ndrive isum0 nbd fwr" in lines
+    assert "xstage1 vdd vss t0pdrive t0ndrive t1p t1n isum1 nbl nbd stage" in lines
+    assert "xstage5 vdd vss t4p t4n t5p t5n isum5 nbl nbd stage" in lines
+    assert lines.index("vsense5 isum isum5 0") == lines.index("xstage5 vdd vss t4p t4n t5p t5n isum5 nbl nbd stage") + 1
+    assert lines.index("vdrivep t0pdrive t0p 0") < lines.index("xdetector0 vdd vss t0pdrive t0ndrive isum0 nbd fwr")
+    assert "xfilter vdd vss isum out nbx out_filter" in lines
+    assert sum(line.startswith("vsense") for line in lines) == 6
+
+
+def test_sensed_chain_needs_six_detectors_on_the_sum():
+    original = blocks.RSSI.read_text()
+    with pytest.raises(SimulationError, match="5 detectors on isum"):
+        sensed("\n".join(line for line in original.splitlines() if not line.startswith("xstage4")))
+    with pytest.raises(SimulationError, match="does not put its iout on isum"):
+        sensed(original.replace("t3p t3n isum nbl", "t3p t3n isum3x nbl"))
+    with pytest.raises(SimulationError, match="nodes"):
+        sensed(original.replace("t0p t0n isum nbd fwr", "t0p t0n isum fwr"))

@@ -6,7 +6,7 @@ import pytest
 
 from measure.law import conformance
 from model import rssi_model
-from model.bench import floor_uv, largest_difference
+from model.bench import floor_uv, largest_difference, print_sample
 from model.rssi_model import Chain, ModelError, shaped_noise
 
 RESISTANCE = 1e3
@@ -158,3 +158,73 @@ def test_pole_from_the_phase_and_scale_from_the_gain_at_the_carrier():
     response = chain.linear_response(numpy.array([10.7e6]), 0, 1)
     assert abs(response[0]) == pytest.approx(5.2)
     assert math.degrees(numpy.angle(response[0])) == pytest.approx(-45.0)
+
+
+def test_each_detector_takes_its_own_step():
+    level = 20e-6
+    peak = level * math.sqrt(2)
+    terms = [1e-3 * (peak * 5.2 ** tap) ** 2 / 2 for tap in range(6)]
+    known = parameters()
+    known["sample"]["detector_limited_a"][0][5] *= 2
+    known["sample"]["detector_limited_a"][1][5] *= 2
+    doubled = Chain(known)
+    assert doubled.detector_scale == pytest.approx([1, 1, 1, 1, 1, 2])
+    assert doubled.reading(level) - REST_OUT == pytest.approx(RESISTANCE * (sum(terms) + terms[5]), rel=1e-3)
+    known = parameters()
+    known["sample"]["detector_limited_a"][0][2] *= 0.5
+    known["sample"]["detector_limited_a"][1][2] *= 0.5
+    halved = Chain(known)
+    assert halved.reading(level) - REST_OUT == pytest.approx(RESISTANCE * (sum(terms) - terms[2] / 2), rel=1e-3)
+
+
+def test_rest_currents_move_only_the_pedestal():
+    law = lambda v: 1e-6 + 1e-3 * v ** 2
+    known = parameters(law=law)
+    rest = known["sample"]["detector_rest_a"]
+    known["sample"]["detector_rest_a"] = [rest[0] * 1.2] + rest[1:]
+    known["sample"]["detector_limited_a"] = [[current + (0.2e-6 if index == 0 else 0.0) for index, current in enumerate(row)]
+                                             for row in known["sample"]["detector_limited_a"]]
+    assert Chain(known).reading(1e-4) == pytest.approx(Chain(parameters(law=law)).reading(1e-4), abs=1e-9)
+
+
+def test_loop_lift_at_the_carrier():
+    gain, loop = 5.2, 0.05
+    known = parameters()
+    known["sample"]["loop_feedback"] = [loop / gain ** 4, 0.0]
+    chain = Chain(known)
+    sample_rate = rssi_model.SAMPLES_PER_PERIOD * 10.7e6
+    taps, _ = chain.lifted_taps(chain.carrier_wave(1e-6, 1), sample_rate, 1)
+    fundamental = lambda wave: abs(numpy.fft.rfft(wave)[1])
+    assert fundamental(taps[1]) / fundamental(taps[0]) == pytest.approx(gain / (1 - loop), rel=1e-4)
+    known["sample"]["loop_feedback"] = [-loop / gain ** 4, 0.0]
+    taps, _ = Chain(known).lifted_taps(chain.carrier_wave(1e-6, 1), sample_rate, 1)
+    assert fundamental(taps[1]) / fundamental(taps[0]) == pytest.approx(gain / (1 + loop), rel=1e-4)
+
+
+def test_missing_and_garbled_sample_fail():
+    known = parameters()
+    del known["sample"]["loop_feedback"]
+    with pytest.raises(ModelError, match="sample.loop_feedback"):
+        Chain(known)
+    known = parameters()
+    known["sample"]["detector_limited_a"] = known["sample"]["detector_limited_a"][:1]
+    with pytest.raises(ModelError, match="limited both ways"):
+        Chain(known)
+    known = parameters()
+    known["sample"]["detector_limited_a"][0][3] = known["sample"]["detector_limited_a"][1][3] = -1.0
+    with pytest.raises(ModelError, match="not over its rest current"):
+        Chain(known)
+    known = parameters()
+    known["sample"]["detector_rest_a"][1] = float("nan")
+    with pytest.raises(ModelError, match="not finite"):
+        Chain(known)
+
+
+def test_sample_figures_printed(capsys):
+    known = parameters(law=lambda v: 2e-6 + 1e-5 * numpy.minimum(v ** 2, 0.01))
+    known["sample"]["detector_rest_a"][4] = 2.05e-6
+    print_sample(Chain(known))
+    lines = capsys.readouterr().out.splitlines()
+    assert "det4_rest_ua = 2.0500" in lines and "det4_step_ua = 0.0500" in lines
+    assert "det0_rest_ua = 2.0000" in lines and "det0_step_ua = 0.1000" in lines
+    assert "cell1_gain = 5.2000" in lines and "loop_lift_pct = 0.000" in lines
