@@ -120,6 +120,7 @@ class Chain:
         self.tap_law = even_part(*table(detector["tap"]["input_v"], detector["tap"]["current_a"], "detector.tap"))
         carrier = detector["carrier"]
         self.carrier_peak, self.carrier_current = table(carrier["peak_v"], carrier["current_a"], "detector.carrier")
+        self.carrier_ratio_table = None
 
         # filter: DC transfer and its two poles
         filter_ = parameters["filter"]
@@ -248,23 +249,33 @@ class Chain:
 
     # detectors and reading
 
-    def carrier_ratio(self, peak):
-        """Mean detector step at the carrier over the step that the DC law gives for the same sine.
+    def carrier_ratios(self):
+        """Mean detector step at the carrier over the step that the DC law gives for the same sine, at each swept peak.
 
         Below a fiftieth of the carrier sweep's largest step the averaged currents carry more
-        numerical noise than signal, so the ratio of the smallest reliable peak is held there."""
+        numerical noise than signal, so only the peaks above it are kept."""
         steps = self.carrier_current - self.carrier_current[0]
         reliable = numpy.nonzero(steps >= steps.max() / 50)[0]
         if len(reliable) == 0:
             raise ModelError("the detector's carrier law has no step")
-        peak = min(max(peak, self.carrier_peak[reliable[0]]), self.carrier_peak[-1])
         phase = numpy.linspace(0, 2 * math.pi, 256, endpoint=False)
         rest = numpy.interp(0.0, *self.tap_law)
-        static = detector_mean(self.tap_law, peak * numpy.sin(phase)) - rest
-        measured = numpy.interp(peak, self.carrier_peak, steps)
-        if static <= 0:
-            raise ModelError(f"the detector's DC law has no step at {peak:g} V peak")
-        return measured / static
+        peaks = self.carrier_peak[reliable[0]:]
+        static = numpy.array([detector_mean(self.tap_law, peak * numpy.sin(phase)) - rest for peak in peaks])
+        if numpy.any(static <= 0):
+            raise ModelError("the detector's DC law has no step at a swept carrier peak")
+        return numpy.log(peaks), steps[reliable[0]:] / static
+
+    def carrier_ratio(self, peak):
+        """The ratio at one peak, interpolated over log peak and held beyond the reliable sweep.
+
+        The ratio, not the carrier step, is interpolated: the step bends like v^2 and then
+        saturates, and on the sweep's grid (1.46 a step) a straight line between its points
+        errs by up to 2 %."""
+        if self.carrier_ratio_table is None:
+            self.carrier_ratio_table = self.carrier_ratios()
+        log_peaks, ratios = self.carrier_ratio_table
+        return float(numpy.interp(math.log(max(peak, 1e-12)), log_peaks, ratios))
 
     def detector_currents(self, taps, carrier_peaks):
         """Each detector's mean current: the lone instance's law, scaled to the sample's step, on the sample's rest."""
