@@ -255,9 +255,9 @@ class Chain:
         Below a fiftieth of the carrier sweep's largest step the averaged currents carry more
         numerical noise than signal, so only the peaks above it are kept."""
         steps = self.carrier_current - self.carrier_current[0]
-        reliable = numpy.nonzero(steps >= steps.max() / 50)[0]
-        if len(reliable) == 0:
+        if steps.max() <= 0:
             raise ModelError("the detector's carrier law has no step")
+        reliable = numpy.nonzero(steps >= steps.max() / 50)[0]
         phase = numpy.linspace(0, 2 * math.pi, 256, endpoint=False)
         rest = numpy.interp(0.0, *self.tap_law)
         peaks = self.carrier_peak[reliable[0]:]

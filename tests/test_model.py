@@ -228,3 +228,18 @@ def test_sample_figures_printed(capsys):
     assert "det4_rest_ua = 2.0500" in lines and "det4_step_ua = 0.0500" in lines
     assert "det0_rest_ua = 2.0000" in lines and "det0_step_ua = 0.1000" in lines
     assert "cell1_gain = 5.2000" in lines and "loop_lift_pct = 0.000" in lines
+
+
+def test_carrier_ratio_between_swept_peaks():
+    known = parameters()
+    peaks = numpy.geomspace(1e-3, 0.4, 17)
+    phase = numpy.linspace(0, 2 * math.pi, 512, endpoint=False)
+    known["detector"]["carrier"] = {"peak_v": peaks.tolist(),
+                                    "current_a": [1.01 * (1e-3 * (peak * numpy.sin(phase)) ** 2).mean() for peak in peaks]}
+    chain = Chain(known)
+    between = math.sqrt(peaks[12] * peaks[13])
+    assert chain.carrier_ratio(between) == pytest.approx(1.01, rel=1e-3)
+    assert chain.carrier_ratio(2.0) == pytest.approx(1.01, rel=1e-3)
+    known["detector"]["carrier"]["current_a"] = [0.0] * len(peaks)
+    with pytest.raises(ModelError, match="no step"):
+        Chain(known).carrier_ratio(0.1)
