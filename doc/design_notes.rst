@@ -176,7 +176,19 @@ Point lines of several shapes in one log
 Model block simulations
 -----------------------
 
-The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. It gives the taps at rest, the response from the source to each tap and the noise at each tap. ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest. These two decks run at the corner without mismatch (see Block instances under mismatch).
+The model takes its parameters from three decks that ``model/blocks.py`` runs at the corner and sample being judged. ``benches/model_chain.sp`` builds the chain exactly as ``benches/law.sp`` does and comes first in its deck, so that under mismatch the chain draws the same values as in the law bench of the same seed. Its rssi netlist is written into the run folder from ip/rssi.spice, with a 0 V source between ``isum`` and each detector's ``iout`` and a 0 V source in each wire from t0 to det0 and cell 1. Every instance keeps its place, and voltage sources draw no mismatch, so the two netlists cannot drift apart. The deck gives the taps at rest, the response from the source to each tap and the noise at each tap, and then the sample's own blocks:
+
+- each detector's current at rest, from its source in ``iout``;
+- each detector's current with every tap limited, at two operating points with 0.3 V across det0's and cell 1's inputs, one in each polarity (t2 to t5 then sit at about ±0.43 V and t1 at +0.30 and -0.33 V, since the offset loop pulls t1 back);
+- t0, t1 and t5 over four whole carrier periods of a 1 mV transient, fitted with their harmonics by least squares, for cell 1's gain and the offset loop's feedback (see Model of the chain).
+
+``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest. These two decks run at the corner without mismatch (see Block instances under mismatch). The reads in the chain added 14 s to a ``model`` run at tt without mismatch (the chain deck took 38 s against 24 s, and the whole run 104 s against 91 s, one run alone on the machine).
+
+Sensed chain against the law bench's draw
+   The law deck's own operating point (law.sp's netlist with an ``op`` in place of its sweep) was set beside the sensed chain deck's rest point at ss_cold, samples 1 and 3 of the ``model`` run after mult was added. The tap offsets t0 to t5 (up to 1.25 mV at t5) and out agree in every printed digit, which is under 0.01 uV, so the 0 V sources and the written netlist draw exactly the law bench's mismatch. The check is not part of the bench, because the law deck is another bench's and gives no rest point of its own.
+
+Detector step read at 100 mV
+   The first in-chain read of each detector's full-scale current was its mean in a transient at 100 mV rms, set against the model's own mean at that level. At ss_cold without mismatch det0 read 5.73 uA against 4.36 uA in the model, because t0 is not limited there and det0 reads more than its lone law gives (see Model agreement), and det1 to det5 read 1 to 6 % over the model. Scaled by those ratios, the model's conformance there was 1.88 dB, against 0.54 to 0.55 dB over the CI run's samples at that corner. The step is now read at DC with every tap limited, both polarities averaged, and set against the lone rectifier's DC law at the same tap voltages, so it belongs to the detector alone. At ss_cold without mismatch that ratio is 0.995 to 1.000 for the six detectors, and 0.996 to 1.000 at tt.
 
 Every DC point needed gmin stepping
    With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
@@ -199,8 +211,14 @@ Detector law between sweep points
 Carrier law at small peaks
    Below about 10 mV peak the rectifier's mean current at the carrier moves by less than the six digits that ngspice prints, and the ratio of carrier law to DC law came out as 0.28 at 1 mV. The ratio is now taken only where the carrier step is at least a fiftieth of its largest value, and held below that. It lies between 0.988 and 1.018 at tt.
 
+Carrier ratio between swept peaks
+   The carrier law is swept at 20 peaks, 1.46 apart, and the model interpolated the carrier step linearly between them before taking its ratio to the DC law. The step bends like v^2 and then saturates, so the straight line erred by up to 2 %: at tt sample 1 the ratio read 1.018 at 30 mV peak and 0.988 at 200 mV, where the swept points give 0.999 to 1.001. The error put bumps of about 1 mV into the model's law between taps, and the agreement at tt sample 1 read 0.517 dB. The ratio itself is now computed at each swept peak and interpolated over log peak, which gives 0.433 dB on the same logs.
+
 Cell 1's gain at the carrier
-   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 1 mV gives 4.85 and the lone loaded cell 4.82. At rest the offset loop's small residual gain at the carrier, around t1 to t5, lifts t1. A limited t5 opens that path, so cell 1 takes the lone cell's gain and phase at the carrier. The other cells take their gains from the chain's own .ac.
+   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 1 mV gives 4.85 and the lone loaded cell 4.82. At the carrier the offset loop's small residual output adds F t5 to t1, so at rest t1 = A t0 + F t5 with t5 = G t1, and t1/t0 = A/(1 - F G). Cell 1 first took the lone cell's gain and phase, as if a limited t5 opened that path. It does not open it: a limited t5 keeps feeding its fundamental back, and the lift it gives t1 falls only as t0 grows. In the 1 mV transient t1 is linear and t5 limited, which gives a second equation beside the .ac, and A and F follow for each sample. Without mismatch A is 4.7285 at ss_cold and 4.8167 at tt, within 0.05 % of the lone cell (4.7302 and 4.8191), and the lift at rest is 3.9 and 4.2 %. The model now adds F times t5's fundamental at t1, found by four fixed-point steps around the offset balance, and cell 1 takes the sample's own A. In ss_cold sample 3, drawn before mult was added, the model's t1/t0 is then lifted by 3.7 % at 100 uV, 2.2 % at 300 uV and 0.8 % at 1 mV. The noisy law takes the lift of the noiseless record at the same level. The other cells take their gains from the chain's .ac.
+
+Each detector's own law
+   The rectifiers of the drawn stages share one summing wire, so the model first took every detector's law from one lone instance without mismatch. Their spread in the sample is large (in ss_cold sample 3 of the ``model`` run, det4 rests at 2.94 uA and det2 at 2.44 uA against 2.56 uA without mismatch). Each detector's law is now the lone law moved to the detector's own rest current and scaled by the ratio of its step to the lone law's step at the same limited tap voltages. The rest currents alone only move the pedestal, which the chain's own rest reading already sets, so the steps are what changes the law.
 
 Block instances under mismatch
    A lone block instance draws its own mismatch, not that of the chain's sample. With every deck under mismatch, the model's slope at tt fell from 5.52 to 5.02 and 5.07 mV/dB in two samples while the transistors read 5.57 and 5.75, and the agreement with the transistor law was 1.00 and 1.11 dB. The cell and rectifier decks now run at the corner without mismatch, biased from the sample's own bias nets, and the sample enters through the chain deck: its rest point, its taps' gains and phases and its noise.
@@ -212,7 +230,72 @@ Load capacitance that falls with limiting
    The next pair's gate capacitance collapses when that pair is steered, so a pole that speeds up with limiting was tried as well, with 30 % of the tap capacitance held fixed. It brought the tap swings within 1 % of the transistors' at 1, 10 and 100 mV, but the zero crossings slowed, the rectified current fell, and the agreement did not improve (0.50 to 0.59 dB with the fixed share guessed, not simulated). It was not kept, and a time-stepped cell would also cost a noisy law about 10 times more.
 
 Model agreement
-   The largest difference between the model's conformance curve and the transistors', each against its own line, is 0.44 dB at tt without mismatch, and 0.41 to 0.69 dB over the nine samples of the CI run at tt, ss_cold and ff_hot, six of them over the 0.5 dB row. The model's curves hardly change from sample to sample, while the transistors' conformance spreads from 0.50 to 0.92 dB. The attempts are recorded above: cell poles from the gain alone (0.58 dB at tt), blocks at the sample's own mismatch and then at the corner without it (1.00 to 1.11, then 0.58 to 0.72 dB at the samples), and the pole from the phase (0.44, 0.46 and 0.61 dB). The worst differences lie at the bottom of the range in samples with a large bottom error on transistors. What the model leaves out there is each rectifier's own full-scale step and offset, and cell 1's gain, in the sample. The chain deck cannot separate them, because the rectifiers share one summing wire inside the drawn stages.
+   The largest difference between the model's conformance curve and the transistors', each against its own line, was 0.44 dB at tt without mismatch, and 0.41 to 0.69 dB over the nine samples of the CI run of ef70c05 at tt, ss_cold and ff_hot, six of them over the 0.5 dB row. The model's curves hardly changed from sample to sample, while the transistors' conformance spread from 0.50 to 0.92 dB, and the worst differences lay at the bottom of the range in the samples with a large bottom error on transistors. Three attempts are recorded above: cell poles from the gain alone (0.58 dB at tt), blocks at the sample's own mismatch and then at the corner without it (1.00 to 1.11, then 0.58 to 0.72 dB at the samples), and the pole from the phase (0.44, 0.46 and 0.61 dB).
+
+   The model now reads each detector's step, cell 1's gain and the offset loop's lift in the sample's own chain (see Model block simulations, Cell 1's gain at the carrier and Each detector's own law). Its ``model`` runs of commit 8b928a1 (``signoff sim`` with three samples a corner, after mult was added) read as below, beside the CI run of ef70c05, which drew other values before mult was added. The ss_cold runs were made at 7b1f38b, before the carrier ratio was interpolated (see Carrier ratio between swept peaks), and the model of 8b928a1 was replayed on their block and law logs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - sample
+        - conformance, transistors (dB)
+        - agreement, model of ef70c05 (dB)
+        - agreement, model of 8b928a1 (dB)
+      * - tt
+        - 1
+        - 0.60
+        - 0.46
+        - 0.43
+      * - tt
+        - 2
+        - 0.80
+        - 0.60
+        - 0.40
+      * - tt
+        - 3
+        - 0.80
+        - 0.68
+        - 0.45
+      * - ss_cold
+        - 1
+        - 0.50
+        - 0.41
+        - 0.42 (replayed; 7b1f38b read 0.37)
+      * - ss_cold
+        - 2
+        - 0.66
+        - 0.66
+        - 0.41 (replayed; 7b1f38b read 0.35)
+      * - ss_cold
+        - 3
+        - 0.65
+        - 0.69
+        - 0.39 (replayed; 7b1f38b read 0.39)
+      * - ff_hot
+        - 1
+        - 0.74
+        - 0.48
+        - 0.56
+      * - ff_hot
+        - 2
+        - 0.92
+        - 0.65
+        - 0.54
+      * - ff_hot
+        - 3
+        - 0.90
+        - 0.63
+        - 0.58
+
+   Replayed on the law and block logs of ss_cold sample 3 from a run before mult was added (0.695 dB with the model of ef70c05), cell 1's own gain alone gave 0.699 dB, with the lift 0.628 dB, the detectors' steps without the lift 0.464 dB, and all three 0.396 dB. The parts therefore act together: the steps set the sample's spread, and the lift raises the bottom by 0.3 dB of input at 100 uV.
+
+   The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law. In the first in-chain transient at 100 mV (ss_cold without mismatch) det0 read 5.73 uA against 4.36 uA in the model, more than any t0 that the .ac's input gain allows (the lone law would need 0.24 V peak, against 0.115 V), so the model's det0 falls short at the top for a reason not yet found. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
+
+   - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well;
+   - each detector's law scaled by the ratio of its limited current, not its step, to the lone instance's: 0.46, 0.44, 0.72 and 0.51 dB at ss_cold samples 1 to 3 and tt sample 1 (7b1f38b), against 0.37, 0.35, 0.39 and 0.52 dB with the steps.
+
+   Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. The row stays open. The next step is a 100 mV transient in the chain that reads t0 and det0's current, to tell whether t0 grows as cell 1's steered pair sheds gate capacitance or det0's carrier law at the input's common mode departs from its DC law.
 
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.

@@ -85,7 +85,7 @@ The configuration also holds the project's own rows, which come from the design 
 
 Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV) and ff_hot_lv_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
 
-The model agrees with the transistors within 0.5 dB in three of the nine samples only (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, but not each rectifier's own full-scale step or cell 1's gain in the sample, because the rectifiers of the drawn stages share one summing wire and no block instance can draw the chain's mismatch. The row stays open after three recorded attempts (doc/design_notes.rst, model agreement).
+The model agrees with the transistors within 0.5 dB in three of the nine samples of the CI run above (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, and it now also reads each detector's own step, cell 1's own gain and the offset loop's lift at the carrier in the sample's chain (see Model). With them, the `model` runs of commit 8b928a1 after mult was added read 0.39 to 0.58 dB over the same nine samples, with ff_hot's three out (0.54 to 0.58 dB), against 0.41 to 0.69 dB and six out for the earlier model on the same logs. The row stays open, because the model falls short at the top of the range at ff_hot (doc/design_notes.rst, model agreement).
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
@@ -143,16 +143,26 @@ The seconds are wall time for one run (one process, one ngspice thread) inside t
 
 ## Model
 
-model/rssi_model.py models the chain with the parameters of one corner and one mismatch sample. A cell is its DC transfer (odd part, so that the lone cell's own offset drops out) on a slightly scaled input, followed by one pole. The pole comes from the cell's phase at 10.7 MHz, and the scale takes the rest of the cell's gain loss there, so the limited swing V_L stays that of the DC transfer. Each cell's input offset is set so that the model's taps at rest equal the chain's. A rectifier is its DC law (even part, tabulated over v^2), corrected by the ratio of its 10.7 MHz law to the DC law at the same sine peak. The offset loop's balance is kept by a correction at t1 that holds t5's mean at its rest value. The reading is the filter's DC transfer of the summed rectifier means, offset so that the model's reading at rest equals the chain's.
+model/rssi_model.py models the chain with the parameters of one corner and one mismatch sample. A cell is its DC transfer (odd part, so that the lone cell's own offset drops out) on a slightly scaled input, followed by one pole. The pole comes from the cell's phase at 10.7 MHz, and the scale takes the rest of the cell's gain loss there, so the limited swing V_L stays that of the DC transfer. Each cell's input offset is set so that the model's taps at rest equal the chain's. A rectifier is its DC law (even part, tabulated over v^2), corrected by the ratio of its 10.7 MHz law to the DC law at the same sine peak, then moved to the rest current of the same detector in the sample's chain and scaled so that its step to limited taps is that detector's own. The offset loop's balance is kept by a correction at t1 that holds t5's mean at its rest value. At the carrier the loop also adds a small residual output F t5 to t1, which lifts t1/t0 by about 4 % at rest and fades as t5 limits. The model adds it from t5's fundamental, and cell 1 takes its own gain without that lift. The reading is the filter's DC transfer of the summed rectifier means, offset so that the model's reading at rest equals the chain's.
 
 The model works on a record of 64 samples a carrier period. Without noise one period is enough. With noise, a seeded Gaussian record of 2048 periods is added at t0, shaped so that the model's small-signal noise at t5 equals the chain's .noise spectrum there. It passes the limiters as the signal does, so a limited cell shares its swing between the two.
 
-model/blocks.py makes the parameters. The command benches `model` and `model_floor` run three decks in their own folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. benches/model_chain.sp is the chain as the law bench builds it (with the sample's mismatch), and gives its rest point, the source-to-tap response and the .noise spectrum at each tap. benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. These two run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cell 1 takes the lone cell's gain and phase. The others take theirs from the chain's .ac, where the offset loop's residual gain at the carrier lifts only t1.
+model/blocks.py makes the parameters. The command benches `model` and `model_floor` run three decks in their own folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. benches/model_chain.sp is the chain as the law bench builds it, so it draws the sample's mismatch. Its rssi netlist is written at run time from ip/rssi.spice with a 0 V source between the summing wire and each detector's iout, and one in each wire from t0 to det0 and cell 1, with every instance in its place. The deck gives the rest point, the source-to-tap response and the .noise spectrum at each tap, and then reads the sample's own blocks:
+
+| read | how |
+|---|---|
+| each detector's rest current | the 0 V source in its iout, at the operating point |
+| each detector's step | its current with every tap limited at DC, from 0.3 V across det0's and cell 1's inputs in each polarity, less its rest current; set against the lone rectifier's DC law at the same tap voltages |
+| cell 1's gain and phase, the loop's feedback F | t0, t1 and t5 over four whole periods of a 1 mV transient (t1 linear, t5 limited), solved together with the chain's .ac at the carrier |
+
+benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. These two run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cells 2 to 5 take their gains and phases from the chain's .ac.
 
 | bench | figures | what it runs |
 |---|---|---|
-| model | conf_db (with noise and the sample's offsets), agree_db, dist_err_pct, and the reported conf_clean_db, slope_mv_db, ripple_db, conf_transistors_db | the three decks, the model's law with and without noise on the law bench's grid, and, in runs that draw a mismatch sample, the transistor law from the law bench's own deck |
-| model_floor | floor_uv, conf_db, slope_mv_db, and the reported floor_offsets_uv, noise_t5_mv | the three decks, and the model's reading at rest with noise through the best-fit line of its law with noise |
+| model | conf_db (with noise and the sample's offsets), agree_db, dist_err_pct, and the reported conf_clean_db, slope_mv_db, ripple_db, conf_transistors_db and the sample's reads | the three decks, the model's law with and without noise on the law bench's grid, and, in runs that draw a mismatch sample, the transistor law from the law bench's own deck |
+| model_floor | floor_uv, conf_db, slope_mv_db, and the reported floor_offsets_uv, noise_t5_mv and the sample's reads | the three decks, and the model's reading at rest with noise through the best-fit line of its law with noise |
+
+The sample's reads are reported by both benches as det0_rest_ua to det5_rest_ua, det0_step_ua to det5_step_ua, cell1_gain and loop_lift_pct (the lift of t1/t0 at rest, |1/(1 - F G)| - 1, with G the gain from t1 to t5), so that a Monte Carlo record can set them beside each sample's agreement.
 
 The transistor law costs most of a `model` run, and only the agreement needs it. Every row on `model.agree_db` draws mismatch samples, so runs without a sample (the stretch row `distance_error`) skip it and print no agree_db. The planted fault tests/faults/fold_one_to_one.patch draws the fold 1:1, and is aimed at the own row `model_conformance_typical` on model_floor's conformance at tt.
 
