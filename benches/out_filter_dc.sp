@@ -1,4 +1,4 @@
-out_filter dc: six fwr idle and saturated, with v_ref nominal and 8 % high
+out_filter dc: six fwr idle and saturated, with v_ref nominal, 8 % high and 8 % low
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -6,7 +6,7 @@ vss vss 0 0
 ibias vdd ibias 10u
 xbias vdd vss ibias nbl nbd nbx vcmb bias
 
-* detector bias copied from nbd and scaled by vref_scale, so that one deck also covers v_ref 8 % high
+* detector bias copied from nbd and scaled by vref_scale, so that one deck also covers v_ref 8 % high and low
 .param vref_scale=1
 xcopy copy nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vcopy copy vss 0.8
@@ -63,5 +63,32 @@ end
 echo "out_high_v = $&out_high_v"
 echo "top_margin_v = $&top_margin_v"
 echo "fold_headroom_v = $&fold_headroom_v"
+
+* bottom of the output and the fold with v_ref 8 % low, idle and saturated
+* each op makes a new plot, so the idle figures are printed or kept as strings before the next
+alterparam vref_scale = 0.92
+reset
+op
+let out_low_reference_low_v = v(out)
+let h1 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let h2 = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let idle_headroom = h1
+if h2 < idle_headroom
+  let idle_headroom = h2
+end
+echo "out_low_reference_low_v = $&out_low_reference_low_v"
+set idle_headroom = "$&idle_headroom"
+alter vd dc = 0.165
+op
+let h1 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let h2 = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let fold_headroom_reference_low_v = $idle_headroom
+if h1 < fold_headroom_reference_low_v
+  let fold_headroom_reference_low_v = h1
+end
+if h2 < fold_headroom_reference_low_v
+  let fold_headroom_reference_low_v = h2
+end
+echo "fold_headroom_reference_low_v = $&fold_headroom_reference_low_v"
 .endc
 .end

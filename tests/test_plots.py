@@ -17,8 +17,9 @@ CONFIG = datasheet.read_config()
 
 def test_corners_come_from_the_configuration_and_its_limits():
     corners = CONFIG["corners"]
-    assert list(corners) == ["tt", "ss_cold", "ff_hot", "ss_cold_res_low", "ff_hot_lv_res_high"]
-    assert [corners[name]["temp"] for name in corners] == [27, -40, 85, -40, 85]
+    assert list(corners) == [
+        "tt", "ss_cold", "ff_hot", "ss_cold_res_low", "ff_hot_lv_res_high", "ss_hot_res_high", "ff_cold_res_low"]
+    assert [corners[name]["temp"] for name in corners] == [27, -40, 85, -40, 85, 85, -40]
     assert CONFIG["rows"]["slope"]["min"] == 4.8
 
 
