@@ -91,7 +91,7 @@ Input noise over the chain's bandwidth
    2. R_L 9 % lower with pairs 10 % wider: 38.5, 41.8 and 45.2 uV, at 3.56 mW. Not kept, because the power leaves nothing of the 3.6 mW row.
    3. Cell gain of 5.2 at the first R_L (kept for the law, see below): 38.9, 42.1 and 46.1 uV, at 3.38 mW.
 
-   The source and the bias resistors give about a quarter of the noise power, and nearly all of the rest follows R_L. Reaching 42 uV at ff_hot_lv_res_high needs about 30 % less of that part, so about 40 % more cell current, which is about 1 mW more than the 3.6 mW row allows. The row stays open in ``signoff/pending`` with its best figure. The no-signal reading with this noise (``floor_noise``) stays under its 50 uV row.
+   The source and the bias resistors give about a quarter of the noise power, and nearly all of the rest follows R_L. Reaching 42 uV at ff_hot_lv_res_high needs about 30 % less of that part, so about 40 % more cell current, which is about 1 mW more than the 3.6 mW row allows. The row stays open in ``signoff/pending`` with its best figure. The skewed corner ss_hot_res_high (ss, 1.62 V, 85 C, high resistors) misses the same way, 46.1 uV in one ``input_noise`` run there, because it shares R_L and the temperature with ff_hot_lv_res_high. The no-signal reading with this noise (``floor_noise``) stays under its 50 uV row, 46.7 uV at ss_hot_res_high in one run.
 
 Filter capacitor wired as a diode
    The gate capacitor of the reference filter was first written with its drain on the filtered node and its gate on vss, so it acted as a junction and the 4 Mohm filter resistor gave 2.4 % of the chain's noise. The gate is on the filtered node.
@@ -169,6 +169,9 @@ Stage noise bench biased by a table
 
 Law runs over the time aimed at for CI
    Each of the law bench's 33 levels was a 3 us transient from the rest point, read over the last eight periods, and the 13 law runs took 45 % of CI. A run of five levels at ff_hot_lv_res_high, where the offset loop's corner is lowest, moved by at most 0.015 mV when it stopped at 2.25 us (read from 1.50 us) and by 0.5 mV when it stopped at 1.75 us, so the law and the floor bench now stop at 2.25 us. The floor bench reads its no-signal point from the operating point, which is that case's steady state. Its two samples at ff_hot_lv_res_high read 27.05 and 27.27 uV, against 27.06 and 27.28 uV before. The func and ripple benches stop at 2.25 us as well, and func reads its no-signal point from the operating point too. At ff_hot_lv_res_high func read 102.16 mV a decade against 102.14 mV before, with out_low and out_top unchanged, and ripple at ss_cold_res_low read 0.050 dB against 0.049 dB. The noiseless levels of the floor_noise bench stop at 2.25 us too, and its reading at tt moved from 40.15 to 40.14 uV. A maximum time step of 2 ns saved 20 % but moved readings by up to 0.1 mV, and KLU was no faster, so neither was kept.
+
+Figures lost between operating points
+   The first ``out_filter_dc`` deck with V_REF 8 % low kept its idle figures as vectors and printed them after the saturated operating point. Each ``op`` makes a new plot, so the vectors of the idle point were gone and the run failed with "no such variable". The idle figures are now printed, or kept as strings, before the next ``op``.
 
 Point lines of several shapes in one log
    The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.
