@@ -168,3 +168,53 @@ The first circuit was read as netlists and simulated at its corners, with a .noi
      - The reference reaches the pair through a 2 kHz filter to vss.
      - own row ``supply_rejection`` at five corners
 
+
+Review of the drawn and modelled circuit
+----------------------------------------
+
+The circuit with the drawn stage and the model was read as netlists, benches, layout script and plots, CI was run on a clean clone, a reviewer read the whole design for faults, and a Monte Carlo draw with seeds that CI does not use was run at the hot corners and at two skewed corners. The cases below came from that reading. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - Conformance at 85 C rested on two or three samples a corner. Eight more samples at each of ff_hot and ff_hot_lv_res_high read 0.40 to 0.95 dB, always worst at 100 uV, with a mean of 0.71 dB and a sigma of 0.20 dB, so about one sample in fifteen would miss 1 dB at 85 C. The same samples were worst at both corners, and two samples at ss_hot_res_high read 0.63 and 0.90 dB, so heat is the common factor.
+     - blocks a row on a population
+     - The mechanism is named from each detector's own current in the sample (R31), and the spread is then designed down: matched copies simulated as drawn (R27), slope-setting copies from large units, detectors deeper in weak inversion, and more carrier gain with a narrower noise band. The budget is 0.80 dB at most over 16 samples at each hot corner.
+     - ``make montecarlo`` (16 samples with their own seeds at the hot corners, doc/records.rst), rows ``conformance`` and ``conformance_crossings``
+   * - R26
+     - The no-signal reading with noise at ff_hot_lv_res_high read 45.8 to 48.8 uV on the model (locked row ``floor``) and 45.9 to 50.0 uV on transistors with injected noise, over four samples of the same draw. Noise sets it (46.1 uV of chain noise there), and the offsets move it by about 4 uV.
+     - blocks a row on a population
+     - Less noise in the band that the detectors see, at no added power: a narrower noise bandwidth (27.2 MHz against the 30 MHz row) from cells whose pole sits nearer the carrier, with the DC gain raised to hold the carrier gain, or more cell current within 3.6 mW. The budget is 45 uV at most over 16 samples, on the model and on ``floor_noise``.
+     - ``make montecarlo`` (``model_floor`` and ``floor_noise`` with samples), rows ``floor``, ``floor_crossings`` and ``floor_noise``
+   * - R27
+     - Eighteen MOS instances carried ``m=N`` without ``mult=N``. The PDK scales mismatch by 1/sqrt(l w mult), so each simulated N copies that shared one unit's error. Seven w=1 l=2 units written as ``m=7`` spread 2.74 % against 1.21 % with ``mult=7`` and 1.30 % as seven instances (16 seeds at tt). The IBIAS master, det0's tails, the lift mirrors, the reference's feed and the correction tail all overstated their error, so the samples were not those of the drawn circuit.
+     - costs margin, misleads the design
+     - Every multi-unit MOS of ip/ carries ``mult=N`` beside ``m=N``. At tt with the rows' own samples, V_REF seen by twelve tail units reads 0.911 to 0.994 V (``reference``, 8 samples, 0.909 to 1.005 V before), the servo-biased cell gain 5.082 to 5.303 (``servo``, 8 samples, 5.074 to 5.302 before) and the no-signal reading from offsets 20.0 to 26.7 uV (``floor``, 8 samples, 20.1 to 26.8 uV before).
+     - tests/test_netlists.py, which fails on a MOS instance of ip/ with ``m=`` and no ``mult=``, rows ``slope_reference_mismatch``, ``cell_gain`` and ``floor_offsets``, and ``make montecarlo``
+   * - R28
+     - The bottom of out at 1.62 V was 0.242 V at the worst corner without mismatch, and three cases were never simulated for it: V_REF 8 % low, which the ``slope_reference`` row admits, the lift mirrors' mismatch (a 32 uA copy against an 18 uA one through about 38 kohm, so 1 % moves out by 7 to 12 mV), and the skewed corners ss-hot and ff-cold, where a V_GS near its zero-TC point moves the other way. The separate draw read V_REF 0.914 V at ff_cold_res_low and 0.993 V at ss_hot_res_high (0.948 to 0.954 V over the five CI corners), out down to 0.213 V in three samples at ss_cold_res_low, and the fold's headroom 0.116 V at ss_hot_res_high, all inside their rows and none guarded.
+     - costs margin (unguarded corners)
+     - The corners ``ss_hot_res_high`` (ss, 1.62 V, 85 C, high resistors and capacitors) and ``ff_cold_res_low`` (ff, 1.98 V, -40 C, low resistors and capacitors) join the configuration, so every row without its own list of corners runs there. ``out_filter_dc`` gives out and the fold's headroom with V_REF 8 % low as well as 8 % high, and ``func`` runs with three samples at ss_cold_res_low, where out is least. In one run of each bench after the change, V_REF read 0.914 V at ff_cold_res_low and 0.993 V at ss_hot_res_high (``reference``), out with V_REF 8 % low 0.220 V and the fold's headroom with V_REF 8 % low 0.239 V, both at ss_cold_res_low, and the fold's headroom with V_REF 8 % high 0.127 V at ss_hot_res_high (``out_filter_dc`` at seven corners), and out 0.230 to 0.258 V over three samples at ss_cold_res_low (``func``).
+     - own rows ``out_low_reference_low``, ``fold_headroom_reference_low`` and ``out_low_mismatch``, with ``slope_reference``, ``out_low``, ``out_top``, ``function``, ``fold_headroom`` and ``out_top_reference_high`` at seven corners
+   * - R29
+     - Recovery after a lasting strong signal read 1.57 us of 2 us at ff_hot, and was not run at ff_hot_lv_res_high, where the loop's corner is lowest (0.236 MHz) and its Gm least. Three samples of the separate draw read 1.40 to 1.54 us there, so it held, unguarded.
+     - costs margin (unguarded corner)
+     - The row also runs at both crossings with three samples. In one run its samples read 0.95 to 1.17 us at ss_cold_res_low and 1.45 to 1.58 us at ff_hot_lv_res_high (``recovery``).
+     - own row ``settling_after_history_crossings``
+   * - R30
+     - CI took 82 minutes on a clean clone on one host (583 CPU-minutes) and 35 minutes on another, against a limit of 120 minutes. The law bench (27 %) and the model bench's own transistor law (26 %) dominate, and the Monte Carlo and the skewed corners add runs.
+     - blocks landing
+     - The time a run takes is cut, not what it covers. Each law run steps through its levels in one transient, each level held until its reading settles, and is shown against the law from rest within 0.02 dB at one corner and sample. The model bench's transistor law is run the same way. The budget is 450 CPU-minutes at most on that host.
+     - the README's table of bench times from the final clean-clone run
+   * - R31
+     - The model missed the locked agreement row (0.41 to 0.69 dB, six of nine samples out) at the bottom of the range, in the samples with the largest bottom error. It took each sample's tap offsets, gains and noise, but not each detector's own rest and full-scale current or cell 1's gain. In ss_cold sample 3, the worst, replayed through the model from the CI run's block parameters and law log, the difference was -0.69 dB at 100 uV, +0.52 dB from -64 to -48 dBV and -0.36 dB at the top, with the model's slope 2.8 % under the transistors' (5.36 against 5.52 mV/dB). The high bottom tilts the transistors' line, so the mid-range follows from the bottom and the slope.
+     - blocks a locked row
+     - A deck builds the chain from the law bench's instances in the same order, so it draws the sample's mismatch (shown on the taps at rest to 1 uV), and a 0 V source in each stage's iout reads each detector alone: its rest current, its full-scale current with every tap limited, and cell 1's carrier gain with the loop's lift taken out. The model takes them per sample.
+     - locked ``model_agreement`` (three corners, three samples), and ``make montecarlo``, which reports the agreement of each sample
