@@ -143,6 +143,9 @@ Headroom of the reference at 1.62 V
 Reference mismatch from its bias copies
    The zero-TC point lies in strong inversion, where V_GS moves about 0.19 V for each factor of e in current, so a 5 % error in the diode's feed moves V_REF by 1 %. The w=1 l=2 units that copy IBIAS and that form the tails add several percent each. The diode, its feed and the pass units were made longer and drawn as separate instances, which leaves a sigma of about 4 % over eight samples at tt. The spread is reported by its own row and is not part of the corner window.
 
+Multi-unit devices sharing one draw
+   Eighteen MOS instances of ip/ carried ``m=N`` alone. The PDK scales mismatch by 1/sqrt(l w mult), so the N copies of each shared one unit's error, and the samples overstated the error of the IBIAS master, det0's tails, the lift mirrors, the reference's feed and the correction tail. Each now carries ``mult=N`` beside ``m=N``. Rerun with the rows' own samples, V_REF as seen by twelve tail units reads 0.911 to 0.994 V (``reference``, tt, 8 samples) against 0.909 to 1.005 V, the servo-biased cell gain 5.082 to 5.303 (``servo``, tt, 8 samples) against 5.074 to 5.302, and the no-signal reading from offsets 20.0 to 26.7 uV at tt and 21.4 to 29.3 uV at ff_hot (``floor``, 8 samples each) against 20.1 to 26.8 and 21.5 to 29.3 uV. Only the top of V_REF's spread moved, by 11 mV. The reference's diode and the twelve tail units, which were separate instances already, still set most of that spread, and the cell gain and the offsets come from the replica, the servo's OTA and the cells' pairs, none of which had a multiplier.
+
 Bias budget
    The first reference ran its diode at 10 uA and its pass device and copy at 6.4 uA each, which brought the bias block to 256 uA at tt against 250 uA. The diode now runs at 5 uA (w=2 l=8) and the pass device at half the copy's current across twice the resistance, which gives 248 uA.
 
