@@ -22,7 +22,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "rssi.toml"
 SIZE = (6, 4)
 DPI = 100
-COLOURS = ["tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange", "tab:brown"]
+COUNTS = {5: "five", 6: "six", 7: "seven"}
+COLOURS = ["tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange", "tab:brown", "tab:olive"]
 
 
 class DatasheetError(Exception):
@@ -366,7 +367,7 @@ def limit_text(row):
 
 def corners_text(names, corners):
     if set(names) == set(corners):
-        return "all five" if len(corners) == 5 else "all"
+        return f"all {COUNTS.get(len(corners), len(corners))}"
     return ", ".join(name for name in corners if name in names)
 
 

@@ -28,7 +28,7 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit ef70c05 on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit ef70c05 on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). The configuration has since gained the skewed corners ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors), where the slope reference's V_GS moves against the other corners, so every row that names no corners runs at seven. Figures marked * are not from that CI run but from single `signoff sim` runs of one bench after the corners were added (the skewed corners, the rows added with them, and the tt reruns after every multi-unit MOS got `mult`). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -38,12 +38,12 @@ All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on
 | slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.31 to 5.92 mV/dB | ss_cold to ff_hot | met |
 | intercept (reported) | | -148.3 to -134.2 dBV | | |
 | no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 29.3 uV | ff_hot, sample 5 | met |
-| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.92 nV/rtHz | ff_hot_lv_res_high | met |
+| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.95 nV/rtHz * | ss_hot_res_high | met |
 | noise bandwidth to the last tap | <= 30 MHz | 27.2 MHz | ff_hot_lv_res_high | met |
 | settling after a 40 dB step | <= 2 us | 0.80 us | ff_hot_lv_res_high | met |
 | ripple at 100 mV rms | <= 0.5 dB | 0.050 dB | ss_cold_res_low | met |
 | offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
-| high-pass corner | <= 1 MHz | 0.384 MHz | ss_cold_res_low | met |
+| high-pass corner | <= 1 MHz | 0.385 MHz * | ff_cold_res_low | met |
 | gain servo phase margin | >= 60 deg | 73.4 deg | ss_cold_res_low | met |
 | power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
 | no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 46.1 uV | ff_hot, sample 5 | met |
@@ -55,8 +55,8 @@ The configuration also holds the project's own rows, which come from the design 
 
 | row | bound | worst | status |
 |---|---|---|---|
-| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7) | met |
-| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.5 to 46.1) | missed at ff_hot and ff_hot_lv_res_high |
+| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7, ss_hot_res_high 46.7 *) | met |
+| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 * to 46.1) | missed at ff_hot, ff_hot_lv_res_high and ss_hot_res_high (46.1 uV *) |
 | log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.98 dB at ff_hot_lv_res_high, sample 2 | met |
 | slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.36 to 5.65 mV/dB | met |
 | no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.3 uV | met |
@@ -64,26 +64,30 @@ The configuration also holds the project's own rows, which come from the design 
 | log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.46 dB | met |
 | no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 18.3 to 28.6 uV | |
 | log conformance of the model without noise (reported) | | 0.49 to 0.55 dB | |
-| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.074 to 5.302 | met |
+| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.082 to 5.303 * | met |
 | cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.176 to 5.261 | met |
-| V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.948 to 0.954 V | met |
+| V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.914 V * at ff_cold_res_low to 0.993 V * at ss_hot_res_high | met |
 | full-scale step of one detector at out | 72.7 to 85.3 mV | 75.2 to 81.9 mV | met |
 | slope reference loop phase margin | >= 60 deg | 68.0 deg | met |
-| largest overshoot of a step in a local loop | <= 10 % | 4.9 % | met |
-| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.7 dB | met |
+| largest overshoot of a step in a local loop | <= 10 % | 5.2 % * at ff_cold_res_low | met |
+| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.4 dB * at ss_hot_res_high | met |
 | settling after a step down that follows a lasting strong signal | <= 2 us | 1.57 us | met |
+| the same at the two crossings (3 samples) | <= 2 us | 1.58 us * at ff_hot_lv_res_high, sample 1 (0.95 to 1.58) | met |
 | least out, no signal to a 1 V rms overload | >= 0.2 V | 0.242 V | met |
-| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.885 V | met |
-| vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.818 V | met |
+| least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.230 V * at sample 2 (0.230 to 0.258) | met |
+| out with the detectors idle, V_REF 8 % low | >= 0.2 V | 0.220 V * at ss_cold_res_low | met |
+| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.857 V * at ss_hot_res_high | met |
+| vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.794 V * at ss_hot_res_high | met |
 | least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V | met |
 | least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | 0.306 V | met |
-| least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.128 V | met |
+| least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.127 V * at ss_hot_res_high | met |
+| least V_SD - V_dsat of the fold output, detectors idle and saturated, V_REF 8 % low | >= 0.1 V | 0.239 V * at ss_cold_res_low | met |
 | correction current span of the offset loop | >= 103 uA | 107.1 uA | met |
 | law error at 100 uV (reported) | | 0.40 to 0.92 dB | |
-| chain gain to t5 at 10.7 MHz (reported) | | 67.1 to 68.0 dB | |
+| chain gain to t5 at 10.7 MHz (reported) | | 66.8 * to 68.2 dB * | |
 | share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV) and ff_hot_lv_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV *) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
 
 The model agrees with the transistors within 0.5 dB in three of the nine samples only (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, but not each rectifier's own full-scale step or cell 1's gain in the sample, because the rectifiers of the drawn stages share one summing wire and no block instance can draw the chain's mismatch. The row stays open after three recorded attempts (doc/design_notes.rst, model agreement).
 
@@ -94,6 +98,8 @@ The model agrees with the transistors within 0.5 dB in three of the nine samples
 | ff_hot | 43.2 uV | 42.3 to 46.1 uV | 0.74 to 0.92 dB | 0.53 to 0.54 dB |
 | ss_cold_res_low | 33.5 uV | 33.9 to 34.1 uV | | |
 | ff_hot_lv_res_high | 46.7 uV | 46.6 to 47.0 uV | | |
+| ss_hot_res_high | 46.7 uV * | | | |
+| ff_cold_res_low | 33.7 uV * | | | |
 
 The datasheet (doc/datasheet.rst) plots both conformance curves of every sample.
 
