@@ -206,7 +206,7 @@ The circuit with the drawn stage and the model was read as netlists, benches, la
    * - R29
      - Recovery after a lasting strong signal read 1.57 us of 2 us at ff_hot, and was not run at ff_hot_lv_res_high, where the loop's corner is lowest (0.236 MHz) and its Gm least. Three samples of the separate draw read 1.40 to 1.54 us there, so it held, unguarded.
      - costs margin (unguarded corner)
-     - The row also runs at both crossings with three samples. In one run its samples read 0.95 to 1.17 us at ss_cold_res_low and 1.45 to 1.58 us at ff_hot_lv_res_high (``recovery``).
+     - The row also runs at both crossings with three samples. In one run its samples read 0.95 to 1.17 us at ss_cold_res_low and 1.45 to 1.58 us at ff_hot_lv_res_high (``recovery``). The same three samples at ss_hot_res_high, where the loop's corner is nearly as low (0.240 MHz), read 1.38 to 1.50 us in one run outside any row.
      - own row ``settling_after_history_crossings``
    * - R30
      - CI took 82 minutes on a clean clone on one host (583 CPU-minutes) and 35 minutes on another, against a limit of 120 minutes. The law bench (27 %) and the model bench's own transistor law (26 %) dominate, and the Monte Carlo and the skewed corners add runs.
