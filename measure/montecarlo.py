@@ -1,0 +1,287 @@
+"""The Monte Carlo record: per-sample figures of several benches, their spread, margins and correlation."""
+
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+import numpy
+
+from .points import MeasureError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+RUN = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+
+# figures every run of these benches must print
+REQUIRED = {
+    "law": ["conf_db", "slope_mv_db", "err_100u_db"],
+    "floor": ["floor_uv"],
+    "model_floor": ["floor_uv"],
+    "floor_noise": ["floor_uv"],
+    "model": ["agree_db"],
+    "reference": ["vref_eff_v"],
+    "servo": ["cell_gain"],
+}
+
+# benches whose circuit is not the chain, so their sample k draws other devices than the chain's
+OWN_DRAW = {"reference", "servo"}
+
+# the architecture's budgets for the bottom of the range under mismatch
+BUDGETS = {"law.conf_db": (None, 0.80), "model_floor.floor_uv": (None, 45.0), "floor_noise.floor_uv": (None, 45.0)}
+
+KEY = "law.err_100u_db"
+
+
+def read_figures(folder):
+    """Figures `name = number` that one run printed, from its deck's log and its post step's log."""
+    folder = pathlib.Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise MeasureError(f"{folder}: no run.log")
+    figures = {}
+    for log in logs:
+        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{log}:{number}: not a number in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{log}:{number}: not finite in {line.strip()!r}")
+            name = match[1]
+            if name in figures and figures[name] != value:
+                raise MeasureError(f"{log}:{number}: {name} printed twice, {figures[name]:g} and {value:g}")
+            figures[name] = value
+    return figures
+
+
+def collect(root):
+    """{(corner, sample): {"bench.figure": value}} from every sample run under root.
+
+    Runs without a sample (the corner's nominal run) are left out."""
+    root = pathlib.Path(root)
+    samples = {}
+    runs = sorted(root.glob("**/spec/*/*/"))
+    for folder in runs:
+        match = RUN.match(folder.name)
+        if not match:
+            continue
+        bench = folder.parent.name
+        if bench not in REQUIRED:
+            continue
+        figures = read_figures(folder)
+        missing = [name for name in REQUIRED[bench] if name not in figures]
+        if missing:
+            raise MeasureError(f"{folder}: no {', '.join(missing)}")
+        entry = samples.setdefault((match["corner"], int(match["sample"])), {})
+        for name, value in figures.items():
+            key = f"{bench}.{name}"
+            if key in entry:
+                raise MeasureError(f"{folder}: {key} of {match['corner']} sample {match['sample']} found twice")
+            entry[key] = value
+    if not samples:
+        raise MeasureError(f"{root}: no sample runs of {', '.join(REQUIRED)}")
+    return samples
+
+
+def read_limits(config):
+    """{figure: (min, max)} from the rows of a sign-off configuration and the files it includes.
+
+    Several rows on one figure give the tightest bounds."""
+    limits = {}
+    pending = [pathlib.Path(config)]
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such configuration")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        if "include" in data:
+            pending.append(pathlib.Path(data["include"]))
+        for row in data.get("spec", []):
+            if "min" not in row and "max" not in row:
+                continue
+            low, high = limits.get(row["figure"], (None, None))
+            if "min" in row:
+                low = row["min"] if low is None else max(low, row["min"])
+            if "max" in row:
+                high = row["max"] if high is None else min(high, row["max"])
+            limits[row["figure"]] = (low, high)
+    return limits
+
+
+def margin_sigma(mean, sigma, bounds):
+    """Distance from the mean to the nearer bound, in sigma; negative when the mean is outside."""
+    low, high = bounds
+    if low is None and high is None:
+        return None
+    if sigma is None or sigma == 0:
+        return None
+    distances = []
+    if low is not None:
+        distances.append((mean - low) / sigma)
+    if high is not None:
+        distances.append((high - mean) / sigma)
+    return min(distances)
+
+
+def worst(values, bounds):
+    """The value nearest to or furthest past a bound; the largest magnitude where there is none."""
+    low, high = bounds
+    if low is None and high is None:
+        return max(values, key=abs)
+    def slack(value):
+        gaps = []
+        if low is not None:
+            gaps.append(value - low)
+        if high is not None:
+            gaps.append(high - value)
+        return min(gaps)
+    return min(values, key=slack)
+
+
+def summary(samples, limits):
+    """One row a corner and figure: count, mean, sigma, least, greatest, worst and the margins."""
+    rows = []
+    for corner in sorted({corner for corner, _ in samples}):
+        entries = [figures for (where, _), figures in sorted(samples.items()) if where == corner]
+        for name in sorted({name for figures in entries for name in figures}):
+            values = [figures[name] for figures in entries if name in figures]
+            mean = float(numpy.mean(values))
+            sigma = float(numpy.std(values, ddof=1)) if len(values) > 1 else None
+            bounds = limits.get(name, (None, None))
+            budget = BUDGETS.get(name, (None, None))
+            rows.append({"corner": corner, "figure": name, "count": len(values), "mean": mean, "sigma": sigma,
+                         "least": min(values), "greatest": max(values), "worst": worst(values, bounds),
+                         "limit": bounds, "margin_sigma": margin_sigma(mean, sigma, bounds),
+                         "budget": budget, "budget_margin_sigma": margin_sigma(mean, sigma, budget)})
+    return rows
+
+
+def correlation(samples, key=KEY):
+    """Pearson r of key with each other figure of the same samples, one corner at a time.
+
+    r needs three or more samples holding both figures, and a spread in each; otherwise it is None."""
+    rows = []
+    for corner in sorted({corner for corner, _ in samples}):
+        entries = [figures for (where, _), figures in sorted(samples.items()) if where == corner]
+        if not any(key in figures for figures in entries):
+            raise MeasureError(f"{corner}: no {key} in any sample")
+        for name in sorted({name for figures in entries for name in figures} - {key}):
+            pairs = [(figures[key], figures[name]) for figures in entries if key in figures and name in figures]
+            r = None
+            if len(pairs) >= 3:
+                first, second = numpy.array(pairs).T
+                if numpy.std(first) > 0 and numpy.std(second) > 0:
+                    r = float(numpy.corrcoef(first, second)[0, 1])
+            rows.append({"corner": corner, "figure": name, "count": len(pairs), "r": r,
+                         "own_draw": name.split(".")[0] in OWN_DRAW})
+    return rows
+
+
+def number(value, digits=4):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}"
+
+
+def bound_text(bounds):
+    low, high = bounds
+    if low is None and high is None:
+        return ""
+    if low is None:
+        return f"<= {high:g}"
+    if high is None:
+        return f">= {low:g}"
+    return f"{low:g} to {high:g}"
+
+
+def write_samples(path, samples):
+    names = sorted({name for figures in samples.values() for name in figures})
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "sample"] + names)
+        for (corner, sample), figures in sorted(samples.items()):
+            writer.writerow([corner, sample] + [repr(figures[name]) if name in figures else "" for name in names])
+
+
+def write_summary(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "figure", "count", "mean", "sigma", "least", "greatest", "worst", "min", "max",
+                         "margin_sigma", "budget_min", "budget_max", "budget_margin_sigma"])
+        for row in rows:
+            writer.writerow([row["corner"], row["figure"], row["count"], row["mean"], number(row["sigma"], 6),
+                             row["least"], row["greatest"], row["worst"], number(row["limit"][0], 6),
+                             number(row["limit"][1], 6), number(row["margin_sigma"]), number(row["budget"][0], 6),
+                             number(row["budget"][1], 6), number(row["budget_margin_sigma"])])
+
+
+def write_correlation(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "figure", "count", "r_with_" + KEY.replace(".", "_"), "own_draw"])
+        for row in rows:
+            writer.writerow([row["corner"], row["figure"], row["count"], number(row["r"]), int(row["own_draw"])])
+
+
+def rst_table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return lines + [""]
+
+
+def write_rst(path, rows, correlations, label):
+    lines = ["Monte Carlo record", "==================", "", label, ""]
+    header = ["corner", "figure", "samples", "mean", "sigma", "least", "greatest", "worst", "limit",
+              "margin (sigma)", "budget", "margin to budget (sigma)"]
+    body = [[row["corner"], row["figure"], str(row["count"]), number(row["mean"]), number(row["sigma"]),
+             number(row["least"]), number(row["greatest"]), number(row["worst"]), bound_text(row["limit"]),
+             number(row["margin_sigma"], 3), bound_text(row["budget"]), number(row["budget_margin_sigma"], 3)]
+            for row in rows]
+    lines += rst_table(header, body)
+    lines += [f"Correlation of {KEY} with each figure of the same sample. Figures of {', '.join(sorted(OWN_DRAW))} "
+              "come from circuits of their own, whose sample draws other devices than the chain's.", ""]
+    body = [[row["corner"], row["figure"], str(row["count"]), number(row["r"], 3) or "too few samples",
+             "yes" if row["own_draw"] else ""] for row in correlations]
+    lines += rst_table(["corner", "figure", "samples", "r", "own draw"], body)
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tables of a Monte Carlo record from its sign-off run folders")
+    parser.add_argument("root", help="folder holding the record's signoff sim output folders")
+    parser.add_argument("--config", default="sweeps/montecarlo.toml", help="configuration whose rows give the limits")
+    parser.add_argument("--label", default="", help="the run that made the record, for the table's heading")
+    parser.add_argument("--out", help="folder for the tables (default: root)")
+    options = parser.parse_args(argv)
+    out = pathlib.Path(options.out or options.root)
+    out.mkdir(parents=True, exist_ok=True)
+    samples = collect(options.root)
+    rows = summary(samples, read_limits(options.config))
+    correlations = correlation(samples)
+    write_samples(out / "samples.csv", samples)
+    write_summary(out / "montecarlo.csv", rows)
+    write_correlation(out / "correlation.csv", correlations)
+    write_rst(out / "montecarlo.rst", rows, correlations, options.label)
+    print(f"montecarlo: {len(samples)} samples, {len(rows)} figures at corners, tables in {out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"montecarlo: {error}")
