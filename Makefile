@@ -4,7 +4,8 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
-	records records-parameters records-law records-fading records-overload records-distance
+	records records-parameters records-law records-fading records-overload records-distance \
+	law-check montecarlo
 
 all: law
 
@@ -75,3 +76,43 @@ records-overload: $(VENV)/ready layout
 
 records-distance: records-law
 	python3 -m model.records distance
+
+# the stepped law bench against the law read from rest at every level, two samples at one corner;
+# bash's time gives the CPU seconds of each bench's two runs
+LAW_CHECK_CORNER ?= ff_hot_lv_res_high
+
+law-check: $(VENV)/ready layout
+	rm -rf build/law_check
+	for bench in law law_from_rest; do \
+		bash -c "time -p signoff sim sweeps/law_check.toml $$bench --corner $(LAW_CHECK_CORNER) --samples 2 -j 2 \
+			--out build/law_check/$$bench" || exit 1; \
+	done
+	for sample in 1 2; do \
+		python3 -m measure.law_compare \
+			build/law_check/law_from_rest/spec/law_from_rest/$(LAW_CHECK_CORNER)_sample_$$sample/run.log \
+			build/law_check/law/spec/law/$(LAW_CHECK_CORNER)_sample_$$sample/run.log || exit 1; \
+	done
+
+# mismatch at the hot corners on a seed that CI does not draw; sample k is seed MC_SEED * 10000 + k
+MC_CORNERS ?= ff_hot ff_hot_lv_res_high
+MC_SEED ?= 11
+MC_SAMPLES ?= 16
+MC_NOISE_SAMPLES ?= 8
+MC_MODEL_SAMPLES ?= 4
+MC_JOBS ?= 4
+MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(MC_SEED) -j $(MC_JOBS)
+
+montecarlo: $(VENV)/ready layout
+	rm -rf build/montecarlo
+	for corner in $(MC_CORNERS); do \
+		$(MC_SIM) law floor model_floor reference servo --corner $$corner --samples $(MC_SAMPLES) \
+			--out build/montecarlo/$$corner/main || exit 1; \
+		$(MC_SIM) floor_noise --corner $$corner --samples $(MC_NOISE_SAMPLES) \
+			--out build/montecarlo/$$corner/noise || exit 1; \
+		$(MC_SIM) model --corner $$corner --samples $(MC_MODEL_SAMPLES) \
+			--out build/montecarlo/$$corner/model || exit 1; \
+	done
+	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml \
+		--label "make montecarlo on commit $$(git rev-parse --short HEAD), transistors with the drawn stage extracted \
+	and the model, seed $(MC_SEED) (samples $(MC_SEED)0001 on), $(MC_SAMPLES) samples of law, floor, model_floor, \
+	reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) of model at $(MC_CORNERS)."

@@ -10,7 +10,7 @@ import tomllib
 
 import numpy
 
-from .points import MeasureError
+from .points import MeasureError, read_points, read_rows
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RUN = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
@@ -87,6 +87,64 @@ def collect(root):
     if not samples:
         raise MeasureError(f"{root}: no sample runs of {', '.join(REQUIRED)}")
     return samples
+
+
+# out at rest and at 100 uV as each bench of the chain prints it: (bench, log, tag, level, value column)
+DRAW_POINTS = {
+    "rest": [("floor", "run.log", "floor", 0.0), ("model_floor", "chain.log", "rest_sum", None),
+             ("model", "chain.log", "rest_sum", None)],
+    "100u": [("law", "run.log", "law", 100e-6), ("floor", "run.log", "floor", 100e-6),
+             ("floor_noise", "run.log", "floor", 100e-6)],
+}
+
+
+def draw_check(root):
+    """{(corner, sample): {"rest.BENCH" or "100u.BENCH": out in V}} from the benches that print them.
+
+    Benches of the chain that draw the same mismatch in sample k read the same out at rest, and
+    the same out at 100 uV, to within their settling."""
+    root = pathlib.Path(root)
+    found = {}
+    for folder in sorted(root.glob("**/spec/*/*/")):
+        match = RUN.match(folder.name)
+        if not match:
+            continue
+        for kind, sources in DRAW_POINTS.items():
+            for bench, log, tag, level in sources:
+                if folder.parent.name != bench or not (folder / log).is_file():
+                    continue
+                if level is None:
+                    rows = read_rows(folder / log, tag, 2)
+                    if len(rows) != 1:
+                        raise MeasureError(f"{folder / log}: {len(rows)} '{tag}' points, not one")
+                    value = rows[0][1]
+                else:
+                    values = [reading for point, reading in read_points(folder / log, tag)
+                              if math.isclose(point, level, rel_tol=1e-6, abs_tol=1e-12)]
+                    if len(values) != 1:
+                        raise MeasureError(f"{folder / log}: {len(values)} '{tag}' points at {level:g}, not one")
+                    value = values[0]
+                found.setdefault((match["corner"], int(match["sample"])), {})[f"{kind}.{bench}"] = value
+    return found
+
+
+def draw_summary(found):
+    """For rest and 100 uV at each corner: the largest difference between benches within a sample,
+    and the spread of the first bench's value between samples, both in V."""
+    rows = []
+    for corner in sorted({corner for corner, _ in found}):
+        entries = [values for (where, _), values in sorted(found.items()) if where == corner]
+        for kind, sources in DRAW_POINTS.items():
+            first = f"{kind}.{sources[0][0]}"
+            within = [max(group) - min(group) for group in
+                      ([value for name, value in values.items() if name.startswith(kind + ".")] for values in entries)
+                      if len(group) > 1]
+            between = [values[first] for values in entries if first in values]
+            if not within or len(between) < 2:
+                continue
+            rows.append({"corner": corner, "point": kind, "within": max(within),
+                         "between": max(between) - min(between), "samples": len(between)})
+    return rows
 
 
 def read_limits(config):
@@ -244,7 +302,16 @@ def rst_table(header, body):
     return lines + [""]
 
 
-def write_rst(path, rows, correlations, label):
+def write_draws(path, found):
+    names = sorted({name for values in found.values() for name in values})
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "sample"] + [f"out_{name}_v" for name in names])
+        for (corner, sample), values in sorted(found.items()):
+            writer.writerow([corner, sample] + [repr(values[name]) if name in values else "" for name in names])
+
+
+def write_rst(path, rows, correlations, draws, label):
     lines = ["Monte Carlo record", "==================", "", label, ""]
     header = ["corner", "figure", "samples", "mean", "sigma", "least", "greatest", "worst", "limit",
               "margin (sigma)", "budget", "margin to budget (sigma)"]
@@ -258,6 +325,12 @@ def write_rst(path, rows, correlations, label):
     body = [[row["corner"], row["figure"], str(row["count"]), number(row["r"], 3) or "too few samples",
              "yes" if row["own_draw"] else ""] for row in correlations]
     lines += rst_table(["corner", "figure", "samples", "r", "own draw"], body)
+    lines += ["Out at rest and at 100 uV as the benches of the chain read them in the same sample, against "
+              "the spread between samples (draws.csv holds every value).", ""]
+    body = [[row["corner"], "rest" if row["point"] == "rest" else "100 uV", str(row["samples"]),
+             f"{row['within'] * 1e3:.3f}", f"{row['between'] * 1e3:.3f}"] for row in draws]
+    lines += rst_table(["corner", "out", "samples", "largest difference in a sample (mV)",
+                        "spread between samples (mV)"], body)
     pathlib.Path(path).write_text("\n".join(lines))
 
 
@@ -273,10 +346,12 @@ def main(argv=None):
     samples = collect(options.root)
     rows = summary(samples, read_limits(options.config))
     correlations = correlation(samples)
+    draws = draw_check(options.root)
     write_samples(out / "samples.csv", samples)
     write_summary(out / "montecarlo.csv", rows)
     write_correlation(out / "correlation.csv", correlations)
-    write_rst(out / "montecarlo.rst", rows, correlations, options.label)
+    write_draws(out / "draws.csv", draws)
+    write_rst(out / "montecarlo.rst", rows, correlations, draw_summary(draws), options.label)
     print(f"montecarlo: {len(samples)} samples, {len(rows)} figures at corners, tables in {out}")
 
 

@@ -175,3 +175,24 @@ def test_law_compare_fails_on_missing_levels_and_a_flat_reference():
         law_compare.differences_db(law_points()[1:], law_points())
     with pytest.raises(MeasureError, match="does not rise"):
         law_compare.differences_db([(level, 0.3) for level in LEVELS], law_points())
+
+
+def test_draw_check_compares_benches_within_a_sample(tmp_path):
+    for sample, rest, bottom in [(1, 0.280, 0.354), (2, 0.290, 0.362)]:
+        write_run(tmp_path, "floor", "ff_hot", sample, [f"point floor 0 {rest}", f"point floor 1e-4 {bottom}",
+                                                        "point floor 1e-3 0.46"])
+        write_run(tmp_path, "model_floor", "ff_hot", sample, [f"point rest_sum 1.2 {rest + 0.0001}"], log="chain.log")
+        write_run(tmp_path, "law", "ff_hot", sample, [f"point law 0.0001 {bottom - 0.0002}", "point law 0.001 0.46"])
+    found = montecarlo.draw_check(tmp_path)
+    assert found[("ff_hot", 2)] == {"rest.floor": 0.290, "rest.model_floor": pytest.approx(0.2901),
+                                    "100u.law": pytest.approx(0.3618), "100u.floor": 0.362}
+    rows = {row["point"]: row for row in montecarlo.draw_summary(found)}
+    assert rows["rest"]["within"] == pytest.approx(0.0001)
+    assert rows["rest"]["between"] == pytest.approx(0.010)
+    assert rows["100u"]["within"] == pytest.approx(0.0002)
+
+
+def test_draw_check_fails_on_a_level_printed_twice(tmp_path):
+    write_run(tmp_path, "law", "ff_hot", 1, ["point law 0.0001 0.35", "point law 0.0001 0.36"])
+    with pytest.raises(MeasureError, match="2 'law' points"):
+        montecarlo.draw_check(tmp_path)
