@@ -27,8 +27,20 @@ def local_slopes(levels_vrms, readings_v):
     return slopes
 
 
+def rest_difference_v(reference, other):
+    """Difference of the no-signal points (level 0) in V, or None where neither law has one."""
+    rests = [[reading for level, reading in law if level == 0] for law in (reference, other)]
+    if not rests[0] and not rests[1]:
+        return None
+    if len(rests[0]) != 1 or len(rests[1]) != 1:
+        raise MeasureError(f"no-signal points: {len(rests[0])} in the reference, {len(rests[1])} compared, not one each")
+    return rests[1][0] - rests[0][0]
+
+
 def differences_db(reference, other):
-    """(level, reference reading, other reading, difference in dB) at every level of the reference."""
+    """(level, reference reading, other reading, difference in dB) at every signal level of the reference."""
+    reference = [(level, reading) for level, reading in reference if level != 0]
+    other = [(level, reading) for level, reading in other if level != 0]
     levels = [level for level, _ in reference]
     readings = [reading for _, reading in reference]
     slopes = local_slopes(levels, readings)
@@ -49,13 +61,17 @@ def main(argv=None):
     parser.add_argument("other", help="log of the law compared")
     parser.add_argument("--tag", default="law", help="tag of the point lines")
     options = parser.parse_args(argv)
-    rows = differences_db(read_points(options.reference, options.tag), read_points(options.other, options.tag))
+    reference, other = read_points(options.reference, options.tag), read_points(options.other, options.tag)
+    rows = differences_db(reference, other)
     print("level_vrms reference_v compared_v difference_db")
     for level, reading, found, difference in rows:
         print(f"{level:.6g} {reading:.6f} {found:.6f} {difference:+.4f}")
     worst = max(rows, key=lambda row: abs(row[3]))
     print(f"worst_db = {abs(worst[3]):.4f}")
     print(f"worst_level_vrms = {worst[0]:.6g}")
+    rest = rest_difference_v(reference, other)
+    if rest is not None:
+        print(f"rest_difference_mv = {rest * 1e3:+.4f}")
 
 
 if __name__ == "__main__":

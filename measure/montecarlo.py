@@ -26,8 +26,9 @@ REQUIRED = {
     "servo": ["cell_gain"],
 }
 
-# benches whose circuit is not the chain, so their sample k draws other devices than the chain's
-OWN_DRAW = {"reference", "servo"}
+# benches whose circuit is not the chain, so their sample k draws other devices than the chain's;
+# only the figures named here are taken from them
+OWN_DRAW = {"reference": ["vref_eff_v"], "servo": ["cell_gain"]}
 
 # the architecture's budgets for the bottom of the range under mismatch
 BUDGETS = {"law.conf_db": (None, 0.80), "model_floor.floor_uv": (None, 45.0), "floor_noise.floor_uv": (None, 45.0)}
@@ -36,11 +37,12 @@ KEY = "law.err_100u_db"
 
 
 def read_figures(folder):
-    """Figures `name = number` that one run printed, from its deck's log and its post step's log."""
+    """Figures `name = number` that one run printed: a deck's run.log and its post step's post.log,
+    or a command bench's command.log."""
     folder = pathlib.Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise MeasureError(f"{folder}: no run.log")
+        raise MeasureError(f"{folder}: no run.log or command.log")
     figures = {}
     for log in logs:
         for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
@@ -79,6 +81,8 @@ def collect(root):
         if missing:
             raise MeasureError(f"{folder}: no {', '.join(missing)}")
         entry = samples.setdefault((match["corner"], int(match["sample"])), {})
+        if bench in OWN_DRAW:
+            figures = {name: figures[name] for name in OWN_DRAW[bench]}
         for name, value in figures.items():
             key = f"{bench}.{name}"
             if key in entry:

@@ -26,7 +26,7 @@ def write_sample(root, corner, sample, error, floor_uv, agree=None):
               log="post.log")
     write_run(root, "floor", corner, sample, [f"floor_uv = {floor_uv}"], log="post.log")
     if agree is not None:
-        write_run(root, "model", corner, sample, [f"agree_db = {agree}", "conf_db = 0.5"])
+        write_run(root, "model", corner, sample, [f"agree_db = {agree}", "conf_db = 0.5"], log="command.log")
 
 
 def write_config(path, limits_path):
@@ -119,7 +119,7 @@ def test_missing_figure_missing_log_and_empty_record_fail(tmp_path):
     with pytest.raises(MeasureError, match="no floor_uv"):
         montecarlo.collect(tmp_path)
     (tmp_path / "part" / "spec" / "floor" / "ff_hot_sample_1" / "run.log").unlink()
-    with pytest.raises(MeasureError, match="no run.log"):
+    with pytest.raises(MeasureError, match="no run.log or command.log"):
         montecarlo.collect(tmp_path)
 
 
@@ -196,3 +196,22 @@ def test_draw_check_fails_on_a_level_printed_twice(tmp_path):
     write_run(tmp_path, "law", "ff_hot", 1, ["point law 0.0001 0.35", "point law 0.0001 0.36"])
     with pytest.raises(MeasureError, match="2 'law' points"):
         montecarlo.draw_check(tmp_path)
+
+
+def test_law_compare_takes_the_rest_point_apart_in_volts():
+    reference = [(0.0, 0.28)] + law_points()
+    other = [(0.0, 0.2805)] + law_points(0.6e-3)
+    assert law_compare.rest_difference_v(reference, other) == pytest.approx(0.0005)
+    assert all(difference == pytest.approx(0.1) for *_, difference in law_compare.differences_db(reference, other))
+    assert law_compare.rest_difference_v(law_points(), law_points()) is None
+    with pytest.raises(MeasureError, match="no-signal points"):
+        law_compare.rest_difference_v(reference, law_points())
+
+
+def test_benches_of_their_own_draw_give_only_their_named_figures(tmp_path):
+    write_sample(tmp_path, "ff_hot", 1, 0.4, 30.0)
+    write_run(tmp_path, "reference", "ff_hot", 1, ["vref_v = 0.95", "vref_eff_v = 0.96", "pm_deg = 75"])
+    write_run(tmp_path, "servo", "ff_hot", 1, ["cell_gain = 5.2", "lg_dc = 48"])
+    figures = montecarlo.collect(tmp_path)[("ff_hot", 1)]
+    assert figures["reference.vref_eff_v"] == 0.96 and figures["servo.cell_gain"] == 5.2
+    assert "reference.vref_v" not in figures and "servo.lg_dc" not in figures
