@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
 	records records-parameters records-law records-fading records-overload records-distance \
-	law-check montecarlo
+	from-rest-check montecarlo
 
 all: law
 
@@ -77,20 +77,24 @@ records-overload: $(VENV)/ready layout
 records-distance: records-law
 	python3 -m model.records distance
 
-# the stepped law bench against the law read from rest at every level, two samples at one corner;
-# bash's time gives the CPU seconds of each bench's two runs
-LAW_CHECK_CORNER ?= ff_hot_lv_res_high
+# the stepped benches against their decks that read every level from rest, at one corner with
+# two samples where the bench's rows have any; bash's time gives each bench's CPU seconds
+CHECK_CORNER ?= ff_hot_lv_res_high
+CHECK_BENCHES ?= law floor func
 
-law-check: $(VENV)/ready layout
-	rm -rf build/law_check
-	for bench in law law_from_rest; do \
-		bash -c "time -p signoff sim sweeps/law_check.toml $$bench --corner $(LAW_CHECK_CORNER) --samples 2 -j 2 \
-			--out build/law_check/$$bench" || exit 1; \
-	done
-	for sample in 1 2; do \
-		python3 -m measure.law_compare \
-			build/law_check/law_from_rest/spec/law_from_rest/$(LAW_CHECK_CORNER)_sample_$$sample/run.log \
-			build/law_check/law/spec/law/$(LAW_CHECK_CORNER)_sample_$$sample/run.log || exit 1; \
+from-rest-check: $(VENV)/ready layout
+	rm -rf build/from_rest
+	for bench in $(CHECK_BENCHES); do \
+		for deck in $$bench $${bench}_from_rest; do \
+			bash -c "time -p signoff sim sweeps/from_rest.toml $$deck --corner $(CHECK_CORNER) --samples 2 -j 2 \
+				--out build/from_rest/$$deck" || exit 1; \
+		done; \
+		for run in build/from_rest/$$bench/spec/$$bench/*/; do \
+			echo "$$bench $$(basename $$run)"; \
+			python3 -m measure.law_compare --tag $$bench \
+				build/from_rest/$${bench}_from_rest/spec/$${bench}_from_rest/$$(basename $$run)/run.log \
+				$$run/run.log || exit 1; \
+		done; \
 	done
 
 # mismatch at the hot corners on a seed that CI does not draw; sample k is seed MC_SEED * 10000 + k
@@ -100,6 +104,7 @@ MC_SAMPLES ?= 16
 MC_NOISE_SAMPLES ?= 8
 MC_MODEL_SAMPLES ?= 4
 MC_JOBS ?= 4
+MC_COMMIT := $(shell git rev-parse --short HEAD)
 MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(MC_SEED) -j $(MC_JOBS)
 
 montecarlo: $(VENV)/ready layout
@@ -113,6 +118,6 @@ montecarlo: $(VENV)/ready layout
 			--out build/montecarlo/$$corner/model || exit 1; \
 	done
 	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml \
-		--label "make montecarlo on commit $$(git rev-parse --short HEAD), transistors with the drawn stage extracted \
+		--label "make montecarlo on commit $(MC_COMMIT), transistors with the drawn stage extracted \
 	and the model, seed $(MC_SEED) (samples $(MC_SEED)0001 on), $(MC_SAMPLES) samples of law, floor, model_floor, \
 	reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) of model at $(MC_CORNERS)."
