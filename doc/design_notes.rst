@@ -173,6 +173,121 @@ Law runs over the time aimed at for CI
 Point lines of several shapes in one log
    The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.
 
+Law levels stepped in one transient
+   Each of the law bench's 33 levels was a transient of its own from the rest point, and the 13 law runs and the nine transistor laws of the ``model`` bench took half of CI's run-minutes. The bench now steps the levels upward from 100 uV in one transient. The source's envelope steps within 2 ns of a zero crossing of the carrier, the first level is held 20 carrier periods and every later one 13, and out is averaged over the last carrier period of each hold (two periods of its 21.4 MHz ripple). The ``model`` bench runs the same deck for its transistor law and reads the same point lines.
+
+   After a 2 dB step, out closes on its reading by a factor of about 2.1 a carrier period at tt and only 1.75 at ff_hot_lv_res_high, where the filter and the offset loop are slowest, so that corner sets the holds. In tuning runs on sample 1 there, made before every multi-unit device drew its own mismatch, holds of 16 and 10 periods left levels up to 0.042 dB low, and 16 and 12 periods (read over two carrier periods) up to 0.018 dB. The deck from rest is kept as sweeps/law_from_rest.sp, and ``make from-rest-check`` (then named ``law-check``) runs both decks at ff_hot_lv_res_high, samples 1 and 2 (seeds 1 and 2, as CI draws them), on transistors with the drawn stage extracted, and prints their difference at each level over the local slope of the law from rest. Its run on commit c0d5341 gave the differences below, worst 0.0125 dB (sample 1, 398 uV) and 0.0110 dB (sample 2, 7.9 mV). The stepped law reads low by about 0.01 dB from the second level on, while the first level, held longest, agrees within 0.001 dB, so conf_db rises from 0.7776 to 0.7874 dB in sample 1 and from 0.9857 to 0.9909 dB in sample 2. The slope is unchanged to 0.0004 mV/dB. CI's row ``conformance_crossings`` holds sample 2 at this corner against 1.0 dB, so the stepped bench takes 0.005 dB of that sample's margin.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - level
+        - sample 1
+        - sample 2
+      * - 100 uV
+        - +0.0009 dB
+        - +0.0005 dB
+      * - 126 uV
+        - -0.0097 dB
+        - -0.0045 dB
+      * - 158 uV
+        - -0.0077 dB
+        - -0.0061 dB
+      * - 200 uV
+        - -0.0098 dB
+        - -0.0052 dB
+      * - 251 uV
+        - -0.0092 dB
+        - -0.0056 dB
+      * - 300 uV
+        - -0.0089 dB
+        - -0.0043 dB
+      * - 316 uV
+        - -0.0080 dB
+        - -0.0017 dB
+      * - 398 uV
+        - -0.0125 dB
+        - -0.0058 dB
+      * - 501 uV
+        - -0.0116 dB
+        - -0.0055 dB
+      * - 631 uV
+        - -0.0102 dB
+        - -0.0053 dB
+      * - 794 uV
+        - -0.0093 dB
+        - -0.0056 dB
+      * - 1 mV
+        - -0.0092 dB
+        - -0.0067 dB
+      * - 1.26 mV
+        - -0.0096 dB
+        - -0.0080 dB
+      * - 1.58 mV
+        - -0.0102 dB
+        - -0.0088 dB
+      * - 2 mV
+        - -0.0106 dB
+        - -0.0093 dB
+      * - 2.51 mV
+        - -0.0105 dB
+        - -0.0092 dB
+      * - 3.16 mV
+        - -0.0103 dB
+        - -0.0092 dB
+      * - 3.98 mV
+        - -0.0102 dB
+        - -0.0094 dB
+      * - 5.01 mV
+        - -0.0109 dB
+        - -0.0101 dB
+      * - 6.31 mV
+        - -0.0116 dB
+        - -0.0109 dB
+      * - 7.94 mV
+        - -0.0117 dB
+        - -0.0110 dB
+      * - 10 mV
+        - -0.0113 dB
+        - -0.0108 dB
+      * - 12.6 mV
+        - -0.0102 dB
+        - -0.0100 dB
+      * - 15.8 mV
+        - -0.0100 dB
+        - -0.0095 dB
+      * - 20 mV
+        - -0.0095 dB
+        - -0.0092 dB
+      * - 25.1 mV
+        - -0.0099 dB
+        - -0.0096 dB
+      * - 30 mV
+        - -0.0087 dB
+        - -0.0084 dB
+      * - 31.6 mV
+        - -0.0071 dB
+        - -0.0068 dB
+      * - 39.8 mV
+        - -0.0096 dB
+        - -0.0092 dB
+      * - 50.1 mV
+        - -0.0081 dB
+        - -0.0080 dB
+      * - 63.1 mV
+        - -0.0066 dB
+        - -0.0064 dB
+      * - 79.4 mV
+        - -0.0052 dB
+        - -0.0052 dB
+      * - 100 mV
+        - -0.0048 dB
+        - -0.0046 dB
+
+   The stepped runs took 569 CPU seconds for the two samples and the runs from rest 1092, on one ngspice thread each, two at once on a shared host. At tt without mismatch, run side by side on the same shared host, a law run from rest took 853 CPU seconds and a stepped one 383, and the stepped law lay within 0.0057 dB of the law from rest at every level (conf_db 0.5233 against 0.5228 dB). Run one at a time under a heavier load, the two took 689 and 407 CPU seconds.
+
+   The floor and func benches step their levels the same way. Every level is held 20 carrier periods, because their steps are whole decades, and the no-signal point is out at the start of the transient, which is the operating point. ``make from-rest-check CHECK_BENCHES="floor func"`` (ff_hot_lv_res_high, samples 1 and 2, and func without mismatch as well) held them against their decks from rest, sweeps/floor_from_rest.sp and sweeps/func_from_rest.sp. Every level agreed within 0.0013 dB and every no-signal point to the printed digit. floor_uv read 26.976 and 27.356 uV against 26.978 and 27.358 uV, min_decade_mv agreed within 0.006 mV, and out_low_v and out_top_margin_v within 0.1 mV. A floor run took 48 CPU seconds against 76 from rest, and a func run 83 against 139.
+
 Model block simulations
 -----------------------
 

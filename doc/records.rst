@@ -26,6 +26,10 @@ Records that take too long for CI are make targets. ``make records`` runs them a
      - distance error from the worst conformance error
      - model records and the CI values when present
      - distance.md
+   * - montecarlo
+     - spread, margins and correlation of the bottom-of-range figures under mismatch
+     - transistors and model, ff_hot and ff_hot_lv_res_high, seeds of its own
+     - in build/montecarlo: montecarlo.rst, montecarlo.csv, samples.csv, correlation.csv, draws.csv
 
 The model's law
 ---------------
@@ -256,7 +260,49 @@ The table is from the commands of ``make records-overload``, run one corner at a
 
 Every settled reading lies within 0.012 dB of the reading of the same level alone, so the overload leaves no lasting error. At ff_hot the 100 uV reading takes 3.39 us to come within 1 dB, which is longer than the 2 us that the specification's settling row and the recovery row allow for their 40 dB steps. Neither row covers an 80 dB step after 1 V rms, so no limit is missed, but the case is slower than either. A probe of the same case at ff_hot shows the cause. The offset loop ends the overload with the integrator at 1.711 V, and right after the step t1 carries a stored difference of -5 mV, which holds t5 limited at -0.59 V and out about 24 dB high. The integrator walks 18 mV down to 1.693 V over the next 3 us, t5 leaves its limit near 23 us, and out falls to its level within 0.5 us of that. At the other three corners the reading is within 1 dB by 0.91 us. Their integrators end the overload at 1.39 V (tt), 1.05 V (ss_cold) and 1.30 V (ff_hot_lv_res_high), and the offsets stored there were not probed.
 
+Monte Carlo at the hot corners
+------------------------------
+
+``make montecarlo`` draws mismatch at ff_hot and ff_hot_lv_res_high through ``sweeps/montecarlo.toml``, which includes ``signoff/rssi.toml`` and adds the row with samples that ``floor_noise`` lacks there. Every command passes ``--seed 11`` (``MC_SEED``), so sample k is drawn with ngspice seed 110000 + k, where CI's sample k uses seed k. The same seed serves both corners. At each corner three commands run: law, floor, model_floor, reference and servo with 16 samples (``MC_SAMPLES``), floor_noise with 8 (``MC_NOISE_SAMPLES``) and model, whose agreement needs its own transistor law, with 4 (``MC_MODEL_SAMPLES``). ``MC_JOBS`` runs (4 by default) go at once. Runs without a sample, which some rows add at each corner, are left out of the record.
+
+The benches of the chain (law, floor, floor_noise, model and model_floor) build it from the same instances in the same order, so sample k draws the same mismatch in each of them. The record shows this in draws.csv and in its last table. Out at rest is read by floor and by the model's chain deck in both model benches, and out at 100 uV by law, floor and floor_noise, each sample against the spread between samples. The reference and servo benches build circuits of their own, whose sample k draws other devices than the chain's. Their figures (``reference.vref_eff_v``, V_REF as the detector tails see it, and ``servo.cell_gain``) stand in the same line of samples.csv, but their correlation with the chain's figures is marked as another draw.
+
+``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. Figures that the model benches print beyond these enter every table as they appear.
+
+The target was tried once, on commit a14015b on 2026-12-21, with two samples at ff_hot_lv_res_high only (``make montecarlo MC_CORNERS=ff_hot_lv_res_high MC_SAMPLES=2 MC_NOISE_SAMPLES=2 MC_MODEL_SAMPLES=2 MC_JOBS=2``), transistors with the drawn stage extracted and the model. That run tests the target and is not the record, and two samples give no correlation. It took 29 minutes. Out at rest agreed to 1 uV between floor, model_floor and model in each sample, and out at 100 uV to 0.049 mV between law, floor and floor_noise, against 9.7 mV (rest) and 11.7 mV (100 uV) between the two samples, so the benches of the chain drew the same mismatch. The model bench's own transistor law, read from the stepped law deck, gave the law bench's conformance to the last digit. Its figures, for what two samples show:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sample 110001
+     - sample 110002
+   * - law.conf_db (= err_100u_db)
+     - 0.614 dB
+     - 0.745 dB
+   * - law.slope_mv_db
+     - 5.404 mV/dB
+     - 5.546 mV/dB
+   * - floor.floor_uv
+     - 24.98 uV
+     - 27.15 uV
+   * - model_floor.floor_uv
+     - 46.42 uV
+     - 47.38 uV
+   * - floor_noise.floor_uv
+     - 44.79 uV
+     - 45.13 uV
+   * - model.agree_db
+     - 0.354 dB
+     - 0.376 dB
+   * - reference.vref_eff_v (own draw)
+     - 0.992 V
+     - 0.964 V
+   * - servo.cell_gain (own draw)
+     - 5.268
+     - 5.143
+
 Not run
 -------
 
-The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
+The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The Monte Carlo record has been run only as the small test above. The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.

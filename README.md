@@ -115,11 +115,13 @@ The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Pytho
 
 While designing, one bench at one corner is run with `signoff sim signoff/rssi.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at fast transistors, 85 C and 1.98 V with high resistors, the one crossing of the specification's ranges that is not a CI corner. Its last results are in doc/crossings.rst.
 
+`make montecarlo` draws mismatch at ff_hot and ff_hot_lv_res_high on a seed that CI does not use (sweeps/montecarlo.toml) and writes the spread of every figure, its margin to its limit in sigma, one line a sample and the correlation of the error at 100 uV with the other figures into build/montecarlo. `MC_SEED`, `MC_SAMPLES` (law, floor, model_floor, reference and servo), `MC_NOISE_SAMPLES` (floor_noise), `MC_MODEL_SAMPLES` (model), `MC_CORNERS` and `MC_JOBS` (runs at once) set the draw. `make from-rest-check` runs the stepped benches (`CHECK_BENCHES`, law, floor and func by default) beside their decks that read every level from rest (sweeps/from_rest.toml), two samples at `CHECK_CORNER` where a bench's rows have samples, and prints their difference level by level. The record is described in doc/records.rst and the check in doc/design_notes.rst (Benches).
+
 `make records` runs the records that are too long for CI, and writes their tables and CSV files into build/records: the model's law from 10 uV to 1 V rms at the five corners, readings under Rayleigh fading, weak signals after a lasting 1 V rms overload on transistors (sweeps/records.toml), and the distance error that the worst conformance error gives. Each part has its own target (`records-law`, `records-fading`, `records-overload`, `records-distance`). Their last results are in doc/records.rst.
 
 ## Benches
 
-Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The reading is out averaged over eight whole periods of the carrier from 1.5 us, in a transient that starts at the rest point. With no signal the reading is the rest point itself, taken from the operating point. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
+Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm differential source (500 ohm a side) at 10.7 MHz, with the level given as the source's EMF in V rms. IBIAS is 10 uA and out is loaded with 10 pF. The law bench steps its 33 levels upward from 100 uV in one transient. The source's envelope steps within 2 ns of a zero crossing of the carrier, the first level is held 20 carrier periods and every later one 13, and the reading is out averaged over the last carrier period of each hold. The floor and func benches step through their decades (and func's 1 V rms overload) the same way, each level held 20 carrier periods. In the other benches the reading is out averaged over eight whole periods of the carrier from 1.5 us, in a transient that starts at the rest point. With no signal the reading is the rest point itself, taken from the operating point. Scripts in measure/ turn the printed points into figures, and tests/ checks them on known answers.
 
 | bench | figures | runs | seconds a run | minutes, all runs |
 |---|---|---|---|---|
@@ -139,7 +141,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | nbw, loop, noise, power, supply, stability, reference | their figures | 5 each (power 1, reference 13) | 1 to 17 | 2.0 |
 | lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 | 1.0 |
 
-The seconds are wall time for one run (one process, one ngspice thread) inside the whole sign-off run with eight jobs at once, so they stand for each run's CPU time under a full machine. They come from the final clean-clone `.ci/run` of 2026-12-21, whose runs add up to 257 minutes. That `.ci/run` took 35.1 minutes on 8 cores (an earlier one of the same figures 34.3), over the 30 minutes aimed at. The model's agreement row needs its own transistor law at nine samples (about 60 of the 66 minutes of `model`), because benches share no results, and stopping the level transients at 2.25 us instead of 3 us paid back only part of it. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run (one process, one ngspice thread) inside the whole sign-off run with eight jobs at once, so they stand for each run's CPU time under a full machine. They come from the final clean-clone `.ci/run` of 2026-12-21, whose runs add up to 257 minutes. That `.ci/run` took 35.1 minutes on 8 cores (an earlier one of the same figures 34.3), over the 30 minutes aimed at. The model's agreement row needs its own transistor law at nine samples (about 60 of the 66 minutes of `model`), because benches share no results. Since that run the law bench, and so the model's transistor law, steps through its levels in one transient. So do the floor and func benches. A law run then took 383 CPU seconds against 853 from rest at tt, and 285 against 546 at ff_hot_lv_res_high, where a floor run took 48 against 76 and a func run 83 against 139, and every level stayed within 0.0125 dB of its reading from rest (doc/design_notes.rst, Benches). The table above still holds the run before that change. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
