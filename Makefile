@@ -4,7 +4,8 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
-	records records-parameters records-law records-fading records-overload records-distance
+	records records-parameters records-law records-fading records-overload records-distance \
+	from-rest-check montecarlo
 
 all: law
 
@@ -75,3 +76,48 @@ records-overload: $(VENV)/ready layout
 
 records-distance: records-law
 	python3 -m model.records distance
+
+# the stepped benches against their decks that read every level from rest, at one corner with
+# two samples where the bench's rows have any; bash's time gives each bench's CPU seconds
+CHECK_CORNER ?= ff_hot_lv_res_high
+CHECK_BENCHES ?= law floor func
+
+from-rest-check: $(VENV)/ready layout
+	rm -rf build/from_rest
+	for bench in $(CHECK_BENCHES); do \
+		for deck in $$bench $${bench}_from_rest; do \
+			bash -c "time -p signoff sim sweeps/from_rest.toml $$deck --corner $(CHECK_CORNER) --samples 2 -j 2 \
+				--out build/from_rest/$$deck" || exit 1; \
+		done; \
+		for run in build/from_rest/$$bench/spec/$$bench/*/; do \
+			echo "$$bench $$(basename $$run)"; \
+			python3 -m measure.law_compare --tag $$bench \
+				build/from_rest/$${bench}_from_rest/spec/$${bench}_from_rest/$$(basename $$run)/run.log \
+				$$run/run.log || exit 1; \
+		done; \
+	done
+
+# mismatch at the hot corners on a seed that CI does not draw; sample k is seed MC_SEED * 10000 + k
+MC_CORNERS ?= ff_hot ff_hot_lv_res_high
+MC_SEED ?= 11
+MC_SAMPLES ?= 16
+MC_NOISE_SAMPLES ?= 8
+MC_MODEL_SAMPLES ?= 4
+MC_JOBS ?= 4
+MC_COMMIT := $(shell git rev-parse --short HEAD)
+MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(MC_SEED) -j $(MC_JOBS)
+
+montecarlo: $(VENV)/ready layout
+	rm -rf build/montecarlo
+	for corner in $(MC_CORNERS); do \
+		$(MC_SIM) law floor model_floor reference servo --corner $$corner --samples $(MC_SAMPLES) \
+			--out build/montecarlo/$$corner/main || exit 1; \
+		$(MC_SIM) floor_noise --corner $$corner --samples $(MC_NOISE_SAMPLES) \
+			--out build/montecarlo/$$corner/noise || exit 1; \
+		$(MC_SIM) model --corner $$corner --samples $(MC_MODEL_SAMPLES) \
+			--out build/montecarlo/$$corner/model || exit 1; \
+	done
+	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml \
+		--label "make montecarlo on commit $(MC_COMMIT), transistors with the drawn stage extracted \
+	and the model, seed $(MC_SEED) (samples $(MC_SEED)0001 on), $(MC_SAMPLES) samples of law, floor, model_floor, \
+	reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) of model at $(MC_CORNERS)."
