@@ -91,7 +91,7 @@ Input noise over the chain's bandwidth
    2. R_L 9 % lower with pairs 10 % wider: 38.5, 41.8 and 45.2 uV, at 3.56 mW. Not kept, because the power leaves nothing of the 3.6 mW row.
    3. Cell gain of 5.2 at the first R_L (kept for the law, see below): 38.9, 42.1 and 46.1 uV, at 3.38 mW.
 
-   The source and the bias resistors give about a quarter of the noise power, and nearly all of the rest follows R_L. Reaching 42 uV at ff_hot_lv_res_high needs about 30 % less of that part, so about 40 % more cell current, which is about 1 mW more than the 3.6 mW row allows. The row stays open in ``signoff/pending`` with its best figure. The no-signal reading with this noise (``floor_noise``) stays under its 50 uV row.
+   The source and the bias resistors give about a quarter of the noise power, and nearly all of the rest follows R_L. Reaching 42 uV at ff_hot_lv_res_high needs about 30 % less of that part, so about 40 % more cell current, which is about 1 mW more than the 3.6 mW row allows. The row stays open in ``signoff/pending`` with its best figure. The skewed corner ss_hot_res_high (ss, 1.62 V, 85 C, high resistors) misses the same way, 46.1 uV in one ``input_noise`` run there, because it shares R_L and the temperature with ff_hot_lv_res_high. The no-signal reading with this noise (``floor_noise``) stays under its 50 uV row, 46.7 uV at ss_hot_res_high in one run.
 
 Filter capacitor wired as a diode
    The gate capacitor of the reference filter was first written with its drain on the filtered node and its gate on vss, so it acted as a junction and the 4 Mohm filter resistor gave 2.4 % of the chain's noise. The gate is on the filtered node.
@@ -143,6 +143,9 @@ Headroom of the reference at 1.62 V
 Reference mismatch from its bias copies
    The zero-TC point lies in strong inversion, where V_GS moves about 0.19 V for each factor of e in current, so a 5 % error in the diode's feed moves V_REF by 1 %. The w=1 l=2 units that copy IBIAS and that form the tails add several percent each. The diode, its feed and the pass units were made longer and drawn as separate instances, which leaves a sigma of about 4 % over eight samples at tt. The spread is reported by its own row and is not part of the corner window.
 
+Multi-unit devices sharing one draw
+   Eighteen MOS instances of ip/ carried ``m=N`` alone. The PDK scales mismatch by 1/sqrt(l w mult), so the N copies of each shared one unit's error, and the samples overstated the error of the IBIAS master, det0's tails, the lift mirrors, the reference's feed and the correction tail. Each now carries ``mult=N`` beside ``m=N``. Rerun with the rows' own samples, V_REF as seen by twelve tail units reads 0.911 to 0.994 V (``reference``, tt, 8 samples) against 0.909 to 1.005 V, the servo-biased cell gain 5.082 to 5.303 (``servo``, tt, 8 samples) against 5.074 to 5.302, and the no-signal reading from offsets 20.0 to 26.7 uV at tt and 21.4 to 29.3 uV at ff_hot (``floor``, 8 samples each) against 20.1 to 26.8 and 21.5 to 29.3 uV. Only the top of V_REF's spread moved, by 11 mV. The reference's diode and the twelve tail units, which were separate instances already, still set most of that spread, and the cell gain and the offsets come from the replica, the servo's OTA and the cells' pairs, none of which had a multiplier.
+
 Bias budget
    The first reference ran its diode at 10 uA and its pass device and copy at 6.4 uA each, which brought the bias block to 256 uA at tt against 250 uA. The diode now runs at 5 uA (w=2 l=8) and the pass device at half the copy's current across twice the resistance, which gives 248 uA.
 
@@ -170,8 +173,126 @@ Stage noise bench biased by a table
 Law runs over the time aimed at for CI
    Each of the law bench's 33 levels was a 3 us transient from the rest point, read over the last eight periods, and the 13 law runs took 45 % of CI. A run of five levels at ff_hot_lv_res_high, where the offset loop's corner is lowest, moved by at most 0.015 mV when it stopped at 2.25 us (read from 1.50 us) and by 0.5 mV when it stopped at 1.75 us, so the law and the floor bench now stop at 2.25 us. The floor bench reads its no-signal point from the operating point, which is that case's steady state. Its two samples at ff_hot_lv_res_high read 27.05 and 27.27 uV, against 27.06 and 27.28 uV before. The func and ripple benches stop at 2.25 us as well, and func reads its no-signal point from the operating point too. At ff_hot_lv_res_high func read 102.16 mV a decade against 102.14 mV before, with out_low and out_top unchanged, and ripple at ss_cold_res_low read 0.050 dB against 0.049 dB. The noiseless levels of the floor_noise bench stop at 2.25 us too, and its reading at tt moved from 40.15 to 40.14 uV. A maximum time step of 2 ns saved 20 % but moved readings by up to 0.1 mV, and KLU was no faster, so neither was kept.
 
+Figures lost between operating points
+   The first ``out_filter_dc`` deck with V_REF 8 % low kept its idle figures as vectors and printed them after the saturated operating point. Each ``op`` makes a new plot, so the vectors of the idle point were gone and the run failed with "no such variable". The idle figures are now printed, or kept as strings, before the next ``op``.
+
 Point lines of several shapes in one log
    The step bench now prints its waveform as ``point wave`` lines with three values, beside the two-value ``point case`` lines that the settling script reads. The point reader rejected every point line that did not hold exactly two values, so the settling script would have failed on the new lines. The reader now checks the number of values only on the lines of the tag it is asked for.
+
+Law levels stepped in one transient
+   Each of the law bench's 33 levels was a transient of its own from the rest point, and the 13 law runs and the nine transistor laws of the ``model`` bench took half of CI's run-minutes. The bench now steps the levels upward from 100 uV in one transient. The source's envelope steps within 2 ns of a zero crossing of the carrier, the first level is held 20 carrier periods and every later one 13, and out is averaged over the last carrier period of each hold (two periods of its 21.4 MHz ripple). The ``model`` bench runs the same deck for its transistor law and reads the same point lines.
+
+   After a 2 dB step, out closes on its reading by a factor of about 2.1 a carrier period at tt and only 1.75 at ff_hot_lv_res_high, where the filter and the offset loop are slowest, so that corner sets the holds. In tuning runs on sample 1 there, made before every multi-unit device drew its own mismatch, holds of 16 and 10 periods left levels up to 0.042 dB low, and 16 and 12 periods (read over two carrier periods) up to 0.018 dB. The deck from rest is kept as sweeps/law_from_rest.sp, and ``make from-rest-check`` (then named ``law-check``) runs both decks at ff_hot_lv_res_high, samples 1 and 2 (seeds 1 and 2, as CI draws them), on transistors with the drawn stage extracted, and prints their difference at each level over the local slope of the law from rest. Its run on commit c0d5341 gave the differences below, worst 0.0125 dB (sample 1, 398 uV) and 0.0110 dB (sample 2, 7.9 mV). The stepped law reads low by about 0.01 dB from the second level on, while the first level, held longest, agrees within 0.001 dB, so conf_db rises from 0.7776 to 0.7874 dB in sample 1 and from 0.9857 to 0.9909 dB in sample 2. The slope is unchanged to 0.0004 mV/dB. CI's row ``conformance_crossings`` holds sample 2 at this corner against 1.0 dB, so the stepped bench takes 0.005 dB of that sample's margin.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - level
+        - sample 1
+        - sample 2
+      * - 100 uV
+        - +0.0009 dB
+        - +0.0005 dB
+      * - 126 uV
+        - -0.0097 dB
+        - -0.0045 dB
+      * - 158 uV
+        - -0.0077 dB
+        - -0.0061 dB
+      * - 200 uV
+        - -0.0098 dB
+        - -0.0052 dB
+      * - 251 uV
+        - -0.0092 dB
+        - -0.0056 dB
+      * - 300 uV
+        - -0.0089 dB
+        - -0.0043 dB
+      * - 316 uV
+        - -0.0080 dB
+        - -0.0017 dB
+      * - 398 uV
+        - -0.0125 dB
+        - -0.0058 dB
+      * - 501 uV
+        - -0.0116 dB
+        - -0.0055 dB
+      * - 631 uV
+        - -0.0102 dB
+        - -0.0053 dB
+      * - 794 uV
+        - -0.0093 dB
+        - -0.0056 dB
+      * - 1 mV
+        - -0.0092 dB
+        - -0.0067 dB
+      * - 1.26 mV
+        - -0.0096 dB
+        - -0.0080 dB
+      * - 1.58 mV
+        - -0.0102 dB
+        - -0.0088 dB
+      * - 2 mV
+        - -0.0106 dB
+        - -0.0093 dB
+      * - 2.51 mV
+        - -0.0105 dB
+        - -0.0092 dB
+      * - 3.16 mV
+        - -0.0103 dB
+        - -0.0092 dB
+      * - 3.98 mV
+        - -0.0102 dB
+        - -0.0094 dB
+      * - 5.01 mV
+        - -0.0109 dB
+        - -0.0101 dB
+      * - 6.31 mV
+        - -0.0116 dB
+        - -0.0109 dB
+      * - 7.94 mV
+        - -0.0117 dB
+        - -0.0110 dB
+      * - 10 mV
+        - -0.0113 dB
+        - -0.0108 dB
+      * - 12.6 mV
+        - -0.0102 dB
+        - -0.0100 dB
+      * - 15.8 mV
+        - -0.0100 dB
+        - -0.0095 dB
+      * - 20 mV
+        - -0.0095 dB
+        - -0.0092 dB
+      * - 25.1 mV
+        - -0.0099 dB
+        - -0.0096 dB
+      * - 30 mV
+        - -0.0087 dB
+        - -0.0084 dB
+      * - 31.6 mV
+        - -0.0071 dB
+        - -0.0068 dB
+      * - 39.8 mV
+        - -0.0096 dB
+        - -0.0092 dB
+      * - 50.1 mV
+        - -0.0081 dB
+        - -0.0080 dB
+      * - 63.1 mV
+        - -0.0066 dB
+        - -0.0064 dB
+      * - 79.4 mV
+        - -0.0052 dB
+        - -0.0052 dB
+      * - 100 mV
+        - -0.0048 dB
+        - -0.0046 dB
+
+   The stepped runs took 569 CPU seconds for the two samples and the runs from rest 1092, on one ngspice thread each, two at once on a shared host. At tt without mismatch, run side by side on the same shared host, a law run from rest took 853 CPU seconds and a stepped one 383, and the stepped law lay within 0.0057 dB of the law from rest at every level (conf_db 0.5233 against 0.5228 dB). Run one at a time under a heavier load, the two took 689 and 407 CPU seconds.
+
+   The floor and func benches step their levels the same way. Every level is held 20 carrier periods, because their steps are whole decades, and the no-signal point is out at the start of the transient, which is the operating point. ``make from-rest-check CHECK_BENCHES="floor func"`` (ff_hot_lv_res_high, samples 1 and 2, and func without mismatch as well) held them against their decks from rest, sweeps/floor_from_rest.sp and sweeps/func_from_rest.sp. Every level agreed within 0.0013 dB and every no-signal point to the printed digit. floor_uv read 26.976 and 27.356 uV against 26.978 and 27.358 uV, min_decade_mv agreed within 0.006 mV, and out_low_v and out_top_margin_v within 0.1 mV. A floor run took 48 CPU seconds against 76 from rest, and a func run 83 against 139.
 
 Model block simulations
 -----------------------
