@@ -294,6 +294,12 @@ Law levels stepped in one transient
 
    The floor and func benches step their levels the same way. Every level is held 20 carrier periods, because their steps are whole decades, and the no-signal point is out at the start of the transient, which is the operating point. ``make from-rest-check CHECK_BENCHES="floor func"`` (ff_hot_lv_res_high, samples 1 and 2, and func without mismatch as well) held them against their decks from rest, sweeps/floor_from_rest.sp and sweeps/func_from_rest.sp. Every level agreed within 0.0013 dB and every no-signal point to the printed digit. floor_uv read 26.976 and 27.356 uV against 26.978 and 27.358 uV, min_decade_mv agreed within 0.006 mV, and out_low_v and out_top_margin_v within 0.1 mV. A floor run took 48 CPU seconds against 76 from rest, and a func run 83 against 139.
 
+Recovery transient not shortened
+   Cutting the ``recovery`` transients from 6 us to 4 us was tried on the waveforms of three samples at each of ss_cold_res_low, ff_hot_lv_res_high and ss_hot_res_high (read again with the final value taken over the last eight carrier periods before 4 us). After the step to 1 mV the reading still creeps by up to 1.15 mV between 4 us and 6 us, and the settling time then read up to 0.08 us short (1.50 us against 1.58 us at ff_hot_lv_res_high sample 1). The bench keeps its 6 us, because a shorter run would understate the row.
+
+Law with a 2 ns time step
+   The stepped law at tt without mismatch ran with a largest time step of 2 ns instead of 1 ns, which took about 30 % less time. The readings moved by up to 0.037 dB (at 126 uV) against the 0.02 dB that the stepped law is held to, so the step stays at 1 ns.
+
 Model block simulations
 -----------------------
 
