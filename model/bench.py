@@ -33,11 +33,15 @@ def floor_uv(line, rest_reading):
 
 
 def print_sample(chain):
-    """Each detector's own rest current and step, and cell 1's gain, as the chain of this sample shows them."""
+    """Each detector's own rest current and step, each cell's carrier gain and each tap's offset at rest, as the chain of this sample shows them."""
     for index in range(6):
         print(f"det{index}_rest_ua = {chain.detector_rest[index] * 1e6:.4f}")
         print(f"det{index}_step_ua = {chain.detector_step[index] * 1e6:.4f}")
     print(f"cell1_gain = {chain.stage_carrier_gain[0]:.4f}")
+    for index in range(1, 5):
+        print(f"cell{index + 1}_gain = {chain.stage_carrier_gain[index]:.4f}")
+    for index in range(6):
+        print(f"t{index}_offset_uv = {chain.tap_offset[index] * 1e6:.2f}")
     print(f"loop_lift_pct = {(abs(1 / (1 - chain.loop_feedback * chain.onward_gain)) - 1) * 100:.3f}")
 
 
