@@ -221,13 +221,16 @@ def test_missing_and_garbled_sample_fail():
 
 
 def test_sample_figures_printed(capsys):
-    known = parameters(law=lambda v: 2e-6 + 1e-5 * numpy.minimum(v ** 2, 0.01))
+    known = parameters(law=lambda v: 2e-6 + 1e-5 * numpy.minimum(v ** 2, 0.01),
+                       offsets=[0.0, 2e-5, 0.0, 0.0, 0.0, -1.5e-4])
     known["sample"]["detector_rest_a"][4] = 2.05e-6
     print_sample(Chain(known))
     lines = capsys.readouterr().out.splitlines()
     assert "det4_rest_ua = 2.0500" in lines and "det4_step_ua = 0.0500" in lines
     assert "det0_rest_ua = 2.0000" in lines and "det0_step_ua = 0.1000" in lines
     assert "cell1_gain = 5.2000" in lines and "loop_lift_pct = 0.000" in lines
+    assert "cell4_gain = 5.2000" in lines
+    assert "t1_offset_uv = 20.00" in lines and "t5_offset_uv = -150.00" in lines and "t0_offset_uv = 0.00" in lines
 
 
 def test_carrier_ratio_between_swept_peaks():
