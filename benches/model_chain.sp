@@ -74,7 +74,8 @@ foreach tap 0 1 2 3 4 5
   let plotno = plotno + 2
 end
 
-* cell 1 at 1 mv rms, where t1 is linear and t5 limited; four whole periods before 0.65 us
+* cell 1 at 2 mv rms, where t1 is linear and t5 limited; four whole periods before 0.65 us.
+* each side swings 1.414 mv peak, so the difference between them is 2 mv rms
 alter @vsourcep[sin] = [ 0 1.414214m 10.7meg ]
 alter @vsourcen[sin] = [ 0 -1.414214m 10.7meg ]
 tran 1n 0.65u 0.27u
@@ -91,7 +92,7 @@ while k < count
   echo "point small $&a $&b $&c $&d"
   let k = k + 1
 end
-echo "point small_level 0.001"
+echo "point small_level 0.002"
 
 * every tap limited at dc, from 0.3 v across det0's and cell 1's inputs, in both polarities
 foreach polarity 1 -1

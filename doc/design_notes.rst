@@ -301,7 +301,7 @@ The model takes its parameters from three decks that ``model/blocks.py`` runs at
 
 - each detector's current at rest, from its source in ``iout``;
 - each detector's current with every tap limited, at two operating points with 0.3 V across det0's and cell 1's inputs, one in each polarity (t2 to t5 then sit at about ±0.43 V and t1 at +0.30 and -0.33 V, since the offset loop pulls t1 back);
-- t0, t1 and t5 over four whole carrier periods of a 1 mV transient, fitted with their harmonics by least squares, for cell 1's gain and the offset loop's feedback (see Model of the chain).
+- t0, t1 and t5 over four whole carrier periods of a 2 mV rms transient, fitted with their harmonics by least squares, for cell 1's gain and the offset loop's feedback (see Model of the chain).
 
 ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest. These two decks run at the corner without mismatch (see Block instances under mismatch). The reads in the chain added 14 s to a ``model`` run at tt without mismatch (the chain deck took 38 s against 24 s, and the whole run 104 s against 91 s, one run alone on the machine).
 
@@ -309,7 +309,10 @@ Sensed chain against the law bench's draw
    The law deck's own operating point (law.sp's netlist with an ``op`` in place of its sweep) was set beside the sensed chain deck's rest point at ss_cold, samples 1 and 3 of the ``model`` run after mult was added. The tap offsets t0 to t5 (up to 1.25 mV at t5) and out agree in every printed digit, which is under 0.01 uV, so the 0 V sources and the written netlist draw exactly the law bench's mismatch. The check is not part of the bench, because the law deck is another bench's and gives no rest point of its own.
 
 Detector step read at 100 mV
-   The first in-chain read of each detector's full-scale current was its mean in a transient at 100 mV rms, set against the model's own mean at that level. At ss_cold without mismatch det0 read 5.73 uA against 4.36 uA in the model, because t0 is not limited there and det0 reads more than its lone law gives (see Model agreement), and det1 to det5 read 1 to 6 % over the model. Scaled by those ratios, the model's conformance there was 1.88 dB, against 0.54 to 0.55 dB over the CI run's samples at that corner. The step is now read at DC with every tap limited, both polarities averaged, and set against the lone rectifier's DC law at the same tap voltages, so it belongs to the detector alone. At ss_cold without mismatch that ratio is 0.995 to 1.000 for the six detectors, and 0.996 to 1.000 at tt.
+   The first in-chain read of each detector's full-scale current was its mean in a transient labelled 100 mV rms, set against the model's own mean at that level. At ss_cold without mismatch det0 read 5.73 uA against 4.36 uA in the model, and det1 to det5 read 1 to 6 % over the model. Scaled by those ratios, the model's conformance there was 1.88 dB, against 0.54 to 0.55 dB over the CI run's samples at that corner. That transient drove each side of the source with the labelled level's peak against ground, so the source carried 200 mV rms, and at 200 mV the model's det0 reads 5.71 uA. The step is now read at DC with every tap limited, both polarities averaged, and set against the lone rectifier's DC law at the same tap voltages, so it belongs to the detector alone. At ss_cold without mismatch that ratio is 0.995 to 1.000 for the six detectors, and 0.996 to 1.000 at tt.
+
+Source level of the chain's transient
+   ``benches/model_chain.sp`` drives each side of the source with 1.414 mV peak against ground, as the first 100 mV read did, while law.sp's ``swing()`` gives each side half the differential peak. Its transient for cell 1 and the loop's feedback is therefore at 2 mV rms, not 1 mV as first labelled. The fit takes the fundamentals of t0, t1 and t5 as they are, so A and F do not depend on the level, and t1 is still linear there (about 11 mV peak at ss_cold). The label now reads 2 mV.
 
 Every DC point needed gmin stepping
    With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
@@ -336,7 +339,7 @@ Carrier ratio between swept peaks
    The carrier law is swept at 20 peaks, 1.46 apart, and the model interpolated the carrier step linearly between them before taking its ratio to the DC law. The step bends like v^2 and then saturates, so the straight line erred by up to 2 %: at tt sample 1 the ratio read 1.018 at 30 mV peak and 0.988 at 200 mV, where the swept points give 0.999 to 1.001. The error put bumps of about 1 mV into the model's law between taps, and the agreement at tt sample 1 read 0.517 dB. The ratio itself is now computed at each swept peak and interpolated over log peak, which gives 0.433 dB on the same logs.
 
 Cell 1's gain at the carrier
-   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 1 mV gives 4.85 and the lone loaded cell 4.82. At the carrier the offset loop's small residual output adds F t5 to t1, so at rest t1 = A t0 + F t5 with t5 = G t1, and t1/t0 = A/(1 - F G). Cell 1 first took the lone cell's gain and phase, as if a limited t5 opened that path. It does not open it: a limited t5 keeps feeding its fundamental back, and the lift it gives t1 falls only as t0 grows. In the 1 mV transient t1 is linear and t5 limited, which gives a second equation beside the .ac, and A and F follow for each sample. Without mismatch A is 4.7285 at ss_cold and 4.8167 at tt, within 0.05 % of the lone cell (4.7302 and 4.8191), and the lift at rest is 3.9 and 4.2 %. The model now adds F times t5's fundamental at t1, found by four fixed-point steps around the offset balance, and cell 1 takes the sample's own A. In ss_cold sample 3, drawn before mult was added, the model's t1/t0 is then lifted by 3.7 % at 100 uV, 2.2 % at 300 uV and 0.8 % at 1 mV. The noisy law takes the lift of the noiseless record at the same level. The other cells take their gains from the chain's .ac.
+   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 2 mV rms gives 4.85 and the lone loaded cell 4.82. At the carrier the offset loop's small residual output adds F t5 to t1, so at rest t1 = A t0 + F t5 with t5 = G t1, and t1/t0 = A/(1 - F G). Cell 1 first took the lone cell's gain and phase, as if a limited t5 opened that path. It does not open it: a limited t5 keeps feeding its fundamental back, and the lift it gives t1 falls only as t0 grows. In the 2 mV transient t1 is linear and t5 limited, which gives a second equation beside the .ac, and A and F follow for each sample. Without mismatch A is 4.7285 at ss_cold and 4.8167 at tt, within 0.05 % of the lone cell (4.7302 and 4.8191), and the lift at rest is 3.9 and 4.2 %. The model now adds F times t5's fundamental at t1, found by four fixed-point steps around the offset balance, and cell 1 takes the sample's own A. In ss_cold sample 3, drawn before mult was added, the model's t1/t0 is then lifted by 3.7 % at 100 uV, 2.2 % at 300 uV and 0.8 % at 1 mV. The noisy law takes the lift of the noiseless record at the same level. The other cells take their gains from the chain's .ac.
 
 Each detector's own law
    The rectifiers of the drawn stages share one summing wire, so the model first took every detector's law from one lone instance without mismatch. Their spread in the sample is large (in ss_cold sample 3 of the ``model`` run, det4 rests at 2.94 uA and det2 at 2.44 uA against 2.56 uA without mismatch). Each detector's law is now the lone law moved to the detector's own rest current and scaled by the ratio of its step to the lone law's step at the same limited tap voltages. The rest currents alone only move the pedestal, which the chain's own rest reading already sets, so the steps are what changes the law.

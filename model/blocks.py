@@ -324,7 +324,7 @@ def read_sample(points, source, responses, freq_hz):
     """Each detector's rest and limited currents, cell 1's carrier gain and the loop's feedback, read inside the chain.
 
     At rest the offset loop's residual output at the carrier lifts t1 (.ac: t1 = A t0 + F t5, t5 = G t1).
-    At 1 mV t1 is linear and t5 limited, so the transient's fundamentals give a second equation, and
+    At 2 mV rms t1 is linear and t5 limited, so the transient's fundamentals give a second equation, and
     both cell 1's own gain A and the loop's feedback F follow."""
     rest = group(points, "sense_rest", 2, source, 6)
     if list(rest[:, 0]) != list(range(6)):
@@ -346,7 +346,7 @@ def read_sample(points, source, responses, freq_hz):
     onward = carrier_response(freq_hz, responses[5]) / carrier_response(freq_hz, responses[1])
     denominator = t5 - closed * onward * t0
     if abs(t0) == 0 or abs(denominator) == 0:
-        raise SimulationError(f"{source}: the 1 mV transient gives no carrier at t0 or no limiting at t5")
+        raise SimulationError(f"{source}: the 2 mV transient gives no carrier at t0 or no limiting at t5")
     feedback = (t1 - closed * t0) / denominator
     gain = closed * (1 - feedback * onward)
     return {"detector_rest_a": list(rest[:, 1]), "detector_limited_v": taps[:, 1:].tolist(),

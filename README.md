@@ -161,7 +161,7 @@ model/blocks.py makes the parameters. The command benches `model` and `model_flo
 |---|---|
 | each detector's rest current | the 0 V source in its iout, at the operating point |
 | each detector's step | its current with every tap limited at DC, from 0.3 V across det0's and cell 1's inputs in each polarity, less its rest current; set against the lone rectifier's DC law at the same tap voltages |
-| cell 1's gain and phase, the loop's feedback F | t0, t1 and t5 over four whole periods of a 1 mV transient (t1 linear, t5 limited), solved together with the chain's .ac at the carrier |
+| cell 1's gain and phase, the loop's feedback F | t0, t1 and t5 over four whole periods of a 2 mV rms transient (t1 linear, t5 limited), solved together with the chain's .ac at the carrier |
 
 benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. These two run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cells 2 to 5 take their gains and phases from the chain's .ac.
 
