@@ -414,12 +414,111 @@ Model agreement
 
    Replayed on the law and block logs of ss_cold sample 3 from a run before mult was added (0.695 dB with the model of ef70c05), cell 1's own gain alone gave 0.699 dB, with the lift 0.628 dB, the detectors' steps without the lift 0.464 dB, and all three 0.396 dB. The parts therefore act together: the steps set the sample's spread, and the lift raises the bottom by 0.3 dB of input at 100 uV.
 
-   The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law. In the first in-chain transient at 100 mV (ss_cold without mismatch) det0 read 5.73 uA against 4.36 uA in the model, more than any t0 that the .ac's input gain allows (the lone law would need 0.24 V peak, against 0.115 V), so the model's det0 falls short at the top for a reason not yet found. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
+   The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law's slope. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
 
    - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well;
    - each detector's law scaled by the ratio of its limited current, not its step, to the lone instance's: 0.46, 0.44, 0.72 and 0.51 dB at ss_cold samples 1 to 3 and tt sample 1 (7b1f38b), against 0.37, 0.35, 0.39 and 0.52 dB with the steps.
 
-   Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. The row stays open. The next step is a 100 mV transient in the chain that reads t0 and det0's current, to tell whether t0 grows as cell 1's steered pair sheds gate capacitance or det0's carrier law at the input's common mode departs from its DC law.
+   Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. A ``model`` run at ff_hot with three samples at 895fa80 (``signoff sim`` into build/sim/ff_base), whose model is that of 8b928a1, read 0.560, 0.540 and 0.581 dB again. The row stays open.
+
+   The shortfall was then traced in transients of the chain at one level, driven as law.sp drives it and held 32 carrier periods at ss_cold and 16 at ff_hot, with each detector's current read through its 0 V source. Lone detectors were fed copies of the chain's own nodes (behavioural sources, which load nothing), and their means were set beside the in-chain ones. Every figure below is without mismatch, on the chain with the drawn stage's extraction, over the last carrier period, and the model is that of 895fa80 on its block decks at the same corner.
+
+   .. list-table:: Detector means in the chain and in the model (uA)
+      :header-rows: 1
+
+      * - corner, level
+        - source
+        - det0
+        - det1
+        - det2
+        - det3
+        - det4
+        - det5
+        - sum
+      * - ss_cold, 10 mV
+        - chain
+        - 2.571
+        - 3.098
+        - 5.765
+        - 6.570
+        - 6.770
+        - 6.859
+        - 31.63
+      * - ss_cold, 10 mV
+        - model
+        - 2.592
+        - 3.112
+        - 5.789
+        - 6.564
+        - 6.631
+        - 6.763
+        - 31.45
+      * - ss_cold, 100 mV
+        - chain
+        - 4.397
+        - 6.275
+        - 6.698
+        - 6.803
+        - 6.814
+        - 6.862
+        - 37.85
+      * - ss_cold, 100 mV
+        - model
+        - 4.383
+        - 6.308
+        - 6.629
+        - 6.643
+        - 6.632
+        - 6.824
+        - 37.42
+      * - ff_hot, 100 mV
+        - chain
+        - 4.819
+        - 7.728
+        - 8.374
+        - 8.549
+        - 8.577
+        - 8.621
+        - 46.67
+      * - ff_hot, 100 mV
+        - model
+        - 4.816
+        - 7.769
+        - 8.352
+        - 8.396
+        - 8.388
+        - 8.460
+        - 46.18
+
+   det0 is not short. At ss_cold and 100 mV a lone det0 reads 4.397 uA on t0's own two wires, 4.397 uA on t0's difference with its common mode held (filtered over 1 us), and 4.364 uA on a clean sine at the .ac's input gain. t0's fundamental is 0.1170 V peak against 0.1151 V from the .ac (1.7 % more at 100 mV, none at 10 mV), because the gate capacitance on t0 falls at large swings, and that gives the 0.03 uA. On t1 a lone detector reads 6.278 uA on the wires and 6.280 uA with the common mode held. So t0's common mode, det0's carrier law at large peaks and t1's swing shape each move the sum by 0.03 uA or less.
+
+   The shortfall lies in the detectors on limited taps, whose taps are squarer in the chain than in the model. At ff_hot and 100 mV t4's fundamental is 0.745 V against 0.709 V in the model and its third harmonic 0.223 V against 0.177 V, a ratio that a single pole places near 60 MHz, against 33 to 34 MHz for cells 1 to 4 from their phase at the carrier. The 0.48 uA by which the model's sum falls short there splits as follows (det3 and det4, uA):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step
+        - det3
+        - det4
+      * - model
+        - 8.396
+        - 8.388
+      * - the model's detector law on the chain's recorded tap difference
+        - 8.466
+        - 8.476
+      * - lone detector on that difference, common mode, nbd and sum node held
+        - 8.481
+        - 8.497
+      * - lone detector on the tap's wires, which swing 0.20 and 0.23 V pp in common mode at twice the carrier
+        - 8.501
+        - 8.523
+      * - detector of the drawn stage in the chain
+        - 8.549
+        - 8.577
+
+   Over the six detectors the tap shape gives 0.26 uA (46.45 uA from the law on the recorded taps). The lone detector's own response to fast edges adds 0.015 to 0.041 uA on det3 to det5, because its source nodes lag a fast crossing. On trapezoids of ±0.59 V a lone detector reads 8.706, 8.683, 8.563 and 8.259 uA with crossings of 0.25, 1, 4 and 16 ns, against 8.617, 8.599, 8.530 and 8.252 uA from its DC law. Holding nbd or the sum node in place of their in-chain copies moves det3 and det4 by 0.004 uA or less. The last 0.05 uA on each is the drawn stage's own detector, whose extracted parasitics the lone schematic instance does not have. The model's detector laws come from that schematic instance and are set to the drawn detectors only at DC (see Each detector's own law).
+
+   Two mends were tried on the ff_hot record at 100 mV and not kept. A cell whose load capacitance falls to half as the next pair steers, with its pole at balance held to the phase at the carrier, brought the fundamentals of t2 to t4 within 2 % of the chain's and their third harmonics within 4 %, but raised the model's sum only from 46.18 to 46.31 uA, and it needs a time-stepped cell, which the noisy law cannot afford. A time-stepped pair whose common source lags the tail (0.25 ns) and is pulled by its gates' capacitance (half of the node's), fitted to the trapezoid reads within 0.012 uA, predicts 0.014, 0.023 and 0.040 uA on the chain's taps against the lone detectors' 0.015, 0.021 and 0.041 uA, but adds only 0.06 uA on the model's rounder taps. The mend needs a cell that reproduces the limited taps' edges and a detector law for fast edges taken from the drawn stage, not from the lone schematic instance.
 
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.

@@ -89,7 +89,7 @@ The configuration also holds the project's own rows, which come from the design 
 
 Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV *) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
 
-The model agrees with the transistors within 0.5 dB in three of the nine samples of the CI run above (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, and it now also reads each detector's own step, cell 1's own gain and the offset loop's lift at the carrier in the sample's chain (see Model). With them, the `model` runs of commit 8b928a1 after mult was added read 0.39 to 0.58 dB over the same nine samples, with ff_hot's three out (0.54 to 0.58 dB), against 0.41 to 0.69 dB and six out for the earlier model on the same logs. The row stays open, because the model falls short at the top of the range at ff_hot (doc/design_notes.rst, model agreement).
+The model agrees with the transistors within 0.5 dB in three of the nine samples of the CI run above (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, and it now also reads each detector's own step, cell 1's own gain and the offset loop's lift at the carrier in the sample's chain (see Model). With them, the `model` runs of commit 8b928a1 after mult was added read 0.39 to 0.58 dB over the same nine samples, with ff_hot's three out (0.54 to 0.58 dB), against 0.41 to 0.69 dB and six out for the earlier model on the same logs. The row stays open. The model falls short on the detectors of limited taps, most at the top of the range at ff_hot, because those taps switch faster in the chain than the model's single pole gives and the drawn stage's detectors gain more from fast edges than the lone schematic instance that the model's laws come from (doc/design_notes.rst, model agreement).
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
