@@ -492,7 +492,7 @@ Model agreement
 
    det0 is not short. At ss_cold and 100 mV a lone det0 reads 4.397 uA on t0's own two wires, 4.397 uA on t0's difference with its common mode held (filtered over 1 us), and 4.364 uA on a clean sine at the .ac's input gain. t0's fundamental is 0.1170 V peak against 0.1151 V from the .ac (1.7 % more at 100 mV, none at 10 mV), because the gate capacitance on t0 falls at large swings, and that gives the 0.03 uA. On t1 a lone detector reads 6.278 uA on the wires and 6.280 uA with the common mode held. So t0's common mode, det0's carrier law at large peaks and t1's swing shape each move the sum by 0.03 uA or less.
 
-   The shortfall lies in the detectors on limited taps, whose taps are squarer in the chain than in the model. At ff_hot and 100 mV t4's fundamental is 0.745 V against 0.709 V in the model and its third harmonic 0.223 V against 0.177 V, a ratio that a single pole places near 60 MHz, against 33 to 34 MHz for cells 1 to 4 from their phase at the carrier. The 0.48 uA by which the model's sum falls short there splits as follows (det3 and det4, uA):
+   The shortfall lies in the detectors on limited taps, whose taps are squarer in the chain than in the model. At ff_hot and 100 mV t4's fundamental is 0.745 V against 0.709 V in the model and its third harmonic 0.223 V against 0.177 V. A single pole gives that ratio of third harmonic to fundamental near 60 MHz, against 33 to 34 MHz for cells 1 to 4 from their phase at the carrier. The 0.48 uA by which the model's sum falls short there splits as follows (det3 and det4, uA):
 
    .. list-table::
       :header-rows: 1
@@ -516,7 +516,7 @@ Model agreement
         - 8.549
         - 8.577
 
-   Over the six detectors the tap shape gives 0.26 uA (46.45 uA from the law on the recorded taps). The lone detector's own response to fast edges adds 0.015 to 0.041 uA on det3 to det5, because its source nodes lag a fast crossing. On trapezoids of ±0.59 V a lone detector reads 8.706, 8.683, 8.563 and 8.259 uA with crossings of 0.25, 1, 4 and 16 ns, against 8.617, 8.599, 8.530 and 8.252 uA from its DC law. Holding nbd or the sum node in place of their in-chain copies moves det3 and det4 by 0.004 uA or less. The last 0.05 uA on each is the drawn stage's own detector, whose extracted parasitics the lone schematic instance does not have. The model's detector laws come from that schematic instance and are set to the drawn detectors only at DC (see Each detector's own law).
+   Over the six detectors the tap shape gives 0.26 uA (46.45 uA from the law on the recorded taps). The lone detector's own response to fast edges adds 0.015 to 0.041 uA on det3 to det5, because its source nodes lag a fast crossing. On trapezoids of ±0.59 V, at the chain's rest nbd, sum node and tap common mode, a lone detector reads 8.706, 8.683, 8.563 and 8.259 uA with crossings of 0.25, 1, 4 and 16 ns, against 8.617, 8.599, 8.530 and 8.252 uA from its DC law. Holding nbd or the sum node in place of their in-chain copies moves det3 and det4 by 0.004 uA or less. The last 0.05 uA on each comes with the drawn stage's own detector. The lone instance is the schematic one, without the extracted parasitics and diffusion areas, and on t1 at ss_cold, whose edges are slow, a lone detector on the wires agrees with det1 in the chain within 0.003 uA. The model's detector laws come from that schematic instance and are set to the drawn detectors only at DC (see Each detector's own law).
 
    Two mends were tried on the ff_hot record at 100 mV and not kept. A cell whose load capacitance falls to half as the next pair steers, with its pole at balance held to the phase at the carrier, brought the fundamentals of t2 to t4 within 2 % of the chain's and their third harmonics within 4 %, but raised the model's sum only from 46.18 to 46.31 uA, and it needs a time-stepped cell, which the noisy law cannot afford. A time-stepped pair whose common source lags the tail (0.25 ns) and is pulled by its gates' capacitance (half of the node's), fitted to the trapezoid reads within 0.012 uA, predicts 0.014, 0.023 and 0.040 uA on the chain's taps against the lone detectors' 0.015, 0.021 and 0.041 uA, but adds only 0.06 uA on the model's rounder taps. The mend needs a cell that reproduces the limited taps' edges and a detector law for fast edges taken from the drawn stage, not from the lone schematic instance.
 
