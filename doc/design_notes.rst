@@ -416,7 +416,7 @@ Model agreement
 
    The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law's slope. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
 
-   - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well;
+   - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well (those means came from the read made at 200 mV rms, see Detector step read at 100 mV);
    - each detector's law scaled by the ratio of its limited current, not its step, to the lone instance's: 0.46, 0.44, 0.72 and 0.51 dB at ss_cold samples 1 to 3 and tt sample 1 (7b1f38b), against 0.37, 0.35, 0.39 and 0.52 dB with the steps.
 
    Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. A ``model`` run at ff_hot with three samples at 895fa80 (``signoff sim`` into build/sim/ff_base), whose model is that of 8b928a1, read 0.560, 0.540 and 0.581 dB again. The row stays open.
