@@ -307,7 +307,7 @@ The model takes its parameters from three decks that ``model/blocks.py`` runs at
 
 - each detector's current at rest, from its source in ``iout``;
 - each detector's current with every tap limited, at two operating points with 0.3 V across det0's and cell 1's inputs, one in each polarity (t2 to t5 then sit at about ±0.43 V and t1 at +0.30 and -0.33 V, since the offset loop pulls t1 back);
-- t0, t1 and t5 over four whole carrier periods of a 1 mV transient, fitted with their harmonics by least squares, for cell 1's gain and the offset loop's feedback (see Model of the chain).
+- t0, t1 and t5 over four whole carrier periods of a 2 mV rms transient, fitted with their harmonics by least squares, for cell 1's gain and the offset loop's feedback (see Model of the chain).
 
 ``benches/model_cell.sp`` and ``benches/model_blocks.sp`` then measure a loaded cell, lone rectifiers and the filter, biased by the chain's own ``nbl``, ``nbd`` and ``nbx`` and held at its common modes and sum node at rest. These two decks run at the corner without mismatch (see Block instances under mismatch). The reads in the chain added 14 s to a ``model`` run at tt without mismatch (the chain deck took 38 s against 24 s, and the whole run 104 s against 91 s, one run alone on the machine).
 
@@ -315,7 +315,10 @@ Sensed chain against the law bench's draw
    The law deck's own operating point (law.sp's netlist with an ``op`` in place of its sweep) was set beside the sensed chain deck's rest point at ss_cold, samples 1 and 3 of the ``model`` run after mult was added. The tap offsets t0 to t5 (up to 1.25 mV at t5) and out agree in every printed digit, which is under 0.01 uV, so the 0 V sources and the written netlist draw exactly the law bench's mismatch. The check is not part of the bench, because the law deck is another bench's and gives no rest point of its own.
 
 Detector step read at 100 mV
-   The first in-chain read of each detector's full-scale current was its mean in a transient at 100 mV rms, set against the model's own mean at that level. At ss_cold without mismatch det0 read 5.73 uA against 4.36 uA in the model, because t0 is not limited there and det0 reads more than its lone law gives (see Model agreement), and det1 to det5 read 1 to 6 % over the model. Scaled by those ratios, the model's conformance there was 1.88 dB, against 0.54 to 0.55 dB over the CI run's samples at that corner. The step is now read at DC with every tap limited, both polarities averaged, and set against the lone rectifier's DC law at the same tap voltages, so it belongs to the detector alone. At ss_cold without mismatch that ratio is 0.995 to 1.000 for the six detectors, and 0.996 to 1.000 at tt.
+   The first in-chain read of each detector's full-scale current was its mean in a transient labelled 100 mV rms, set against the model's own mean at that level. At ss_cold without mismatch det0 read 5.73 uA against 4.36 uA in the model, and det1 to det5 read 1 to 6 % over the model. Scaled by those ratios, the model's conformance there was 1.88 dB, against 0.54 to 0.55 dB over the CI run's samples at that corner. That transient drove each side of the source with the labelled level's peak against ground, so the source carried 200 mV rms, and at 200 mV the model's det0 reads 5.71 uA. The step is now read at DC with every tap limited, both polarities averaged, and set against the lone rectifier's DC law at the same tap voltages, so it belongs to the detector alone. At ss_cold without mismatch that ratio is 0.995 to 1.000 for the six detectors, and 0.996 to 1.000 at tt.
+
+Source level of the chain's transient
+   ``benches/model_chain.sp`` drives each side of the source with 1.414 mV peak against ground, as the first 100 mV read did, while law.sp's ``swing()`` gives each side half the differential peak. Its transient for cell 1 and the loop's feedback is therefore at 2 mV rms, not 1 mV as first labelled. The fit takes the fundamentals of t0, t1 and t5 as they are, so A and F do not depend on the level, and t1 is still linear there (about 11 mV peak at ss_cold). The label now reads 2 mV.
 
 Every DC point needed gmin stepping
    With the chain, a bench bias block and the blocks in one deck, every DC sweep point fell back to dynamic gmin stepping, on Sparse 1.3 and on KLU alike, and the sweeps took about 0.6 s a point (more than five minutes for one deck). Two parts cause it on their own: an instance of the bias block, and the extracted stage (the schematic stage converges directly). Tighter or looser tolerances, more iterations, ``rshunt`` and a larger gmin did not help. The blocks therefore take the chain's bias voltages from bench sources in decks of their own, and the cell's DC law comes from a slow ramp up and back down (10 us each way), whose two halves are averaged so that the lag cancels. The blocks decks run on KLU and the chain deck on Sparse 1.3, because KLU breaks ``.noise``.
@@ -342,7 +345,7 @@ Carrier ratio between swept peaks
    The carrier law is swept at 20 peaks, 1.46 apart, and the model interpolated the carrier step linearly between them before taking its ratio to the DC law. The step bends like v^2 and then saturates, so the straight line erred by up to 2 %: at tt sample 1 the ratio read 1.018 at 30 mV peak and 0.988 at 200 mV, where the swept points give 0.999 to 1.001. The error put bumps of about 1 mV into the model's law between taps, and the agreement at tt sample 1 read 0.517 dB. The ratio itself is now computed at each swept peak and interpolated over log peak, which gives 0.433 dB on the same logs.
 
 Cell 1's gain at the carrier
-   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 1 mV gives 4.85 and the lone loaded cell 4.82. At the carrier the offset loop's small residual output adds F t5 to t1, so at rest t1 = A t0 + F t5 with t5 = G t1, and t1/t0 = A/(1 - F G). Cell 1 first took the lone cell's gain and phase, as if a limited t5 opened that path. It does not open it: a limited t5 keeps feeding its fundamental back, and the lift it gives t1 falls only as t0 grows. In the 1 mV transient t1 is linear and t5 limited, which gives a second equation beside the .ac, and A and F follow for each sample. Without mismatch A is 4.7285 at ss_cold and 4.8167 at tt, within 0.05 % of the lone cell (4.7302 and 4.8191), and the lift at rest is 3.9 and 4.2 %. The model now adds F times t5's fundamental at t1, found by four fixed-point steps around the offset balance, and cell 1 takes the sample's own A. In ss_cold sample 3, drawn before mult was added, the model's t1/t0 is then lifted by 3.7 % at 100 uV, 2.2 % at 300 uV and 0.8 % at 1 mV. The noisy law takes the lift of the noiseless record at the same level. The other cells take their gains from the chain's .ac.
+   The chain's .ac gives t1/t0 = 5.02 at the carrier at tt, while a transient at 2 mV rms gives 4.85 and the lone loaded cell 4.82. At the carrier the offset loop's small residual output adds F t5 to t1, so at rest t1 = A t0 + F t5 with t5 = G t1, and t1/t0 = A/(1 - F G). Cell 1 first took the lone cell's gain and phase, as if a limited t5 opened that path. It does not open it: a limited t5 keeps feeding its fundamental back, and the lift it gives t1 falls only as t0 grows. In the 2 mV transient t1 is linear and t5 limited, which gives a second equation beside the .ac, and A and F follow for each sample. Without mismatch A is 4.7285 at ss_cold and 4.8167 at tt, within 0.05 % of the lone cell (4.7302 and 4.8191), and the lift at rest is 3.9 and 4.2 %. The model now adds F times t5's fundamental at t1, found by four fixed-point steps around the offset balance, and cell 1 takes the sample's own A. In ss_cold sample 3, drawn before mult was added, the model's t1/t0 is then lifted by 3.7 % at 100 uV, 2.2 % at 300 uV and 0.8 % at 1 mV. The noisy law takes the lift of the noiseless record at the same level. The other cells take their gains from the chain's .ac.
 
 Each detector's own law
    The rectifiers of the drawn stages share one summing wire, so the model first took every detector's law from one lone instance without mismatch. Their spread in the sample is large (in ss_cold sample 3 of the ``model`` run, det4 rests at 2.94 uA and det2 at 2.44 uA against 2.56 uA without mismatch). Each detector's law is now the lone law moved to the detector's own rest current and scaled by the ratio of its step to the lone law's step at the same limited tap voltages. The rest currents alone only move the pedestal, which the chain's own rest reading already sets, so the steps are what changes the law.
@@ -417,12 +420,111 @@ Model agreement
 
    Replayed on the law and block logs of ss_cold sample 3 from a run before mult was added (0.695 dB with the model of ef70c05), cell 1's own gain alone gave 0.699 dB, with the lift 0.628 dB, the detectors' steps without the lift 0.464 dB, and all three 0.396 dB. The parts therefore act together: the steps set the sample's spread, and the lift raises the bottom by 0.3 dB of input at 100 uV.
 
-   The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law. In the first in-chain transient at 100 mV (ss_cold without mismatch) det0 read 5.73 uA against 4.36 uA in the model, more than any t0 that the .ac's input gain allows (the lone law would need 0.24 V peak, against 0.115 V), so the model's det0 falls short at the top for a reason not yet found. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
+   The remaining difference has one smooth shape in every sample: against its line the model reads 0.3 to 0.4 dB low at 100 uV and at the top, and up to 0.3 dB high between 1 and 4 mV. On the absolute readings of ss_cold sample 1 (7b1f38b) the model follows the transistors within 0.5 mV up to 1.6 mV, then falls behind by 1 to 2 mV at each tap that limits above it, 7.7 mV at 100 mV. A shortfall that grows from the middle of the range bends against a line into exactly that shape. At ff_hot sample 1 it is largest at the top (-0.56 dB at 100 mV), where det0 and det1 carry the law's slope. Two further attempts were replayed on the logs of the ``model`` runs and not kept:
 
-   - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well;
+   - det1 to det5 scaled by the ratio of their in-chain means at 100 mV to the model's: the slope came within 0.4 % of the transistors', but the agreement stayed at 0.42 dB (ss_cold sample 3, drawn before mult was added), because det4 and det5 rose at the bottom as well (those means came from the read made at 200 mV rms, see Detector step read at 100 mV);
    - each detector's law scaled by the ratio of its limited current, not its step, to the lone instance's: 0.46, 0.44, 0.72 and 0.51 dB at ss_cold samples 1 to 3 and tt sample 1 (7b1f38b), against 0.37, 0.35, 0.39 and 0.52 dB with the steps.
 
-   Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. The row stays open. The next step is a 100 mV transient in the chain that reads t0 and det0's current, to tell whether t0 grows as cell 1's steered pair sheds gate capacitance or det0's carrier law at the input's common mode departs from its DC law.
+   Over the nine samples the model of 8b928a1 reads 0.39 to 0.58 dB, with three samples out, all at ff_hot, against 0.41 to 0.69 dB and six out for the model of ef70c05 on the same logs. A ``model`` run at ff_hot with three samples at 895fa80 (``signoff sim`` into build/sim/ff_base), whose model is that of 8b928a1, read 0.560, 0.540 and 0.581 dB again. The row stays open.
+
+   The shortfall was then traced in transients of the chain at one level, driven as law.sp drives it and held 32 carrier periods at ss_cold and 16 at ff_hot, with each detector's current read through its 0 V source. Lone detectors were fed copies of the chain's own nodes (behavioural sources, which load nothing), and their means were set beside the in-chain ones. Every figure below is without mismatch, on the chain with the drawn stage's extraction, over the last carrier period, and the model is that of 895fa80 on its block decks at the same corner.
+
+   .. list-table:: Detector means in the chain and in the model (uA)
+      :header-rows: 1
+
+      * - corner, level
+        - source
+        - det0
+        - det1
+        - det2
+        - det3
+        - det4
+        - det5
+        - sum
+      * - ss_cold, 10 mV
+        - chain
+        - 2.571
+        - 3.098
+        - 5.765
+        - 6.570
+        - 6.770
+        - 6.859
+        - 31.63
+      * - ss_cold, 10 mV
+        - model
+        - 2.592
+        - 3.112
+        - 5.789
+        - 6.564
+        - 6.631
+        - 6.763
+        - 31.45
+      * - ss_cold, 100 mV
+        - chain
+        - 4.397
+        - 6.275
+        - 6.698
+        - 6.803
+        - 6.814
+        - 6.862
+        - 37.85
+      * - ss_cold, 100 mV
+        - model
+        - 4.383
+        - 6.308
+        - 6.629
+        - 6.643
+        - 6.632
+        - 6.824
+        - 37.42
+      * - ff_hot, 100 mV
+        - chain
+        - 4.819
+        - 7.728
+        - 8.374
+        - 8.549
+        - 8.577
+        - 8.621
+        - 46.67
+      * - ff_hot, 100 mV
+        - model
+        - 4.816
+        - 7.769
+        - 8.352
+        - 8.396
+        - 8.388
+        - 8.460
+        - 46.18
+
+   det0 is not short. At ss_cold and 100 mV a lone det0 reads 4.397 uA on t0's own two wires, 4.397 uA on t0's difference with its common mode held (filtered over 1 us), and 4.364 uA on a clean sine at the .ac's input gain. t0's fundamental is 0.1170 V peak against 0.1151 V from the .ac (1.7 % more at 100 mV, none at 10 mV), because the gate capacitance on t0 falls at large swings, and that gives the 0.03 uA. On t1 a lone detector reads 6.278 uA on the wires and 6.280 uA with the common mode held. So t0's common mode, det0's carrier law at large peaks and t1's swing shape each move the sum by 0.03 uA or less.
+
+   The shortfall lies in the detectors on limited taps, whose taps are squarer in the chain than in the model. At ff_hot and 100 mV t4's fundamental is 0.745 V against 0.709 V in the model and its third harmonic 0.223 V against 0.177 V. A single pole gives that ratio of third harmonic to fundamental near 60 MHz, against 33 to 34 MHz for cells 1 to 4 from their phase at the carrier. The 0.48 uA by which the model's sum falls short there splits as follows (det3 and det4, uA):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step
+        - det3
+        - det4
+      * - model
+        - 8.396
+        - 8.388
+      * - the model's detector law on the chain's recorded tap difference
+        - 8.466
+        - 8.476
+      * - lone detector on that difference, common mode, nbd and sum node held
+        - 8.481
+        - 8.497
+      * - lone detector on the tap's wires, which swing 0.20 and 0.23 V pp in common mode at twice the carrier
+        - 8.501
+        - 8.523
+      * - detector of the drawn stage in the chain
+        - 8.549
+        - 8.577
+
+   Over the six detectors the tap shape gives 0.26 uA (46.45 uA from the law on the recorded taps). The lone detector's own response to fast edges adds 0.015 to 0.041 uA on det3 to det5, because its source nodes lag a fast crossing. On trapezoids of ±0.59 V, at the chain's rest nbd, sum node and tap common mode, a lone detector reads 8.706, 8.683, 8.563 and 8.259 uA with crossings of 0.25, 1, 4 and 16 ns, against 8.617, 8.599, 8.530 and 8.252 uA from its DC law. Holding nbd or the sum node in place of their in-chain copies moves det3 and det4 by 0.004 uA or less. The last 0.05 uA on each comes with the drawn stage's own detector. The lone instance is the schematic one, without the extracted parasitics and diffusion areas, and on t1 at ss_cold, whose edges are slow, a lone detector on the wires agrees with det1 in the chain within 0.003 uA. The model's detector laws come from that schematic instance and are set to the drawn detectors only at DC (see Each detector's own law).
+
+   Two mends were tried on the ff_hot record at 100 mV and not kept. A cell whose load capacitance falls to half as the next pair steers, with its pole at balance held to the phase at the carrier, brought the fundamentals of t2 to t4 within 2 % of the chain's and their third harmonics within 4 %, but raised the model's sum only from 46.18 to 46.31 uA, and it needs a time-stepped cell, which the noisy law cannot afford. A time-stepped pair whose common source lags the tail (0.25 ns) and is pulled by its gates' capacitance (half of the node's), fitted to the trapezoid reads within 0.012 uA, predicts 0.014, 0.023 and 0.040 uA on the chain's taps against the lone detectors' 0.015, 0.021 and 0.041 uA, but adds only 0.06 uA on the model's rounder taps. The mend needs a cell that reproduces the limited taps' edges and a detector law for fast edges taken from the drawn stage, not from the lone schematic instance.
 
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.
