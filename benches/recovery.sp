@@ -35,7 +35,7 @@ set t1rest = "$&t1rest"
 set t5rest = "$&t5rest"
 set kick = "$&kick"
 
-* settled readings 40 dB above each case, and V_L
+* settled readings 40 dB above each case, and V_L; from rest they settle by 2.25 us as the law did
 foreach case 5 6
   if $case = 5
     alterparam level = 100m
@@ -45,12 +45,12 @@ foreach case 5 6
   end
   alterparam vstart = $rest
   reset
-  run
-  meas tran settled avg v(out) from=5.252336u to=6u
+  tran 1n 2.25u
+  meas tran settled avg v(out) from=1.504673u to=2.25u
   echo "point final $case $&settled"
   if $case = 5
     let t5 = v(xdut.t5p)-v(xdut.t5n)
-    meas tran limited max t5 from=5.252336u to=6u
+    meas tran limited max t5 from=1.504673u to=2.25u
     set limited = "$&limited"
   end
   destroy

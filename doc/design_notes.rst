@@ -297,6 +297,9 @@ Law levels stepped in one transient
 Recovery transient not shortened
    Cutting the ``recovery`` transients from 6 us to 4 us was tried on the waveforms of three samples at each of ss_cold_res_low, ff_hot_lv_res_high and ss_hot_res_high (read again with the final value taken over the last eight carrier periods before 4 us). After the step to 1 mV the reading still creeps by up to 1.15 mV between 4 us and 6 us, and the settling time then read up to 0.08 us short (1.50 us against 1.58 us at ff_hot_lv_res_high sample 1). The bench keeps its 6 us, because a shorter run would understate the row.
 
+Settled readings of the recovery bench
+   The ``recovery`` bench's two reference readings at 100 mV and 10 mV, which set the width of its 1 dB band, now run 2.25 us from rest and are read from 1.50 us, as the law was before it was stepped, instead of 6 us. At ff_hot_lv_res_high samples 1 and 2 they moved by at most 0.05 mV, the limited t5 by 0.8 mV, and the settling times stayed the same to 1 ns (1.578 and 1.461 us), against the 6 us runs of the same samples. A run took about a sixth less time.
+
 Law with a 2 ns time step
    The stepped law at tt without mismatch ran with a largest time step of 2 ns instead of 1 ns, which took about 30 % less time. The readings moved by up to 0.037 dB (at 126 uV) against the 0.02 dB that the stepped law is held to, so the step stays at 1 ns.
 
