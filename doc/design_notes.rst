@@ -300,6 +300,9 @@ Recovery transient not shortened
 Settled readings of the recovery bench
    The ``recovery`` bench's two reference readings at 100 mV and 10 mV, which set the width of its 1 dB band, now run 2.25 us from rest and are read from 1.50 us, as the law was before it was stepped, instead of 6 us. At ff_hot_lv_res_high samples 1 and 2 they moved by at most 0.05 mV, the limited t5 by 0.8 mV, and the settling times stayed the same to 1 ns (1.578 and 1.461 us), against the 6 us runs of the same samples. A run took about a sixth less time.
 
+Model records propagated again for each trial correction
+   The offset balance of the model tries a dozen or so corrections at each level, and every trial ran the whole noisy record (2048 carrier periods) through all five cells and recomputed each cell's pole over the record's frequencies. Cell 1's output does not depend on the correction, which is added after it, so it is now computed once per search, and each cell's pole response is kept for the record's length. On the parameters of a tt sample the model's law with and without noise and its rest reading came out identical to the last bit, and took 17 s against 34 s.
+
 Law with a 2 ns time step
    The stepped law at tt without mismatch ran with a largest time step of 2 ns instead of 1 ns, which took about 30 % less time. The readings moved by up to 0.037 dB (at 126 uV) against the 0.02 dB that the stepped law is held to, so the step stays at 1 ns.
 

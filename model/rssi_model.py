@@ -157,6 +157,7 @@ class Chain:
         # the carrier. The cell loses a little more gain there than that pole explains, and the scale
         # takes it, so the limited swing stays that of the DC transfer.
         self.stage_pole_hz = []
+        self.pole_records = {}
         self.input_scale = numpy.ones(5)
         slope = self.small_signal_gain(0.0)
         for index in range(5):
@@ -232,16 +233,25 @@ class Chain:
             response = response * self.input_scale[index] * self.small_signal_gain(operating) * self.pole(index, frequencies)
         return response
 
-    def propagate(self, input_wave, sample_rate, correction, lift=0.0):
-        """Tap waveforms t0 to t5 for a periodic record at t0, with lift added at t1."""
-        frequencies = numpy.fft.rfftfreq(len(input_wave), 1 / sample_rate)
-        taps = [input_wave]
-        for index in range(5):
-            limited = self.transfer(self.input_scale[index] * (taps[-1] + self.cell_offset[index]))
-            wave = numpy.fft.irfft(numpy.fft.rfft(limited) * self.pole(index, frequencies), len(input_wave))
-            if index == 0:
-                wave = wave + correction + lift
-            taps.append(wave)
+    def cell_output(self, index, wave, sample_rate):
+        """One cell's output for a periodic record at its input."""
+        count = len(wave)
+        key = (index, count, sample_rate)
+        if key not in self.pole_records:
+            self.pole_records[key] = self.pole(index, numpy.fft.rfftfreq(count, 1 / sample_rate))
+        limited = self.transfer(self.input_scale[index] * (wave + self.cell_offset[index]))
+        return numpy.fft.irfft(numpy.fft.rfft(limited) * self.pole_records[key], count)
+
+    def propagate(self, input_wave, sample_rate, correction, lift=0.0, first=None):
+        """Tap waveforms t0 to t5 for a periodic record at t0, with lift added at t1.
+
+        first, cell 1's output for this record before the correction, may be passed in, because a
+        balance search changes only the correction."""
+        if first is None:
+            first = self.cell_output(0, input_wave, sample_rate)
+        taps = [input_wave, first + correction + lift]
+        for index in range(1, 5):
+            taps.append(self.cell_output(index, taps[-1], sample_rate))
         return taps
 
     def rest_taps(self):
@@ -307,7 +317,8 @@ class Chain:
     def balanced_taps(self, input_wave, sample_rate, lift=0.0):
         """Taps with the offset loop's correction set so that t5's mean is its rest value."""
         target = self.tap_offset[5]
-        error_at = lambda correction: self.propagate(input_wave, sample_rate, correction, lift)[5].mean() - target
+        first = self.cell_output(0, input_wave, sample_rate)
+        error_at = lambda correction: self.propagate(input_wave, sample_rate, correction, lift, first)[5].mean() - target
         low, high = self.correction_rest - 0.05, self.correction_rest + 0.05
         low_error, high_error = error_at(low), error_at(high)
         if low_error * high_error > 0:
@@ -332,7 +343,7 @@ class Chain:
                 side = -1
         else:
             raise ModelError("the offset loop's balance did not converge")
-        return self.propagate(input_wave, sample_rate, middle, lift), middle
+        return self.propagate(input_wave, sample_rate, middle, lift, first), middle
 
     def carrier_wave(self, level_vrms, periods):
         """t0 for a sine of level_vrms (source EMF, differential), before the chain's noise."""
