@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
 	records records-parameters records-law records-fading records-overload records-distance \
-	from-rest-check montecarlo
+	from-rest-check montecarlo montecarlo-clean
 
 all: law
 
@@ -107,17 +107,34 @@ MC_JOBS ?= 4
 MC_COMMIT := $(shell git rev-parse --short HEAD)
 MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(MC_SEED) -j $(MC_JOBS)
 
-montecarlo: $(VENV)/ready layout
-	rm -rf build/montecarlo
-	for corner in $(MC_CORNERS); do \
-		$(MC_SIM) law floor model_floor reference servo --corner $$corner --samples $(MC_SAMPLES) \
-			--out build/montecarlo/$$corner/main || exit 1; \
-		$(MC_SIM) floor_noise --corner $$corner --samples $(MC_NOISE_SAMPLES) \
-			--out build/montecarlo/$$corner/noise || exit 1; \
-		$(MC_SIM) model --corner $$corner --samples $(MC_MODEL_SAMPLES) \
-			--out build/montecarlo/$$corner/model || exit 1; \
-	done
-	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml \
+# each part of each corner is a target of its own, so that an interrupted record goes on where it
+# stopped; a row that misses does not stop it, because the tables then check that every run printed
+# its figures. make montecarlo-clean starts afresh
+MC_PARTS := $(foreach corner,$(MC_CORNERS),build/montecarlo/$(corner)/main/done \
+	build/montecarlo/$(corner)/noise/done build/montecarlo/$(corner)/model/done)
+
+montecarlo: $(VENV)/ready layout $(MC_PARTS)
+	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml --corners $(MC_CORNERS) \
+		--expect law=$(MC_SAMPLES) floor=$(MC_SAMPLES) model_floor=$(MC_SAMPLES) reference=$(MC_SAMPLES) \
+		servo=$(MC_SAMPLES) floor_noise=$(MC_NOISE_SAMPLES) model=$(MC_MODEL_SAMPLES) \
 		--label "make montecarlo on commit $(MC_COMMIT), transistors with the drawn stage extracted \
 	and the model, seed $(MC_SEED) (samples $(MC_SEED)0001 on), $(MC_SAMPLES) samples of law, floor, model_floor, \
 	reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) of model at $(MC_CORNERS)."
+
+build/montecarlo/%/main/done: | $(VENV)/ready layout
+	$(MC_SIM) law floor model_floor reference servo --corner $* --samples $(MC_SAMPLES) \
+		--out $(@D) || echo "montecarlo: $* main: a row missed or a run failed"
+	touch $@
+
+build/montecarlo/%/noise/done: | $(VENV)/ready layout
+	$(MC_SIM) floor_noise --corner $* --samples $(MC_NOISE_SAMPLES) \
+		--out $(@D) || echo "montecarlo: $* noise: a row missed or a run failed"
+	touch $@
+
+build/montecarlo/%/model/done: | $(VENV)/ready layout
+	$(MC_SIM) model --corner $* --samples $(MC_MODEL_SAMPLES) \
+		--out $(@D) || echo "montecarlo: $* model: a row missed or a run failed"
+	touch $@
+
+montecarlo-clean:
+	rm -rf build/montecarlo

@@ -263,7 +263,7 @@ Every settled reading lies within 0.012 dB of the reading of the same level alon
 Monte Carlo at the hot corners
 ------------------------------
 
-``make montecarlo`` draws mismatch at ff_hot and ff_hot_lv_res_high through ``sweeps/montecarlo.toml``, which includes ``signoff/rssi.toml`` and adds the row with samples that ``floor_noise`` lacks there. Every command passes ``--seed 11`` (``MC_SEED``), so sample k is drawn with ngspice seed 110000 + k, where CI's sample k uses seed k. The same seed serves both corners. At each corner three commands run: law, floor, model_floor, reference and servo with 16 samples (``MC_SAMPLES``), floor_noise with 8 (``MC_NOISE_SAMPLES``) and model, whose agreement needs its own transistor law, with 4 (``MC_MODEL_SAMPLES``). ``MC_JOBS`` runs (4 by default) go at once. Runs without a sample, which some rows add at each corner, are left out of the record.
+``make montecarlo`` draws mismatch at ff_hot and ff_hot_lv_res_high through ``sweeps/montecarlo.toml``, which includes ``signoff/rssi.toml`` and adds the row with samples that ``floor_noise`` lacks there. Every command passes ``--seed 11`` (``MC_SEED``), so sample k is drawn with ngspice seed 110000 + k, where CI's sample k uses seed k. The same seed serves both corners. At each corner three commands run: law, floor, model_floor, reference and servo with 16 samples (``MC_SAMPLES``), floor_noise with 8 (``MC_NOISE_SAMPLES``) and model, whose agreement needs its own transistor law, with 4 (``MC_MODEL_SAMPLES``). ``MC_JOBS`` runs (4 by default) go at once in each command, and each command is a make target of its own (``build/montecarlo/CORNER/PART/done``), so ``make -j 3`` runs three commands at once and an interrupted record goes on where it stopped. A command whose rows miss (the record is run to find such samples) does not stop the record. The tables then check that every corner holds exactly the expected number of sample runs of each bench and that every run printed its figures, and fail otherwise. Runs without a sample, which some rows add at each corner, are left out of the record.
 
 The benches of the chain (law, floor, floor_noise, model and model_floor) build it from the same instances in the same order, so sample k draws the same mismatch in each of them. The record shows this in draws.csv and in its last table. Out at rest is read by floor and by the model's chain deck in both model benches, and out at 100 uV by law, floor and floor_noise, each sample against the spread between samples. The reference and servo benches build circuits of their own, whose sample k draws other devices than the chain's. Their figures (``reference.vref_eff_v``, V_REF as the detector tails see it, and ``servo.cell_gain``) stand in the same line of samples.csv, but their correlation with the chain's figures is marked as another draw.
 

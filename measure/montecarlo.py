@@ -93,6 +93,31 @@ def collect(root):
     return samples
 
 
+def parse_expected(words):
+    """{bench: count} from words such as law=16."""
+    expected = {}
+    for word in words:
+        bench, _, count = word.partition("=")
+        if not bench or not count.isdigit() or int(count) < 1:
+            raise MeasureError(f"expected runs {word!r}: give BENCH=COUNT with a positive count")
+        expected[bench] = int(count)
+    return expected
+
+
+def check_counts(root, corners, expected):
+    """Every corner has exactly the expected number of sample runs of each bench."""
+    counts = {}
+    for folder in pathlib.Path(root).glob("**/spec/*/*/"):
+        match = RUN.match(folder.name)
+        if match and folder.parent.name in expected:
+            key = (match["corner"], folder.parent.name)
+            counts[key] = counts.get(key, 0) + 1
+    problems = [f"{corner} {bench}: {counts.get((corner, bench), 0)} sample runs, not {count}"
+                for corner in corners for bench, count in expected.items() if counts.get((corner, bench), 0) != count]
+    if problems:
+        raise MeasureError("runs missing or extra: " + "; ".join(problems))
+
+
 # out at rest and at 100 uV as each bench of the chain prints it: (bench, log, tag, level, value column)
 DRAW_POINTS = {
     "rest": [("floor", "run.log", "floor", 0.0), ("model_floor", "chain.log", "rest_sum", None),
@@ -344,7 +369,14 @@ def main(argv=None):
     parser.add_argument("--config", default="sweeps/montecarlo.toml", help="configuration whose rows give the limits")
     parser.add_argument("--label", default="", help="the run that made the record, for the table's heading")
     parser.add_argument("--out", help="folder for the tables (default: root)")
+    parser.add_argument("--corners", nargs="+", default=[], help="corners that must each hold every expected run")
+    parser.add_argument("--expect", nargs="+", default=[], metavar="BENCH=COUNT",
+                        help="sample runs of each bench at each corner")
     options = parser.parse_args(argv)
+    if options.corners or options.expect:
+        if not (options.corners and options.expect):
+            raise MeasureError("--corners and --expect go together")
+        check_counts(options.root, options.corners, parse_expected(options.expect))
     out = pathlib.Path(options.out or options.root)
     out.mkdir(parents=True, exist_ok=True)
     samples = collect(options.root)

@@ -215,3 +215,21 @@ def test_benches_of_their_own_draw_give_only_their_named_figures(tmp_path):
     figures = montecarlo.collect(tmp_path)[("ff_hot", 1)]
     assert figures["reference.vref_eff_v"] == 0.96 and figures["servo.cell_gain"] == 5.2
     assert "reference.vref_v" not in figures and "servo.lg_dc" not in figures
+
+
+def test_every_expected_run_is_there(tmp_path):
+    for sample, error, floor_uv in [(1, 0.4, 30.0), (2, 0.8, 40.0)]:
+        write_sample(tmp_path, "ff_hot", sample, error, floor_uv)
+        write_sample(tmp_path, "ff_hot_lv_res_high", sample, error, floor_uv)
+    montecarlo.check_counts(tmp_path, ["ff_hot", "ff_hot_lv_res_high"], {"law": 2, "floor": 2})
+    with pytest.raises(MeasureError, match="ff_hot floor: 2 sample runs, not 3"):
+        montecarlo.check_counts(tmp_path, ["ff_hot"], {"law": 2, "floor": 3})
+    with pytest.raises(MeasureError, match="ss_hot_res_high law: 0 sample runs, not 2"):
+        montecarlo.check_counts(tmp_path, ["ss_hot_res_high", "ff_hot"], {"law": 2})
+
+
+def test_expected_counts_are_read_or_refused():
+    assert montecarlo.parse_expected(["law=16", "model=4"]) == {"law": 16, "model": 4}
+    for garbled in (["law"], ["law=x"], ["=4"], ["law=0"]):
+        with pytest.raises(MeasureError, match="BENCH=COUNT"):
+            montecarlo.parse_expected(garbled)
