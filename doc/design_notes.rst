@@ -535,3 +535,48 @@ Model agreement
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.
 
+
+Bottom of the range under mismatch
+----------------------------------
+
+The Monte Carlo record (``make montecarlo``, seed 11, see the records) draws 16 samples of the chain at each of ff_hot and ff_hot_lv_res_high, with seeds that CI does not use. The figures below are those of ff_hot, the corner that the record completed in its first run (see the records for what was not finished). Every bench of the chain builds it from the same instances in the same order, so sample k of the law, floor, floor_noise, model and model_floor benches is one and the same circuit, and the ``model_floor`` bench reads each sample's own cell gains at the carrier, detector rest currents and steps, and tap offsets at rest in the sample's chain. The error at 100 uV on transistors sets the conformance in nearly every sample (at ff_hot the two figures correlate with r = 0.998, and they are the same number in 11 of the 16 samples).
+
+Error at 100 uV against each candidate
+   Over the 16 samples the error at 100 uV spans 0.33 to 0.70 dB at ff_hot (mean 0.54, sigma 0.11). Its correlation with each candidate, read in the same samples, is given below. The five cells' gains move together (their correlation is 0.99 or more in every pair), because every cell tail copies the replica servo's gate, so they enter as one figure, the chain's gain to t5.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure, read in the sample
+        - spread over 16 samples
+        - r with the error at 100 uV
+      * - gain to t5 at the carrier (five cells together)
+        - 68.7 to 71.5 dB (sigma 0.85 dB)
+        - -0.58
+      * - no-signal reading from offsets, transistors
+        - 19.2 to 26.0 uV
+        - +0.71
+      * - slope of the line, transistors
+        - 5.61 to 6.01 mV/dB
+        - +0.57
+      * - full-scale step of det4, det5
+        - sigma 1.6 %, 2.4 %
+        - -0.64, -0.41
+      * - full-scale step of det0 to det3
+        - sigma 1.6 to 2.3 %
+        - -0.30 to +0.03
+      * - rest current of each detector
+        - sigma 3.1 to 3.8 %
+        - -0.41 to +0.09
+      * - offset at rest of t5 (signed)
+        - -2.9 to +1.3 mV
+        - +0.61
+      * - offset at rest of t1 to t4 (signed)
+        - sigma 0.25 to 0.40 mV
+        - -0.20 to +0.42
+
+Mechanism
+   The spread is set by the chain's gain, and the gain by the replica servo. The servo's own mismatch (the replica pair's offset against its 14 mV input, the OTA's offset and the ratio of the two resistor strings) moves every cell's gain together by about 2 % (sigma), so the gain to t5 spreads by 0.85 dB (sigma) over the samples. A sample with less gain puts less signal on t4 and t5 at 100 uV, where their rectifiers are still in their square law, and maps the rest currents to a higher input level through its line: the no-signal reading from offsets rises as the gain falls (r = -0.97 between the gain to t5 and that reading), and the foot of the law, where the last detectors' square law meets the no-signal level, moves up toward 100 uV. The same samples have the steeper slope (r = -0.71 between the gain and the slope), because a stage then spans fewer dB for the same detector step, which is why the worse samples at ff_hot read the steeper slope. Least squares on the gain to t5 and the no-signal reading from offsets explain 64 % of the variance of the error at 100 uV. The detectors' own steps vary by 1.6 to 2.4 % (sigma) each but independently, and only det4's and det5's, which carry the bottom of the range, show in the error. V_REF as the tails see it (0.926 to 0.992 V over the record's 16 samples at ff_hot, in its own draw) moves every step together, and its spread is smaller than the gain's effect. The tap offsets at rest (up to 3 mV at t5) change the error by less than their spread suggests, because the loop holds t5's mean and a square-law detector turns a small offset into a small current.
+
+Servo gain under mismatch
+   The ``servo`` bench of the same record (its own circuit, so another draw) reads a stage gain of 5.069 to 5.501 at ff_hot (mean 5.271, sigma 0.127). The ``cell_gain`` row (5.044 to 5.356, within 3 % of 5.2) holds on CI's eight samples at every corner, but on this population it misses in five of the 16 samples, all above 5.356. The same servo error that spreads the bottom of the range therefore also leaves the gain row without margin at 85 C. It is the first lever for the margin at the bottom: a replica and OTA matched for a gain spread under about 1 % (sigma), before the detectors' own currents.
