@@ -269,40 +269,115 @@ The benches of the chain (law, floor, floor_noise, model and model_floor) build 
 
 ``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. Figures that the model benches print beyond these enter every table as they appear.
 
-The target was tried once, on commit a14015b on 2026-12-21, with two samples at ff_hot_lv_res_high only (``make montecarlo MC_CORNERS=ff_hot_lv_res_high MC_SAMPLES=2 MC_NOISE_SAMPLES=2 MC_MODEL_SAMPLES=2 MC_JOBS=2``), transistors with the drawn stage extracted and the model. That run tests the target and is not the record, and two samples give no correlation. It took 29 minutes. Out at rest agreed to 1 uV between floor, model_floor and model in each sample, and out at 100 uV to 0.049 mV between law, floor and floor_noise, against 9.7 mV (rest) and 11.7 mV (100 uV) between the two samples, so the benches of the chain drew the same mismatch. The model bench's own transistor law, read from the stepped law deck, gave the law bench's conformance to the last digit. Its figures, for what two samples show:
+The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority. The ff_hot_lv_res_high part was stopped for the same reason, with 12 of its 16 law samples read (conformance 0.43 to 0.75 dB), and is not in the table. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - sample 110001
-     - sample 110002
-   * - law.conf_db (= err_100u_db)
-     - 0.614 dB
-     - 0.745 dB
-   * - law.slope_mv_db
-     - 5.404 mV/dB
-     - 5.546 mV/dB
-   * - floor.floor_uv
-     - 24.98 uV
-     - 27.15 uV
-   * - model_floor.floor_uv
-     - 46.42 uV
-     - 47.38 uV
-   * - floor_noise.floor_uv
-     - 44.79 uV
-     - 45.13 uV
-   * - model.agree_db
-     - 0.354 dB
-     - 0.376 dB
-   * - reference.vref_eff_v (own draw)
-     - 0.992 V
-     - 0.964 V
-   * - servo.cell_gain (own draw)
-     - 5.268
-     - 5.143
+     - corner
+     - samples
+     - mean
+     - sigma
+     - worst
+     - limit
+     - margin (sigma)
+     - budget
+     - margin to budget (sigma)
+   * - conformance, transistors (dB)
+     - ff_hot
+     - 16
+     - 0.548
+     - 0.103
+     - 0.70
+     - <= 1
+     - 4.4
+     - <= 0.8
+     - 2.4
+   * - error at 100 uV, transistors (dB)
+     - ff_hot
+     - 16
+     - 0.542
+     - 0.111
+     - 0.70
+     - 
+     - 
+     - 
+     - 
+   * - slope, transistors (mV/dB)
+     - ff_hot
+     - 16
+     - 5.766
+     - 0.109
+     - 5.61
+     - 4.8 to 7.2
+     - 8.8
+     - 
+     - 
+   * - no-signal reading from offsets, transistors (uV)
+     - ff_hot
+     - 16
+     - 22.72
+     - 2.05
+     - 26.0
+     - <= 50
+     - 13.3
+     - 
+     - 
+   * - no-signal reading with noise, model (uV)
+     - ff_hot
+     - 16
+     - 40.77
+     - 1.50
+     - 43.1
+     - <= 50
+     - 6.2
+     - <= 45
+     - 2.8
+   * - no-signal reading with injected noise, transistors (uV)
+     - ff_hot
+     - 5
+     - 43.09
+     - 1.09
+     - 44.1
+     - <= 50
+     - 6.3
+     - <= 45
+     - 1.8
+   * - model against transistors (dB)
+     - ff_hot
+     - 4
+     - 0.532
+     - 0.054
+     - 0.61
+     - <= 0.5
+     - -0.6
+     - 
+     - 
+   * - V_REF seen by the tails (own draw) (V)
+     - ff_hot
+     - 16
+     - 0.9581
+     - 0.0191
+     - 0.992
+     - 0.879 to 1.031
+     - 3.8
+     - 
+     - 
+   * - servo-biased stage gain (own draw)
+     - ff_hot
+     - 16
+     - 5.2707
+     - 0.1268
+     - 5.501
+     - 5.044 to 5.356
+     - 0.7
+     - 
+     - 
+
+At ff_hot the record holds the architecture's conformance budget of 0.80 dB (worst 0.70 dB, 2.4 sigma from the mean) and the specification's 1 dB (4.4 sigma). The no-signal reading with noise reads 38.4 to 43.1 uV on the model, under the 45 uV budget, and 41.5 to 44.1 uV on transistors with injected noise over five samples. The model misses its 0.5 dB agreement in three of four samples (0.51 to 0.61 dB), as CI's ff_hot samples do. The servo's own bench, in its own draw, reads a stage gain above the ``cell_gain`` row's 5.356 in five of 16 samples. doc/design_notes.rst (Bottom of the range under mismatch) names the mechanism from these samples.
 
 Not run
 -------
 
-The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The Monte Carlo record has been run only as the small test above. The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
+The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The Monte Carlo record at ff_hot_lv_res_high, and three floor_noise samples at ff_hot, were not finished (see above). The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
