@@ -179,6 +179,117 @@ Layout
 
 The stage measures 58.3 x 137.1 um (8046 um^2 by signoff's count) and carries 335 fF of extracted wiring. The input pair is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
 
+Bottom of the range under mismatch
+----------------------------------
+
+The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record of 16 samples at ff_hot, with seeds of its own (``make montecarlo``, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model, and its ff_hot_lv_res_high part was not finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - samples
+     - mean
+     - sigma
+     - worst
+     - limit
+     - margin (sigma)
+     - budget
+     - margin to budget (sigma)
+   * - conformance, transistors (dB)
+     - ff_hot
+     - 16
+     - 0.548
+     - 0.103
+     - 0.70
+     - <= 1
+     - 4.4
+     - <= 0.8
+     - 2.4
+   * - error at 100 uV, transistors (dB)
+     - ff_hot
+     - 16
+     - 0.542
+     - 0.111
+     - 0.70
+     - 
+     - 
+     - 
+     - 
+   * - slope, transistors (mV/dB)
+     - ff_hot
+     - 16
+     - 5.766
+     - 0.109
+     - 5.61
+     - 4.8 to 7.2
+     - 8.8
+     - 
+     - 
+   * - no-signal reading from offsets, transistors (uV)
+     - ff_hot
+     - 16
+     - 22.72
+     - 2.05
+     - 26.0
+     - <= 50
+     - 13.3
+     - 
+     - 
+   * - no-signal reading with noise, model (uV)
+     - ff_hot
+     - 16
+     - 40.77
+     - 1.50
+     - 43.1
+     - <= 50
+     - 6.2
+     - <= 45
+     - 2.8
+   * - no-signal reading with injected noise, transistors (uV)
+     - ff_hot
+     - 5
+     - 43.09
+     - 1.09
+     - 44.1
+     - <= 50
+     - 6.3
+     - <= 45
+     - 1.8
+   * - model against transistors (dB)
+     - ff_hot
+     - 4
+     - 0.532
+     - 0.054
+     - 0.61
+     - <= 0.5
+     - -0.6
+     - 
+     - 
+   * - V_REF seen by the tails (own draw) (V)
+     - ff_hot
+     - 16
+     - 0.9581
+     - 0.0191
+     - 0.992
+     - 0.879 to 1.031
+     - 3.8
+     - 
+     - 
+   * - servo-biased stage gain (own draw)
+     - ff_hot
+     - 16
+     - 5.2707
+     - 0.1268
+     - 5.501
+     - 5.044 to 5.356
+     - 0.7
+     - 
+     - 
+
+The error at 100 uV sets the conformance, and it follows the gain of the five cells together, which the replica servo sets in each sample. A sample with less gain reads a higher no-signal level and a steeper slope, and its law's foot moves up toward 100 uV. The servo's own bench reads a stage gain above 5.356 in five of these 16 samples. doc/design_notes.rst gives the correlations.
+
 Known limits
 ------------
 
