@@ -579,4 +579,4 @@ Mechanism
    The spread is set by the chain's gain, and the gain by the replica servo. The servo's own mismatch (the replica pair's offset against its 14 mV input, the OTA's offset and the ratio of the two resistor strings) moves every cell's gain together by about 2 % (sigma), so the gain to t5 spreads by 0.85 dB (sigma) over the samples. A sample with less gain puts less signal on t4 and t5 at 100 uV, where their rectifiers are still in their square law, and maps the rest currents to a higher input level through its line: the no-signal reading from offsets rises as the gain falls (r = -0.97 between the gain to t5 and that reading), and the foot of the law, where the last detectors' square law meets the no-signal level, moves up toward 100 uV. The same samples have the steeper slope (r = -0.71 between the gain and the slope), because a stage then spans fewer dB for the same detector step, which is why the worse samples at ff_hot read the steeper slope. Least squares on the gain to t5 and the no-signal reading from offsets explain 64 % of the variance of the error at 100 uV. The detectors' own steps vary by 1.6 to 2.4 % (sigma) each but independently, and only det4's and det5's, which carry the bottom of the range, show in the error. V_REF as the tails see it (0.926 to 0.992 V over the record's 16 samples at ff_hot, in its own draw) moves every step together, and its spread is smaller than the gain's effect. The tap offsets at rest (up to 3 mV at t5) change the error by less than their spread suggests, because the loop holds t5's mean and a square-law detector turns a small offset into a small current.
 
 Servo gain under mismatch
-   The ``servo`` bench of the same record (its own circuit, so another draw) reads a stage gain of 5.069 to 5.501 at ff_hot (mean 5.271, sigma 0.127). The ``cell_gain`` row (5.044 to 5.356, within 3 % of 5.2) holds on CI's eight samples at every corner, but on this population it misses in five of the 16 samples, all above 5.356. The same servo error that spreads the bottom of the range therefore also leaves the gain row without margin at 85 C. It is the first lever for the margin at the bottom: a replica and OTA matched for a gain spread under about 1 % (sigma), before the detectors' own currents.
+   The ``servo`` bench of the same record (its own circuit, so another draw) reads a stage gain of 5.069 to 5.501 at ff_hot (mean 5.271, sigma 0.127). The ``cell_gain`` row (5.044 to 5.356, within 3 % of 5.2) draws its eight samples at tt, where CI's samples hold, and at ff_hot this population misses it in five of the 16 samples, all above 5.356. The same servo error that spreads the bottom of the range therefore also leaves the gain row without margin at 85 C. It is the first lever for the margin at the bottom: a replica and OTA matched for a gain spread under about 1 % (sigma), before the detectors' own currents.
