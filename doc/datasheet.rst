@@ -82,7 +82,7 @@ IBIAS sets the bias block's mirrors, the offset loop's currents and the follower
 Electrical characteristics
 --------------------------
 
-The table holds the figures of the sign-off run named below, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). Min and max are taken over every corner and mismatch sample of the row. Typical is the value at tt, or the mean of its samples where the row draws mismatch. The column netlist says what was simulated. "chain, stage extracted" is the whole IP with the drawn stage's extraction (capacitance only) in all five stages and the other blocks as schematics, "stage extracted" is the extracted stage with the bias block as schematic, "schematic" is a block bench on schematics, and "model" is the Python model of the chain. |table source|
+The table holds the figures of the sign-off run named below, at seven corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors), ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors), ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors). Min and max are taken over every corner and mismatch sample of the row. Typical is the value at tt, or the mean of its samples where the row draws mismatch. The column netlist says what was simulated. "chain, stage extracted" is the whole IP with the drawn stage's extraction (capacitance only) in all five stages and the other blocks as schematics, "stage extracted" is the extracted stage with the bias block as schematic, "schematic" is a block bench on schematics, and "model" is the Python model of the chain. |table source|
 
 .. include:: plots/characteristics.rst
 
@@ -168,7 +168,7 @@ at low frequency, with its output resistance inside the loop. The drawn stage bi
 Slope reference
 ---------------
 
-An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. V_REF seen by twelve tail units stays within 0.948 to 0.954 V over the five corners, and its spread over eight mismatch samples at tt is reported by its own row. The reference loop keeps at least 68 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
+An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. V_REF seen by twelve tail units stays within 0.914 to 0.993 V over the seven corners (0.948 to 0.954 V over the five that pair process and temperature alike), and its spread over eight mismatch samples at tt is reported by its own row. The reference loop keeps at least 68 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
 
 Layout
 ------
@@ -302,16 +302,16 @@ Known limits
      - note
    * - input_noise (project row, 42 uV)
      - missed
-     - 42.1 uV at ff_hot and 46.1 uV at ff_hot_lv_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
+     - 42.1 uV at ff_hot, 46.1 uV at ff_hot_lv_res_high and 46.1 uV at ss_hot_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
    * - conformance_narrow (stretch)
      - missed
      - 0.53 dB against 0.5 dB at tt, from the ripple between taps.
    * - model_agreement
      - missed
-     - 0.41 to 0.69 dB against 0.5 dB over nine samples, six of them outside. The model carries each sample's offsets, tap gains and noise from the chain, but not each rectifier's own full-scale step or cell 1's gain in the sample, which the chain's summing wire hides. See Model below.
+     - 0.39 to 0.58 dB against 0.5 dB over nine samples, the three at ff_hot outside (0.54 to 0.58 dB). The model reads each detector's step, cell 1's gain and the loop's lift in the sample's own chain. The limited taps switch faster in the chain than in the model's one-pole cells, and its rectified current falls short from the middle of the range up. See Model below.
    * - distance_error (stretch)
      - reported
-     - 5.5 to 6.8 % at n = 2 for the model's worst reading error at the five corners without mismatch.
+     - 4.3 to 7.9 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
 
 The specification's no-signal row ``floor`` is judged on the model. The ``floor_noise`` row is an estimate on transistors, because ngspice's devices are silent in a transient: the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there.
 
@@ -324,7 +324,7 @@ The Python model in model/rssi_model.py reproduces the law from block simulation
 
    Conformance error against each curve's own line, transistors (solid) and the model without noise (dashed), for the nine runs of the ``model`` bench. |model source|
 
-The model follows the ripple between taps and the rise at the bottom, but its bumps near -56 and -42 dBV are up to 0.3 dB larger than the transistors', and it does not follow the spread between samples. The table sets the model beside the transistors at each corner (the CI run named above). The transistor estimate with injected noise (row ``floor_noise``) has no mismatch, and the other columns range over the samples of their rows. The model's readings from offsets at the two crossings come from the ``model_floor`` runs' logs, which no row reads.
+The model follows the ripple between taps and the rise at the bottom, and it now follows each sample's detector steps, cell 1's gain and the loop's lift, which the sample's own chain gives. At ff_hot its rectified current still falls short from the middle of the range up, because the limited taps switch faster in the chain than in its one-pole cells. The table sets the model beside the transistors at each corner (the CI run named above). The transistor estimate with injected noise (row ``floor_noise``) has no mismatch, and the other columns range over the samples of their rows. The model's readings from offsets at the two crossings come from the ``model_floor`` runs' logs, which no row reads.
 
 .. list-table::
    :header-rows: 1
@@ -336,29 +336,29 @@ The model follows the ripple between taps and the rise at the bottom, but its bu
      - from offsets, model (uV)
    * - tt
      - 40.1
-     - 38.9 to 42.0
-     - 20.1 to 26.8
-     - 20.2 to 25.7
+     - 36.0 to 42.4
+     - 20.0 to 26.7
+     - 18.7 to 26.3
    * - ss_cold
      - 36.2
-     - 34.5 to 36.7
-     - 18.5 to 24.2
-     - 18.3 to 22.6
+     - 31.7 to 37.2
+     - 18.5 to 24.1
+     - 16.8 to 23.2
    * - ff_hot
      - 43.2
-     - 42.3 to 46.1
-     - 21.5 to 29.3
-     - 21.9 to 28.6
+     - 39.4 to 46.6
+     - 21.4 to 29.3
+     - 20.3 to 29.2
    * - ss_cold_res_low
      - 33.5
-     - 33.9 to 34.1
-     - 20.3 to 21.0
-     - 20.0 to 20.3
+     - 32.6 to 33.9
+     - 20.2 to 21.1
+     - 19.4 to 20.2
    * - ff_hot_lv_res_high
      - 46.7
-     - 46.6 to 47.0
-     - 27.1 to 27.3
-     - 26.2 to 26.9
+     - 46.1 to 47.3
+     - 27.0 to 27.4
+     - 26.5 to 26.9
 
 .. list-table::
    :header-rows: 1
@@ -369,20 +369,20 @@ The model follows the ripple between taps and the rise at the bottom, but its bu
      - conformance, model with noise (dB)
      - largest difference of the curves (dB)
    * - tt
-     - 0.60 to 0.80
-     - 0.49 to 0.50
-     - 0.48 to 0.49
-     - 0.46 to 0.69
+     - 0.60 to 0.81
+     - 0.45 to 0.49
+     - 0.45
+     - 0.41 to 0.45
    * - ss_cold
      - 0.50 to 0.66
-     - 0.54 to 0.55
-     - 0.53 to 0.54
-     - 0.41 to 0.69
+     - 0.45 to 0.68
+     - 0.45 to 0.68
+     - 0.39 to 0.43
    * - ff_hot
      - 0.74 to 0.92
-     - 0.53 to 0.54
-     - 0.52 to 0.53
-     - 0.48 to 0.65
+     - 0.59 to 0.69
+     - 0.56 to 0.69
+     - 0.54 to 0.58
 
 
 .. include:: plots/sources.rst
