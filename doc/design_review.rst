@@ -186,12 +186,12 @@ The circuit with the drawn stage and the model was read as netlists, benches, la
    * - R25
      - Conformance at 85 C rested on two or three samples a corner. Eight more samples at each of ff_hot and ff_hot_lv_res_high read 0.40 to 0.95 dB, always worst at 100 uV, with a mean of 0.71 dB and a sigma of 0.20 dB, so about one sample in fifteen would miss 1 dB at 85 C. The same samples were worst at both corners, and two samples at ss_hot_res_high read 0.63 and 0.90 dB, so heat is the common factor.
      - blocks a row on a population
-     - The mechanism is named from each detector's own current in the sample (R31), and the spread is then designed down: matched copies simulated as drawn (R27), slope-setting copies from large units, detectors deeper in weak inversion, and more carrier gain with a narrower noise band. The budget is 0.80 dB at most over 16 samples at each hot corner.
+     - The mechanism is named from each detector's own current in the sample (R31), and the spread is then designed down: matched copies simulated as drawn (R27), slope-setting copies from large units, detectors deeper in weak inversion, and more carrier gain with a narrower noise band. The budget is 0.80 dB at most over 16 samples at each hot corner. The record of 16 samples at ff_hot (seed 11) reads 0.37 to 0.70 dB, and names the mechanism: the five cells' common gain, which the replica servo sets, spreads 0.85 dB (sigma) to t5 and moves the law's foot (doc/design_notes.rst, Bottom of the range under mismatch). The record at ff_hot_lv_res_high was not finished.
      - ``make montecarlo`` (16 samples with their own seeds at the hot corners, doc/records.rst), rows ``conformance`` and ``conformance_crossings``
    * - R26
      - The no-signal reading with noise at ff_hot_lv_res_high read 45.8 to 48.8 uV on the model (locked row ``floor``) and 45.9 to 50.0 uV on transistors with injected noise, over four samples of the same draw. Noise sets it (46.1 uV of chain noise there), and the offsets move it by about 4 uV.
      - blocks a row on a population
-     - Less noise in the band that the detectors see, at no added power: a narrower noise bandwidth (27.2 MHz against the 30 MHz row) from cells whose pole sits nearer the carrier, with the DC gain raised to hold the carrier gain, or more cell current within 3.6 mW. The budget is 45 uV at most over 16 samples, on the model and on ``floor_noise``.
+     - Less noise in the band that the detectors see, at no added power: a narrower noise bandwidth (27.2 MHz against the 30 MHz row) from cells whose pole sits nearer the carrier, with the DC gain raised to hold the carrier gain, or more cell current within 3.6 mW. The budget is 45 uV at most over 16 samples, on the model and on ``floor_noise``. At ff_hot the record reads 38.4 to 43.1 uV on the model (16 samples) and 41.5 to 44.1 uV with injected noise (five samples).
      - ``make montecarlo`` (``model_floor`` and ``floor_noise`` with samples), rows ``floor``, ``floor_crossings`` and ``floor_noise``
    * - R27
      - Eighteen MOS instances carried ``m=N`` without ``mult=N``. The PDK scales mismatch by 1/sqrt(l w mult), so each simulated N copies that shared one unit's error. Seven w=1 l=2 units written as ``m=7`` spread 2.74 % against 1.21 % with ``mult=7`` and 1.30 % as seven instances (16 seeds at tt). The IBIAS master, det0's tails, the lift mirrors, the reference's feed and the correction tail all overstated their error, so the samples were not those of the drawn circuit.
@@ -211,10 +211,10 @@ The circuit with the drawn stage and the model was read as netlists, benches, la
    * - R30
      - CI took 82 minutes on a clean clone on one host (583 CPU-minutes) and 35 minutes on another, against a limit of 120 minutes. The law bench (27 %) and the model bench's own transistor law (26 %) dominate, and the Monte Carlo and the skewed corners add runs.
      - blocks landing
-     - The time a run takes is cut, not what it covers. Each law run steps through its levels in one transient, each level held until its reading settles, and is shown against the law from rest within 0.02 dB at one corner and sample. The model bench's transistor law is run the same way. The budget is 450 CPU-minutes at most on that host.
+     - The time a run takes is cut, not what it covers. Each law run steps through its levels in one transient, each level held until its reading settles, and is shown against the law from rest within 0.02 dB at one corner and sample. The model bench's transistor law is run the same way, and so are the floor and func benches. The stepped law lies within 0.0125 dB of the law from rest at ff_hot_lv_res_high (samples 1 and 2) and took 383 against 853 CPU seconds at tt. The recovery bench's reference readings run 2.25 us instead of 6 us, and the model's propagation was made twice as fast with identical results. The budget is 450 CPU-minutes at most on that host, 200 run-minutes on the README's measure. @R30@
      - the README's table of bench times from the final clean-clone run
    * - R31
      - The model missed the locked agreement row (0.41 to 0.69 dB, six of nine samples out) at the bottom of the range, in the samples with the largest bottom error. It took each sample's tap offsets, gains and noise, but not each detector's own rest and full-scale current or cell 1's gain. In ss_cold sample 3, the worst, replayed through the model from the CI run's block parameters and law log, the difference was -0.69 dB at 100 uV, +0.52 dB from -64 to -48 dBV and -0.36 dB at the top, with the model's slope 2.8 % under the transistors' (5.36 against 5.52 mV/dB). The high bottom tilts the transistors' line, so the mid-range follows from the bottom and the slope.
      - blocks a locked row
-     - A deck builds the chain from the law bench's instances in the same order, so it draws the sample's mismatch (shown on the taps at rest to 1 uV), and a 0 V source in each stage's iout reads each detector alone: its rest current, its full-scale current with every tap limited, and cell 1's carrier gain with the loop's lift taken out. The model takes them per sample.
+     - A deck builds the chain from the law bench's instances in the same order, so it draws the sample's mismatch (shown on the taps at rest to 1 uV), and a 0 V source in each stage's iout reads each detector alone: its rest current, its full-scale current with every tap limited, and cell 1's carrier gain with the loop's lift taken out. The model takes them per sample. In the clean-clone run of a591414 the agreement reads 0.39 to 0.45 dB at tt and ss_cold and 0.54 to 0.58 dB at ff_hot, against 0.41 to 0.69 dB before. The rest is one smooth shortfall of the model's rectified current from the middle of the range up, because the limited taps switch faster in the chain than the model's one-pole cells (doc/design_notes.rst, Model agreement), so the row stays pending.
      - locked ``model_agreement`` (three corners, three samples), and ``make montecarlo``, which reports the agreement of each sample
