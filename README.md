@@ -28,79 +28,81 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit ef70c05 on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), ss_cold_res_low (1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors). The configuration has since gained the skewed corners ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors), where the slope reference's V_GS moves against the other corners, so every row that names no corners runs at seven. Figures marked * are not from that CI run but from single `signoff sim` runs of one bench after the corners were added (the skewed corners, the rows added with them, and the tt reruns after every multi-unit MOS got `mult`). Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit a591414 on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at seven corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), the crossings ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors), and the skewed corners ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors), where the slope reference's V_GS moves against the other corners. Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners, or at tt where they name none. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 102.2 mV | ff_hot_lv_res_high | met |
 | log conformance, 100 uV to 100 mV (3 corners, 3 samples) | <= 1.0 dB | 0.92 dB | ff_hot, sample 2 | met |
 | log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.53 dB | tt, sample 3 | missed (stretch) |
-| slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.31 to 5.92 mV/dB | ss_cold to ff_hot | met |
-| intercept (reported) | | -148.3 to -134.2 dBV | | |
+| slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.33 to 5.89 mV/dB | ss_cold to ff_hot | met |
+| intercept (reported) | | -148.0 to -134.7 dBV | | |
 | no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 29.3 uV | ff_hot, sample 5 | met |
-| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.95 nV/rtHz * | ss_hot_res_high | met |
+| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.95 nV/rtHz | ss_hot_res_high | met |
 | noise bandwidth to the last tap | <= 30 MHz | 27.2 MHz | ff_hot_lv_res_high | met |
 | settling after a 40 dB step | <= 2 us | 0.80 us | ff_hot_lv_res_high | met |
 | ripple at 100 mV rms | <= 0.5 dB | 0.050 dB | ss_cold_res_low | met |
 | offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
-| high-pass corner | <= 1 MHz | 0.385 MHz * | ff_cold_res_low | met |
+| high-pass corner | <= 1 MHz | 0.385 MHz | ff_cold_res_low | met |
 | gain servo phase margin | >= 60 deg | 73.4 deg | ss_cold_res_low | met |
-| power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
-| no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 46.1 uV | ff_hot, sample 5 | met |
-| log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.54 dB | ss_cold, sample 2 | met |
-| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.69 dB (0.41 to 0.69) | ss_cold, sample 3 | missed at 6 of 9 |
-| distance error at n = 2 for the model's worst error (stretch) | | 5.5 to 6.8 % | | reported |
+| power at tt | <= 3.6 mW | @POWER@ | tt, 100 mV rms | met |
+| no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 46.6 uV | ff_hot, sample 5 | met |
+| log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.69 dB | ff_hot, sample 1 | met |
+| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.58 dB (0.39 to 0.58) | ff_hot, sample 3 | missed at @AGREEMISS@ of 9 |
+| distance error at n = 2 for the model's worst error (stretch) | | 4.3 to 7.9 % | | reported |
 
 The configuration also holds the project's own rows, which come from the design reviews (doc/design_review.rst). From the same run:
 
 | row | bound | worst | status |
 |---|---|---|---|
-| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7, ss_hot_res_high 46.7 *) | met |
-| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 * to 46.1) | missed at ff_hot, ff_hot_lv_res_high and ss_hot_res_high (46.1 uV *) |
-| log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.98 dB at ff_hot_lv_res_high, sample 2 | met |
-| slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.36 to 5.65 mV/dB | met |
-| no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.3 uV | met |
-| no-signal reading of the model with offsets and .noise at the two crossings (2 samples) | <= 50 uV | 47.0 uV at ff_hot_lv_res_high (33.9 to 47.0) | met |
-| log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.46 dB | met |
-| no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 18.3 to 28.6 uV | |
-| log conformance of the model without noise (reported) | | 0.49 to 0.55 dB | |
-| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.082 to 5.303 * | met |
+| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7) | met |
+| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 to 46.1) | missed at @INMISS@ |
+| log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.99 dB at ff_hot_lv_res_high, sample 2 | met |
+| slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.38 to 5.60 mV/dB | met |
+| no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.4 uV | met |
+| no-signal reading of the model with offsets and .noise at the two crossings (2 samples) | <= 50 uV | 47.3 uV at ff_hot_lv_res_high (32.7 to 47.3) | met |
+| log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.37 dB | met |
+| no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 16.8 to 29.2 uV | |
+| log conformance of the model without noise (reported) | | 0.45 to 0.69 dB | |
+| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.082 to 5.303 | met |
 | cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.176 to 5.261 | met |
-| V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.914 V * at ff_cold_res_low to 0.993 V * at ss_hot_res_high | met |
+| V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.914 V at ff_cold_res_low to 0.993 V at ss_hot_res_high | met |
+| V_REF seen by twelve tail units, 8 samples at tt (reported) | | 0.911 to 0.994 V | |
 | full-scale step of one detector at out | 72.7 to 85.3 mV | 75.2 to 81.9 mV | met |
 | slope reference loop phase margin | >= 60 deg | 68.0 deg | met |
-| largest overshoot of a step in a local loop | <= 10 % | 5.2 % * at ff_cold_res_low | met |
-| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.4 dB * at ss_hot_res_high | met |
-| settling after a step down that follows a lasting strong signal | <= 2 us | 1.57 us | met |
-| the same at the two crossings (3 samples) | <= 2 us | 1.58 us * at ff_hot_lv_res_high, sample 1 (0.95 to 1.58) | met |
-| least out, no signal to a 1 V rms overload | >= 0.2 V | 0.242 V | met |
-| least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.230 V * at sample 2 (0.230 to 0.258) | met |
-| out with the detectors idle, V_REF 8 % low | >= 0.2 V | 0.220 V * at ss_cold_res_low | met |
-| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.857 V * at ss_hot_res_high | met |
-| vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.794 V * at ss_hot_res_high | met |
-| least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V | met |
-| least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | 0.306 V | met |
-| least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.127 V * at ss_hot_res_high | met |
-| least V_SD - V_dsat of the fold output, detectors idle and saturated, V_REF 8 % low | >= 0.1 V | 0.239 V * at ss_cold_res_low | met |
-| correction current span of the offset loop | >= 103 uA | 107.1 uA | met |
+| largest overshoot of a step in a local loop | <= 10 % | 5.2 % at ff_cold_res_low | met |
+| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.4 dB at ss_hot_res_high | met |
+| settling after a step down that follows a lasting strong signal (3 corners, 3 samples) | <= 2 us | @REC@ | met |
+| the same at the two crossings (3 samples) | <= 2 us | @RECX@ | met |
+| least out, no signal to a 1 V rms overload | >= 0.2 V | 0.242 V at ss_cold_res_low | met |
+| least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.230 V at sample 2 (0.230 to 0.258) | met |
+| out with the detectors idle, V_REF 8 % low | >= 0.2 V | 0.220 V at ss_cold_res_low | met |
+| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.857 V at ss_hot_res_high | met |
+| vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.794 V at ss_hot_res_high | met |
+| least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V at ff_hot_lv_res_high | met |
+| least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | @DETHEAD@ | met |
+| least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.127 V at ss_hot_res_high | met |
+| least V_SD - V_dsat of the fold output, detectors idle and saturated, V_REF 8 % low | >= 0.1 V | 0.239 V at ss_cold_res_low | met |
+| correction current span of the offset loop | >= 103 uA | 107.1 uA at ss_cold | met |
 | law error at 100 uV (reported) | | 0.40 to 0.92 dB | |
-| chain gain to t5 at 10.7 MHz (reported) | | 66.8 * to 68.2 dB * | |
+| chain gain to t5 at 10.7 MHz (reported) | | 66.8 to 68.2 dB | |
 | share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV *) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 34.5 to 46.1 uV with each sample's offsets and the chain's noise.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at @INMISS@ after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 31.8 to 46.6 uV with each sample's offsets and the chain's noise.
 
-The model agrees with the transistors within 0.5 dB in three of the nine samples of the CI run above (0.41 to 0.69 dB). It follows the offsets of each sample (in every sample the transistors' no-signal reading from offsets lies between 0.7 uV under and 2.0 uV over the model's) and the noise, and it now also reads each detector's own step, cell 1's own gain and the offset loop's lift at the carrier in the sample's chain (see Model). With them, the `model` runs of commit 8b928a1 after mult was added read 0.39 to 0.58 dB over the same nine samples, with ff_hot's three out (0.54 to 0.58 dB), against 0.41 to 0.69 dB and six out for the earlier model on the same logs. The row stays open. The model falls short on the detectors of limited taps, most at the top of the range at ff_hot, because those taps switch faster in the chain than the model's single pole gives and the drawn stage's detectors gain more from fast edges than the lone schematic instance that the model's laws come from (doc/design_notes.rst, model agreement).
+The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain (see Model). It agrees with the transistors within 0.5 dB at tt and ss_cold (0.39 to 0.45 dB), and misses at ff_hot (0.54 to 0.58 dB), against 0.41 to 0.69 dB with six samples out before. What is left is one smooth shortfall of the model's rectified current from the middle of the range up: the taps that limit switch faster in the chain than the model's one-pole cells, and the drawn detectors rectify fast edges a little more than the schematic one (doc/design_notes.rst, Model agreement). The row stays open after three recorded attempts in this design and three before it.
+
+A Monte Carlo record of 16 samples at ff_hot, with seeds of its own (`make montecarlo`, doc/records.rst), reads conformance 0.37 to 0.70 dB (mean 0.55, sigma 0.10) and the model's no-signal reading with noise 38.4 to 43.1 uV. The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch).
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
-| tt | 40.1 uV | 38.9 to 42.0 uV | 0.60 to 0.80 dB | 0.49 to 0.50 dB |
-| ss_cold | 36.2 uV | 34.5 to 36.7 uV | 0.50 to 0.66 dB | 0.54 to 0.55 dB |
-| ff_hot | 43.2 uV | 42.3 to 46.1 uV | 0.74 to 0.92 dB | 0.53 to 0.54 dB |
-| ss_cold_res_low | 33.5 uV | 33.9 to 34.1 uV | | |
-| ff_hot_lv_res_high | 46.7 uV | 46.6 to 47.0 uV | | |
-| ss_hot_res_high | 46.7 uV * | | | |
-| ff_cold_res_low | 33.7 uV * | | | |
-
+| tt | 40.1 uV | 36.0 to 42.4 uV | 0.60 to 0.81 dB | 0.45 to 0.49 dB |
+| ss_cold | 36.2 uV | 31.7 to 37.2 uV | 0.50 to 0.66 dB | 0.45 to 0.68 dB |
+| ff_hot | 43.2 uV | 39.4 to 46.6 uV | 0.74 to 0.92 dB | 0.59 to 0.69 dB |
+| ss_cold_res_low | 33.5 uV | 32.6 to 33.9 uV | 0.50 to 0.56 dB |  |
+| ff_hot_lv_res_high | 46.7 uV | 46.1 to 47.3 uV | 0.79 to 0.99 dB |  |
+| ss_hot_res_high | 46.7 uV |  |  |  |
+| ff_cold_res_low | 33.7 uV |  |  |  |
 The datasheet (doc/datasheet.rst) plots both conformance curves of every sample.
 
 ![law at tt](doc/plots/law_tt.png)
