@@ -211,7 +211,7 @@ The circuit with the drawn stage and the model was read as netlists, benches, la
    * - R30
      - CI took 82 minutes on a clean clone on one host (583 CPU-minutes) and 35 minutes on another, against a limit of 120 minutes. The law bench (27 %) and the model bench's own transistor law (26 %) dominate, and the Monte Carlo and the skewed corners add runs.
      - blocks landing
-     - The time a run takes is cut, not what it covers. Each law run steps through its levels in one transient, each level held until its reading settles, and is shown against the law from rest within 0.02 dB at one corner and sample. The model bench's transistor law is run the same way, and so are the floor and func benches. The stepped law lies within 0.0125 dB of the law from rest at ff_hot_lv_res_high (samples 1 and 2) and took 383 against 853 CPU seconds at tt. The recovery bench's reference readings run 2.25 us instead of 6 us, and the model's propagation was made twice as fast with identical results. The budget is 450 CPU-minutes at most on that host, 200 run-minutes on the README's measure. @R30@
+     - The time a run takes is cut, not what it covers. Each law run steps through its levels in one transient, each level held until its reading settles, and is shown against the law from rest within 0.02 dB at one corner and sample. The model bench's transistor law is run the same way, and so are the floor and func benches. The stepped law lies within 0.0125 dB of the law from rest at ff_hot_lv_res_high (samples 1 and 2) and took 383 against 853 CPU seconds at tt. The recovery bench's reference readings run 2.25 us instead of 6 us, and the model's propagation was made twice as fast with identical results. The budget is 450 CPU-minutes at most on that host, 200 run-minutes on the README's measure. The clean-clone run of a591414 took 76.9 minutes on 8 cores, within the 120 minute limit, but it shared the machine with a Monte Carlo record for its first 37 minutes, so whether the 200 run-minute budget holds on an unshared machine was not measured (README, Benches).
      - the README's table of bench times from the final clean-clone run
    * - R31
      - The model missed the locked agreement row (0.41 to 0.69 dB, six of nine samples out) at the bottom of the range, in the samples with the largest bottom error. It took each sample's tap offsets, gains and noise, but not each detector's own rest and full-scale current or cell 1's gain. In ss_cold sample 3, the worst, replayed through the model from the CI run's block parameters and law log, the difference was -0.69 dB at 100 uV, +0.52 dB from -64 to -48 dBV and -0.36 dB at the top, with the model's slope 2.8 % under the transistors' (5.36 against 5.52 mV/dB). The high bottom tilts the transistors' line, so the mid-range follows from the bottom and the slope.

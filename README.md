@@ -45,10 +45,10 @@ All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on
 | offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
 | high-pass corner | <= 1 MHz | 0.385 MHz | ff_cold_res_low | met |
 | gain servo phase margin | >= 60 deg | 73.4 deg | ss_cold_res_low | met |
-| power at tt | <= 3.6 mW | @POWER@ | tt, 100 mV rms | met |
+| power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
 | no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 46.6 uV | ff_hot, sample 5 | met |
 | log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.69 dB | ff_hot, sample 1 | met |
-| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.58 dB (0.39 to 0.58) | ff_hot, sample 3 | missed at @AGREEMISS@ of 9 |
+| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.58 dB (0.39 to 0.58) | ff_hot, sample 3 | missed at 3 of 9 |
 | distance error at n = 2 for the model's worst error (stretch) | | 4.3 to 7.9 % | | reported |
 
 The configuration also holds the project's own rows, which come from the design reviews (doc/design_review.rst). From the same run:
@@ -56,7 +56,7 @@ The configuration also holds the project's own rows, which come from the design 
 | row | bound | worst | status |
 |---|---|---|---|
 | no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.7 uV at ff_hot_lv_res_high (33.5 to 46.7) | met |
-| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 to 46.1) | missed at @INMISS@ |
+| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 to 46.1) | missed at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV) |
 | log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.99 dB at ff_hot_lv_res_high, sample 2 | met |
 | slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.38 to 5.60 mV/dB | met |
 | no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 27.4 uV | met |
@@ -72,15 +72,15 @@ The configuration also holds the project's own rows, which come from the design 
 | slope reference loop phase margin | >= 60 deg | 68.0 deg | met |
 | largest overshoot of a step in a local loop | <= 10 % | 5.2 % at ff_cold_res_low | met |
 | vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.4 dB at ss_hot_res_high | met |
-| settling after a step down that follows a lasting strong signal (3 corners, 3 samples) | <= 2 us | @REC@ | met |
-| the same at the two crossings (3 samples) | <= 2 us | @RECX@ | met |
+| settling after a step down that follows a lasting strong signal (3 corners, 3 samples) | <= 2 us | 1.56 us at ss_cold, sample 1 (0.95 to 1.56) | met |
+| the same at the two crossings (3 samples) | <= 2 us | 1.58 us at ff_hot_lv_res_high, sample 1 (0.95 to 1.58) | met |
 | least out, no signal to a 1 V rms overload | >= 0.2 V | 0.242 V at ss_cold_res_low | met |
 | least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.230 V at sample 2 (0.230 to 0.258) | met |
 | out with the detectors idle, V_REF 8 % low | >= 0.2 V | 0.220 V at ss_cold_res_low | met |
 | least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.857 V at ss_hot_res_high | met |
 | vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.794 V at ss_hot_res_high | met |
 | least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V at ff_hot_lv_res_high | met |
-| least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | @DETHEAD@ | met |
+| least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | 0.306 V at ff_hot_lv_res_high | met |
 | least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.127 V at ss_hot_res_high | met |
 | least V_SD - V_dsat of the fold output, detectors idle and saturated, V_REF 8 % low | >= 0.1 V | 0.239 V at ss_cold_res_low | met |
 | correction current span of the offset loop | >= 103 uA | 107.1 uA at ss_cold | met |
@@ -88,7 +88,7 @@ The configuration also holds the project's own rows, which come from the design 
 | chain gain to t5 at 10.7 MHz (reported) | | 66.8 to 68.2 dB | |
 | share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at @INMISS@ after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 31.8 to 46.6 uV with each sample's offsets and the chain's noise.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 31.8 to 46.6 uV with each sample's offsets and the chain's noise.
 
 The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain (see Model). It agrees with the transistors within 0.5 dB at tt and ss_cold (0.39 to 0.45 dB), and misses at ff_hot (0.54 to 0.58 dB), against 0.41 to 0.69 dB with six samples out before. What is left is one smooth shortfall of the model's rectified current from the middle of the range up: the taps that limit switch faster in the chain than the model's one-pole cells, and the drawn detectors rectify fast edges a little more than the schematic one (doc/design_notes.rst, Model agreement). The row stays open after three recorded attempts in this design and three before it.
 
@@ -133,23 +133,23 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 | bench | figures | runs | seconds a run | minutes, all runs |
 |---|---|---|---|---|
-| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 293 to 374 | 69.3 |
-| model | conf_db, agree_db, dist_err_pct and reported figures | 9 with a sample, 5 without | 397 to 431 with the transistor law, 46 to 51 without | 65.8 |
-| recovery | settle_us | 9 | 157 to 220 | 30.5 |
-| model_floor | floor_uv, conf_db, slope_mv_db and reported figures | 29 | 41 to 56 | 23.7 |
-| floor_noise | floor_uv (with the injected noise) | 5 | 210 to 250 | 18.7 |
-| floor | floor_uv | 28 | 29 to 51 | 16.7 |
-| step | settle_us | 5 | 110 to 116 | 9.4 |
-| ripple | ripple_db | 5 | 66 to 85 | 6.2 |
-| fwr_law | half_mv, headroom_v | 5 | 47 to 77 | 5.1 |
-| func | min_decade_mv, out_low_v, out_top_margin_v | 5 | 49 to 54 | 4.3 |
-| input_noise | input_noise_uv, rb_share_uv | 5 | 16 to 21 | 1.5 |
-| servo | pm_deg, cell_gain | 13 | 5 to 7 | 1.3 |
-| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 5 | 13 to 16 | 1.1 |
-| nbw, loop, noise, power, supply, stability, reference | their figures | 5 each (power 1, reference 13) | 1 to 17 | 2.0 |
-| lim_cell_ac, lim_cell_limit, out_filter_dc, out_filter_ac, offset_loop_gm | block figures | 5 each | 1 to 4 | 1.0 |
+| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db | 13 | 408 to 688 | 128.6 |
+| model_floor | floor_uv, conf_db, slope_mv_db and reported figures | 29 | 118 to 245 | 88.7 |
+| model | conf_db, agree_db, dist_err_pct and reported figures | 16 | 104 to 514 | 80.2 |
+| floor_noise | floor_uv (with the injected noise) | 7 | 487 to 516 | 58.8 |
+| recovery | settle_us | 15 | 180 to 269 | 57.1 |
+| floor | floor_uv | 28 | 77 to 143 | 56.7 |
+| step | settle_us | 7 | 285 to 327 | 36.1 |
+| ripple | ripple_db | 7 | 165 to 241 | 23.5 |
+| func | min_decade_mv, out_low_v, out_top_margin_v | 10 | 97 to 147 | 21.3 |
+| fwr_law | half_mv, headroom_v | 7 | 72 to 113 | 10.8 |
+| input_noise | input_noise_uv, rb_share_uv | 7 | 40 to 45 | 4.9 |
+| startup | gain_fast, gain_slow, vref_fast_v, vref_slow_v | 7 | 33 to 41 | 4.3 |
+| servo | pm_deg, cell_gain | 15 | 12 to 20 | 3.9 |
+| nbw | their figures | 7 | 21 to 33 | 3.0 |
+| loop, stability, supply, out_filter_ac, power, lim_cell_limit, out_filter_dc, lim_cell_ac, reference, noise, offset_loop_gm | their figures | 79 in all | 1 to 41 | 6.8 |
 
-The seconds are wall time for one run (one process, one ngspice thread) inside the whole sign-off run with eight jobs at once, so they stand for each run's CPU time under a full machine. They come from the final clean-clone `.ci/run` of 2026-12-21, whose runs add up to 257 minutes. That `.ci/run` took 35.1 minutes on 8 cores (an earlier one of the same figures 34.3), over the 30 minutes aimed at. The model's agreement row needs its own transistor law at nine samples (about 60 of the 66 minutes of `model`), because benches share no results. Since that run the law bench, and so the model's transistor law, steps through its levels in one transient. So do the floor and func benches. A law run then took 383 CPU seconds against 853 from rest at tt, and 285 against 546 at ff_hot_lv_res_high, where a floor run took 48 against 76 and a func run 83 against 139, and every level stayed within 0.0125 dB of its reading from rest (doc/design_notes.rst, Benches). The table above still holds the run before that change. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit a591414 on 2026-12-21, which took 76.9 minutes on 8 cores (4611 s, of which the rssi configuration's rows took 4421 s) and whose runs add up to 584.8 minutes. That run is not a fair measure of the budget of 200 run-minutes: for its first 37 minutes it shared the machine with a Monte Carlo record at the lowest priority, and signoff ran up to 14 simulations at once on the 8 cores, so each run's wall time overstates its CPU time. The cost of single runs was measured apart: a stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). Whether the whole run now stays within 200 run-minutes on an unshared machine was not measured. The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
