@@ -14,7 +14,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-law: $(VENV)/ready
+law: $(VENV)/ready layout
 	signoff sim signoff/rssi.toml law --corner tt --samples 0
 	python3 -m measure.plot build/signoff/rssi.sim.law/spec/law/tt/run.log doc/plots/law_tt.png
 

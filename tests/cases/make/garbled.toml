@@ -1,0 +1,3 @@
+[[cell]
+name = "cell"
+layout = 
