@@ -19,8 +19,8 @@ vcm cm vss {cm}
 vd inp cm dc 0 ac 0 sin(0 0.1 10.7meg)
 einv inn cm inp cm -1
 
-* iout at the lowest isum the fold gives (ss_cold), conservative elsewhere
-vsum iout vss {vdd-0.42}
+* iout at the lowest isum the fold gives (ss_cold_res_low), conservative elsewhere
+vsum iout vss {vdd-0.47}
 
 xdut vdd vss inp inn iout nb fwr
 

@@ -12,7 +12,7 @@ xdut vddc 0 inp inn outp outn isum nbl nbd stage
 * next stages, and the rectifier current held at the lowest level the fold gives
 xnext vdd 0 outp outn nextp nextn isum nbl nbd stage
 xafter vdd 0 nextp nextn afterp aftern isum nbl nbd stage
-vsum isum 0 {vdd-0.42}
+vsum isum 0 {vdd-0.47}
 
 .control
 save v(outp) v(outn) vprobe#branch

@@ -8,7 +8,7 @@ vp inp vcm dc 0 ac 0.5
 vn inn vcm dc 0 ac -0.5
 xcell vdd 0 inp inn outp outn isum nbl nbd stage
 xnext vdd 0 outp outn nextp nextn isum nbl nbd stage
-vsum isum 0 {vdd-0.42}
+vsum isum 0 {vdd-0.47}
 
 * servo rebuilt from its parts and broken at the bleed gate
 ib2 vdd ibias2 10u
@@ -21,7 +21,7 @@ cinj ctlb inj 1
 vinj inj 0 dc 0 ac 1
 
 * five stage tails and the vcm device on the open nbl
-vsumr isumr 0 {vdd-0.42}
+vsumr isumr 0 {vdd-0.47}
 xl1 vdd 0 vcmr vcmr l1p l1n isumr nblo nbdr stage
 xl2 vdd 0 vcmr vcmr l2p l2n isumr nblo nbdr stage
 xl3 vdd 0 vcmr vcmr l3p l3n isumr nblo nbdr stage

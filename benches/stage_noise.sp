@@ -13,7 +13,7 @@ xfirst vdd 0 inp inn t1p t1n isum nbl nbd stage
 xnext vdd 0 t1p t1n t2p t2n isum nbl nbd stage
 
 * rectifier current held at the lowest level the fold gives
-vsum isum 0 {vdd-0.42}
+vsum isum 0 {vdd-0.47}
 
 .noise v(t1p,t1n) vin lin 3 10.6meg 10.8meg
 

@@ -124,14 +124,14 @@ XM2 vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XMA oa vr tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 a side, offset under 0.3 % of v_ref
 XMB vdd x tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
-XCC oa vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84 $ dominant pole, 14 pf for 68 degrees at ss_cold
+XCC oa vdd sky130_fd_pr__cap_mim_m3_1 w=94 l=94 $ dominant pole, 17.6 pf for 67 degrees at ss_cold; to vdd, so the pass gate follows the supply above the loop
 
 .ends
 
 .subckt reference_out vdd vss nb oa x nref
 
 * follower down to the pass gate, which sits near 0.36 v at ss_cold
-XF vdd oa gp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a small v_gs
+XF vdd oa gp gp sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a small v_gs; own p-well, so gp follows oa and vdd without body effect
 XFT gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ua
 
 * pass device of two units and its copy of four, so the copy carries 2 i_ref

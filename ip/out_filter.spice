@@ -2,13 +2,14 @@
 
 * level-shifted fold, 2:1 into the filter
 * isum sits one pmos vgs below vdd plus one nmos vgs, never a plain pmos diode
-XMN1 vdd isum gp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm, keeps mp1 saturated at ff_hot
+XMN1 vdd isum gp gp sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm, keeps mp1 saturated at ff_hot; own p-well, so that isum and gp move with vdd alike
 XMN1T gp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10 $ 10 ua puts the gp pole far above the fold loop
 XMP1A isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ twice mp2, for the 2:1 fold
 XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, v_dsat near 0.1 v, so that it keeps 0.1 v at the top at 1.62 v
-* slows the fold loop well under the gp pole, which the w=60 pmos gates pulled down
-XCS isum vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* slows the fold loop well under the gp pole, which the w=60 pmos gates pulled down; it goes to
+* vdd, because isum must follow the supply for the fold to hold its current
+XCS isum vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * pmos bank, 8 ua a unit
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
