@@ -46,7 +46,7 @@ Rectifier input capacitance
    The rectifier loads each cell output with 56 fF a side, not the 20 fF the cell's pole was first sized with.
 
 Summing node level
-   isum sits at 1.49 V (tt), 1.20 V (ss_cold) and 1.77 V (ff_hot), set by the fold's PMOS and follower, not near 1.1 V. A rectifier bench that held iout at 1.1 V put the ff_hot small devices falsely into triode. The bench holds it at vdd - 0.42 V, the lowest level the fold gives at ss_cold.
+   isum sits one fold PMOS V_SG below vdd plus the fold follower's V_GS, not near 1.1 V. A rectifier bench that held iout at 1.1 V put the ff_hot small devices falsely into triode. Since the fold follower sits in its own p-well (see Supply at the output), isum is 1.41 V at tt, 1.17 V at ss_cold, 1.15 V at ss_cold_res_low and 1.65 V at ff_hot (``out_filter_dc``), and the block benches hold it at vdd - 0.47 V, the lowest level the fold gives. Before, the follower's body effect put it about 0.14 V higher and the benches held vdd - 0.42 V.
 
 Low slope
    The first fold gave about 66 mV a detector, lost to the output resistance of the PMOS sources. Longer PMOS devices and R_F of about 37 kohm bring it to 74 mV at tt.
@@ -580,3 +580,22 @@ Mechanism
 
 Servo gain under mismatch
    The ``servo`` bench of the same record (its own circuit, so another draw) reads a stage gain of 5.069 to 5.501 at ff_hot (mean 5.271, sigma 0.127). The ``cell_gain`` row (5.044 to 5.356, within 3 % of 5.2) draws its eight samples at tt, where CI's samples hold, and at ff_hot this population misses it in five of the 16 samples, all above 5.356. The same servo error that spreads the bottom of the range therefore also leaves the gain row without margin at 85 C. It is the first lever for the margin at the bottom: a replica and OTA matched for a gain spread under about 1 % (sigma), before the detectors' own currents.
+
+Supply at the output
+--------------------
+
+The ``supply_out`` bench drives vdd with an AC source and reads out from 10 Hz to 10 MHz with no signal, then reads out at 1 mV rms in while 20 mV pk of 1 MHz rides on vdd. The figures below come from that bench and from probes of the same chain at tt, with the drawn stage extracted and the other blocks as schematics.
+
+Supply reaching out through the slope reference
+   vdd reached out at -25 dB below 10 kHz and +7.2 dB near 1 MHz at tt, and 20 mV of 1 MHz ripple at 1 mV in moved out by 158 mV pk-pk, 13.2 dB of reading (13.0 to 14.6 dB at tt, ss_cold and ff_hot). Moving the fold's summing capacitor from vss to vdd changed the response by less than 0.5 dB, so the fold was not the main path. A probe of the bias nets found it: ``nref``, and with it ``nbd`` and every detector tail, followed vdd at up to 0 dB near 1.6 MHz. The slope reference's compensation capacitor went from the amplifier output to vss, so above the reference loop's bandwidth the pass devices' gate stood still while their sources moved with vdd, and the reference current followed the supply. The capacitor now goes to vdd. The NMOS follower that drives the pass gate now sits in its own p-well with its body on its source, because with its body at vss the gate moved only 0.85 times as far as the amplifier output. ``nref`` now stays 43 dB or more under vdd up to 1.6 MHz, and the worst of vdd to out fell to -19.5 dB. The follower's higher gain cut the reference loop's margin to 62 degrees at ss_cold, and the capacitor was raised from 14 to 17.6 pF (67 degrees).
+
+The fold follower's body
+   With the reference fixed, the fold's PMOS gate lagged vdd above 100 kHz. Its NMOS follower from isum had its body at vss, so isum had to move 1.16 times as far as vdd to keep the fold's V_SG, and a capacitor on isum cannot move it so. The follower now sits in its own p-well, and the summing capacitor goes to vdd, so isum follows vdd within -63 dB and the worst of vdd to out fell to -23.7 dB at tt (-27.2 dB below 10 kHz). isum sits 0.14 V lower (see Summing node level). The fold loop's gain rose with the follower's, and its step overshot by 9.7 % at ss_cold_res_low. The summing capacitor grew from 32 x 32 um to 40 x 40 um, which gives 3.4 % at most over the seven corners.
+
+What still reaches out
+   The bench reads -20.8 to -23.2 dB worst over the seven corners, against the -40 dB of the ``output_supply_rejection`` row, and 0.38 to 0.44 dB of reading error from 20 mV of 1 MHz ripple at 1 mV in, against 0.1 dB. Two causes are left, and neither sits in the fold's PMOS references.
+
+   * Below about 100 kHz the detectors' own currents rise 0.1 % for 10 mV of vdd. A tail's drain is its pair's common source, which follows the tap's common mode, and the cells' resistor loads tie that to vdd, so the w=1 l=2 tail units change their current through their output conductance (5.9 nA of 7.6 uA for 10 mV at tt). V_REF's own supply dependence (the reference's resistor node at -39 dB of vdd) adds about a third as much, and the fold's output PMOS, whose drain sits on the filter node while its source moves, adds its own output conductance. Before the changes above, these three moved out by 0.24, 0.10 and 0.18 mV for 10 mV of vdd at tt, and the follower by 0.05 mV.
+   * From about 100 kHz to 2 MHz the summing node must follow vdd, because the taps' common mode and so the detectors' headroom follow vdd, but its capacitance to vss (the rectifiers' drains and the wiring, about 0.4 pF) draws a current that the fold supplies and copies at one half into R_F. With 1 pF added on isum the 630 kHz point rose from -23.7 to -18.7 dB, and with the fold's gate held to vdd by an ideal capacitor in a probe it fell to -33 dB.
+
+   Three changes that were tried and not kept: detector tails of w=2 l=8 units (16 um2, as the tail mirror will have) in the schematic moved the response by 2.5 dB below 100 kHz and not at all above it; the fold's PMOS at w=120 l=2 moved it by 1.3 dB below 100 kHz at four times the gate area; and a filter capacitor nine times larger on ``nbd`` changed nothing, because the tails' own gate-drain capacitance, not the filter resistor, drives ``nbd`` at high frequency. The row needs the tails' output conductance removed (a cascode, or the tail mirror's long unit with one) and a summing node that is held against vss above a low corner while it follows vdd at DC, for example a common-gate NMOS between the fold and isum whose gate is a filtered vdd-referenced level. The latter costs the detectors about 0.15 V of headroom at ff_hot_lv_res_high, where they keep 0.26 V, and is a change to the plan. Both rows stay pending.
