@@ -45,6 +45,34 @@ def conformance(levels_vrms, readings_v, low=None, high=None):
             "intercept_dbv": -offset / slope, "errors": list(zip(levels, errors))}
 
 
+def foot(levels_vrms, readings_v, low=100e-6, narrow=(300e-6, 30e-3), threshold=0.25):
+    """Top of the law's foot and the error at its bottom, both against the narrow range's own line.
+
+    The foot is the run of levels from low upward that sit more than threshold dB over that line.
+    Its top (dBV) is interpolated where the error crosses threshold, and is low itself when the
+    error at low does not exceed threshold."""
+    inside = [(level, reading) for level, reading in zip(levels_vrms, readings_v)
+              if narrow[0] * (1 - 1e-6) <= level <= narrow[1] * (1 + 1e-6)]
+    if len(inside) < 3:
+        raise MeasureError(f"only {len(inside)} levels in the narrow range")
+    slope, offset = fit_line(*zip(*inside))
+    above = sorted((level, reading) for level, reading in zip(levels_vrms, readings_v) if level >= low * (1 - 1e-6))
+    if not above or abs(above[0][0] - low) > low * 1e-6:
+        raise MeasureError(f"the law has no point at {low:g} V rms")
+    levels, readings = zip(*above)
+    errors = errors_db(levels, readings, slope, offset)
+    decibels = [level_dbv(level) for level in levels]
+    top = decibels[0]
+    for index, error in enumerate(errors):
+        if error <= threshold:
+            if index > 0:
+                before = errors[index - 1]
+                top = decibels[index - 1] + (before - threshold) / (before - error) * (decibels[index] - decibels[index - 1])
+            break
+        top = decibels[index]
+    return top, errors[0]
+
+
 def main(folder):
     levels, readings = zip(*read_points(f"{folder}/run.log", "law"))
     whole = conformance(levels, readings, 100e-6, 100e-3)
@@ -57,6 +85,9 @@ def main(folder):
     print(f"intercept_dbv = {whole['intercept_dbv']:.3f}")
     print(f"conf_narrow_db = {narrow['conf_db']:.4f}")
     print(f"err_100u_db = {at_bottom[1]:.4f}")
+    top, bottom_error = foot(levels, readings)
+    print(f"foot_dbv = {top:.2f}")
+    print(f"foot_error_db = {bottom_error:.4f}")
 
 
 if __name__ == "__main__":

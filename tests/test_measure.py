@@ -41,6 +41,45 @@ def test_narrow_window_takes_only_its_levels():
     assert law.conformance(LEVELS, readings, 100e-6, 100e-3)["conf_db"] > 1.5
 
 
+def with_foot(bottom_errors_db, slope=6e-3):
+    """The ideal law with the given errors (dB) added from 100 uV upward."""
+    readings = [ideal(level, slope=slope) for level in LEVELS]
+    for index, error in enumerate(bottom_errors_db):
+        readings[index] += error * slope
+    return readings
+
+
+def test_foot_top_is_interpolated_at_a_quarter_db():
+    top, bottom = law.foot(LEVELS, with_foot([1.0, 0.5, 0.0]))
+    assert top == pytest.approx(-77.0, abs=1e-9)
+    assert bottom == pytest.approx(1.0, abs=1e-9)
+    top, _ = law.foot(LEVELS, with_foot([1.0, 0.5, 0.0], slope=3e-3))
+    assert top == pytest.approx(-77.0, abs=1e-9)
+    top, _ = law.foot(LEVELS, with_foot([2.0, 1.25, 0.45, 0.05]))
+    assert top == pytest.approx(-75.0, abs=1e-9)
+
+
+def test_foot_under_the_range_or_below_the_line_sits_at_the_bottom():
+    assert law.foot(LEVELS, with_foot([0.2, 0.1])) == (pytest.approx(-80.0), pytest.approx(0.2))
+    top, bottom = law.foot(LEVELS, with_foot([-1.0, -0.5]))
+    assert top == pytest.approx(-80.0)
+    assert bottom == pytest.approx(-1.0)
+
+
+def test_foot_ignores_the_top_of_the_range():
+    readings = with_foot([0.6, 0.0])
+    readings[-1] += 2.0 * 6e-3
+    top, _ = law.foot(LEVELS, readings)
+    assert -80.0 < top < -78.0
+
+
+def test_foot_without_its_points_fails():
+    with pytest.raises(MeasureError):
+        law.foot(LEVELS[1:], with_foot([])[1:])
+    with pytest.raises(MeasureError):
+        law.foot(LEVELS[:7], with_foot([])[:7])
+
+
 def write_law_log(path, readings):
     path.write_text("\n".join(f"point law {level:.6e} {reading:.6e}" for level, reading in zip(LEVELS, readings)) + "\n")
 
@@ -51,6 +90,8 @@ def test_law_main_prints_its_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["slope_mv_db"]) == pytest.approx(5.0, rel=1e-4)
     assert float(printed["conf_db"]) < 1e-3
+    assert float(printed["foot_dbv"]) == pytest.approx(-80.0)
+    assert abs(float(printed["foot_error_db"])) < 1e-3
 
 
 def test_missing_and_garbled_logs_fail(tmp_path):
