@@ -30,6 +30,7 @@ let worst = vecmax(rejection)
 let at_dc = rejection[0]
 echo "out_rejection_db = $&worst"
 echo "out_rejection_10hz_db = $&at_dc"
+wrdata supply_ac.txt rejection
 destroy all
 
 * the same at 1 mv in, as 20 mv of 1 mhz ripple seen in the reading

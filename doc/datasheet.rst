@@ -170,6 +170,15 @@ Slope reference
 
 An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. V_REF seen by twelve tail units stays within 0.914 to 0.993 V over the seven corners (0.948 to 0.954 V over the five that pair process and temperature alike), and its spread over eight mismatch samples at tt is reported by its own row. The reference loop keeps at least 68 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
 
+Supply rejection
+----------------
+
+The fold and the slope reference are PMOS current sources from vdd, so their gate nodes must follow vdd. The reference's compensation capacitor and the fold's summing capacitor go to vdd, and the NMOS followers that drive both PMOS gates sit in their own p-wells, so neither gate lags the supply through body effect. What still reaches out comes from the detectors. Their tails change current with the taps' common mode, which the cells' resistor loads tie to vdd, and the summing node, which follows vdd to keep the detectors' headroom, draws current through its capacitance to vss that the fold copies into the filter. vdd reaches out at -25.6 to -27.9 dB at 10 Hz and at -20.8 to -23.2 dB at worst, between 0.3 and 1 MHz, against the -40 dB of the project's row, and 20 mV pk of 1 MHz on vdd at 1 mV rms in moves the reading by 0.38 to 0.44 dB against 0.1 dB. Both rows are listed under Known limits.
+
+.. figure:: plots/supply_out.png
+
+   vdd to out with no signal at each corner without mismatch. The dashed line is the project's row. |supply source|
+
 Layout
 ------
 
@@ -182,7 +191,7 @@ The stage measures 58.3 x 137.1 um (8046 um^2 by signoff's count) and carries 33
 Bottom of the range under mismatch
 ----------------------------------
 
-The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record of 16 samples at ff_hot, with seeds of its own (``make montecarlo``, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model, and its ff_hot_lv_res_high part was not finished.
+The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record of 16 samples at ff_hot and at ff_hot_lv_res_high, with seeds of its own (``make montecarlo``, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model, on the circuit before the supply changes of the output (see Supply rejection).
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +258,14 @@ The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record
      - 2.8
    * - no-signal reading with injected noise, transistors (uV)
      - ff_hot
-     - 5
-     - 43.09
-     - 1.09
+     - 8
+     - 43.21
+     - 0.86
      - 44.1
      - <= 50
-     - 6.3
+     - 7.9
      - <= 45
-     - 1.8
+     - 2.1
    * - model against transistors (dB)
      - ff_hot
      - 4
@@ -287,8 +296,98 @@ The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record
      - 0.7
      - 
      - 
+   * - conformance, transistors (dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.626
+     - 0.099
+     - 0.75
+     - <= 1
+     - 3.8
+     - <= 0.8
+     - 1.8
+   * - error at 100 uV, transistors (dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.626
+     - 0.099
+     - 0.75
+     - 
+     - 
+     - 
+     - 
+   * - slope, transistors (mV/dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 5.427
+     - 0.096
+     - 5.29
+     - 4.8 to 7.2
+     - 6.6
+     - 
+     - 
+   * - no-signal reading from offsets, transistors (uV)
+     - ff_hot_lv_res_high
+     - 16
+     - 24.85
+     - 1.68
+     - 27.4
+     - <= 50
+     - 14.9
+     - 
+     - 
+   * - no-signal reading with noise, model (uV)
+     - ff_hot_lv_res_high
+     - 16
+     - 44.13
+     - 1.34
+     - 46.1
+     - <= 50
+     - 4.4
+     - <= 45
+     - 0.6
+   * - no-signal reading with injected noise, transistors (uV)
+     - ff_hot_lv_res_high
+     - 8
+     - 46.50
+     - 1.07
+     - 48.1
+     - <= 50
+     - 3.3
+     - <= 45
+     - -1.4
+   * - model against transistors (dB)
+     - ff_hot_lv_res_high
+     - 4
+     - 0.396
+     - 0.038
+     - 0.43
+     - <= 0.5
+     - 2.7
+     - 
+     - 
+   * - V_REF seen by the tails (own draw) (V)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.9577
+     - 0.0205
+     - 0.994
+     - 0.879 to 1.031
+     - 3.6
+     - 
+     - 
+   * - servo-biased stage gain (own draw)
+     - ff_hot_lv_res_high
+     - 16
+     - 5.2953
+     - 0.0960
+     - 5.468
+     - 5.044 to 5.356
+     - 0.6
+     - 
+     - 
 
-The error at 100 uV sets the conformance, and it follows the gain of the five cells together, which the replica servo sets in each sample. A sample with less gain reads a higher no-signal level and a steeper slope, and its law's foot moves up toward 100 uV. The servo's own bench reads a stage gain above 5.356 in five of these 16 samples. doc/design_notes.rst gives the correlations.
+The error at 100 uV sets the conformance, and it follows the gain of the five cells together, which the replica servo sets in each sample. A sample with less gain reads a higher no-signal level and a steeper slope, and its law's foot moves up toward 100 uV. The servo's own bench reads a stage gain above 5.356 in five of the 16 samples at each corner. At ff_hot_lv_res_high the no-signal reading with noise passes the specification's 50 uV but not the architecture's 45 uV budget (46.1 uV on the model, 48.1 uV on transistors with injected noise), because the chain's own noise is highest there. doc/design_notes.rst gives the correlations.
 
 Known limits
 ------------
@@ -303,6 +402,12 @@ Known limits
    * - input_noise (project row, 42 uV)
      - missed
      - 42.1 uV at ff_hot, 46.1 uV at ff_hot_lv_res_high and 46.1 uV at ss_hot_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
+   * - output_supply_rejection (project row, -40 dB)
+     - missed
+     - -20.8 to -23.2 dB at worst over the seven corners, against +6.7 to +7.5 dB before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
+   * - supply_ripple_reading (project row, 0.1 dB)
+     - missed
+     - 0.38 to 0.44 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB before.
    * - conformance_narrow (stretch)
      - missed
      - 0.53 dB against 0.5 dB at tt, from the ripple between taps.

@@ -539,7 +539,7 @@ Fold fault and the slope
 Bottom of the range under mismatch
 ----------------------------------
 
-The Monte Carlo record (``make montecarlo``, seed 11, see the records) draws 16 samples of the chain at each of ff_hot and ff_hot_lv_res_high, with seeds that CI does not use. The figures below are those of ff_hot, the corner that the record completed in its first run (see the records for what was not finished). Every bench of the chain builds it from the same instances in the same order, so sample k of the law, floor, floor_noise, model and model_floor benches is one and the same circuit, and the ``model_floor`` bench reads each sample's own cell gains at the carrier, detector rest currents and steps, and tap offsets at rest in the sample's chain. The error at 100 uV on transistors sets the conformance in nearly every sample (at ff_hot the two figures correlate with r = 0.998, and they are the same number in 11 of the 16 samples).
+The Monte Carlo record (``make montecarlo``, seed 11, see the records) draws 16 samples of the chain at each of ff_hot and ff_hot_lv_res_high, with seeds that CI does not use. The figures below are those of ff_hot, the corner that the record completed in its first run, and ff_hot_lv_res_high follows them. Every bench of the chain builds it from the same instances in the same order, so sample k of the law, floor, floor_noise, model and model_floor benches is one and the same circuit, and the ``model_floor`` bench reads each sample's own cell gains at the carrier, detector rest currents and steps, and tap offsets at rest in the sample's chain. The error at 100 uV on transistors sets the conformance in nearly every sample (at ff_hot the two figures correlate with r = 0.998, and they are the same number in 11 of the 16 samples).
 
 Error at 100 uV against each candidate
    Over the 16 samples the error at 100 uV spans 0.33 to 0.70 dB at ff_hot (mean 0.54, sigma 0.11). Its correlation with each candidate, read in the same samples, is given below. The five cells' gains move together (their correlation is 0.99 or more in every pair), because every cell tail copies the replica servo's gate, so they enter as one figure, the chain's gain to t5.
@@ -577,6 +577,9 @@ Error at 100 uV against each candidate
 
 Mechanism
    The spread is set by the chain's gain, and the gain by the replica servo. The servo's own mismatch (the replica pair's offset against its 14 mV input, the OTA's offset and the ratio of the two resistor strings) moves every cell's gain together by about 2 % (sigma), so the gain to t5 spreads by 0.85 dB (sigma) over the samples. A sample with less gain puts less signal on t4 and t5 at 100 uV, where their rectifiers are still in their square law, and maps the rest currents to a higher input level through its line: the no-signal reading from offsets rises as the gain falls (r = -0.97 between the gain to t5 and that reading), and the foot of the law, where the last detectors' square law meets the no-signal level, moves up toward 100 uV. The same samples have the steeper slope (r = -0.71 between the gain and the slope), because a stage then spans fewer dB for the same detector step, which is why the worse samples at ff_hot read the steeper slope. Least squares on the gain to t5 and the no-signal reading from offsets explain 64 % of the variance of the error at 100 uV. The detectors' own steps vary by 1.6 to 2.4 % (sigma) each but independently, and only det4's and det5's, which carry the bottom of the range, show in the error. V_REF as the tails see it (0.926 to 0.992 V over the record's 16 samples at ff_hot, in its own draw) moves every step together, and its spread is smaller than the gain's effect. The tap offsets at rest (up to 3 mV at t5) change the error by less than their spread suggests, because the loop holds t5's mean and a square-law detector turns a small offset into a small current.
+
+The same corner at low supply and high resistors
+   The record's ff_hot_lv_res_high part (16 samples, run on the same circuit after the ff_hot part) shows the same mechanism. The error at 100 uV spans 0.43 to 0.75 dB (mean 0.63, sigma 0.10) and sets the conformance in every sample. The gain to t5 at the carrier spans 68.9 dB on average with a sigma of 0.65 dB, and it correlates with the no-signal reading from offsets at r = -0.91. The error at 100 uV correlates with that reading at +0.70, with t5's offset at rest at +0.51, with det4's step at -0.65 and with the gain to t5 at -0.42, and least squares on the gain and the reading from offsets explain 73 % of its variance. The noise is higher at this corner, so the model's no-signal reading with noise (42.0 to 46.1 uV) follows the error at 100 uV more closely than at ff_hot (r = +0.89).
 
 Servo gain under mismatch
    The ``servo`` bench of the same record (its own circuit, so another draw) reads a stage gain of 5.069 to 5.501 at ff_hot (mean 5.271, sigma 0.127). The ``cell_gain`` row (5.044 to 5.356, within 3 % of 5.2) draws its eight samples at tt, where CI's samples hold, and at ff_hot this population misses it in five of the 16 samples, all above 5.356. The same servo error that spreads the bottom of the range therefore also leaves the gain row without margin at 85 C. It is the first lever for the margin at the bottom: a replica and OTA matched for a gain spread under about 1 % (sigma), before the detectors' own currents.

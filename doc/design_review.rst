@@ -186,12 +186,12 @@ The circuit with the drawn stage and the model was read as netlists, benches, la
    * - R25
      - Conformance at 85 C rested on two or three samples a corner. Eight more samples at each of ff_hot and ff_hot_lv_res_high read 0.40 to 0.95 dB, always worst at 100 uV, with a mean of 0.71 dB and a sigma of 0.20 dB, so about one sample in fifteen would miss 1 dB at 85 C. The same samples were worst at both corners, and two samples at ss_hot_res_high read 0.63 and 0.90 dB, so heat is the common factor.
      - blocks a row on a population
-     - The mechanism is named from each detector's own current in the sample (R31), and the spread is then designed down: matched copies simulated as drawn (R27), slope-setting copies from large units, detectors deeper in weak inversion, and more carrier gain with a narrower noise band. The budget is 0.80 dB at most over 16 samples at each hot corner. The record of 16 samples at ff_hot (seed 11) reads 0.37 to 0.70 dB, and names the mechanism: the five cells' common gain, which the replica servo sets, spreads 0.85 dB (sigma) to t5 and moves the law's foot (doc/design_notes.rst, Bottom of the range under mismatch). The record at ff_hot_lv_res_high was not finished.
+     - The mechanism is named from each detector's own current in the sample (R31), and the spread is then designed down: matched copies simulated as drawn (R27), slope-setting copies from large units, detectors deeper in weak inversion, and more carrier gain with a narrower noise band. The budget is 0.80 dB at most over 16 samples at each hot corner. The record of 16 samples at ff_hot (seed 11) reads 0.37 to 0.70 dB, and names the mechanism: the five cells' common gain, which the replica servo sets, spreads 0.85 dB (sigma) to t5 and moves the law's foot (doc/design_notes.rst, Bottom of the range under mismatch). At ff_hot_lv_res_high the same seed reads 0.43 to 0.75 dB, with the same mechanism (r = +0.70 between the error at 100 uV and the reading from offsets, -0.91 between that reading and the gain to t5).
      - ``make montecarlo`` (16 samples with their own seeds at the hot corners, doc/records.rst), rows ``conformance`` and ``conformance_crossings``
    * - R26
      - The no-signal reading with noise at ff_hot_lv_res_high read 45.8 to 48.8 uV on the model (locked row ``floor``) and 45.9 to 50.0 uV on transistors with injected noise, over four samples of the same draw. Noise sets it (46.1 uV of chain noise there), and the offsets move it by about 4 uV.
      - blocks a row on a population
-     - Less noise in the band that the detectors see, at no added power: a narrower noise bandwidth (27.2 MHz against the 30 MHz row) from cells whose pole sits nearer the carrier, with the DC gain raised to hold the carrier gain, or more cell current within 3.6 mW. The budget is 45 uV at most over 16 samples, on the model and on ``floor_noise``. At ff_hot the record reads 38.4 to 43.1 uV on the model (16 samples) and 41.5 to 44.1 uV with injected noise (five samples).
+     - Less noise in the band that the detectors see, at no added power: a narrower noise bandwidth (27.2 MHz against the 30 MHz row) from cells whose pole sits nearer the carrier, with the DC gain raised to hold the carrier gain, or more cell current within 3.6 mW. The budget is 45 uV at most over 16 samples, on the model and on ``floor_noise``. At ff_hot the record reads 38.4 to 43.1 uV on the model (16 samples) and 41.5 to 44.1 uV with injected noise (eight samples). At ff_hot_lv_res_high it reads 42.0 to 46.1 uV on the model and 44.8 to 48.1 uV with injected noise, over the budget in six of 16 and seven of eight samples, so the budget is not met there. A pole nearer the carrier would widen the noise band instead, because the cells' poles already sit near the least noise bandwidth, so the case stays open.
      - ``make montecarlo`` (``model_floor`` and ``floor_noise`` with samples), rows ``floor``, ``floor_crossings`` and ``floor_noise``
    * - R27
      - Eighteen MOS instances carried ``m=N`` without ``mult=N``. The PDK scales mismatch by 1/sqrt(l w mult), so each simulated N copies that shared one unit's error. Seven w=1 l=2 units written as ``m=7`` spread 2.74 % against 1.21 % with ``mult=7`` and 1.30 % as seven instances (16 seeds at tt). The IBIAS master, det0's tails, the lift mirrors, the reference's feed and the correction tail all overstated their error, so the samples were not those of the drawn circuit.

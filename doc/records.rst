@@ -269,7 +269,7 @@ The benches of the chain (law, floor, floor_noise, model and model_floor) build 
 
 ``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. Figures that the model benches print beyond these enter every table as they appear.
 
-The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority. The ff_hot_lv_res_high part was stopped for the same reason, with 12 of its 16 law samples read (conformance 0.43 to 0.75 dB), and is not in the table. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
+The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority, and its ff_hot_lv_res_high part was stopped for the same reason. Both were run again on commit 0cc2601, whose circuits and decks are those that the record read (only the tables' own checks of the expected runs came after it): the three commands of ff_hot_lv_res_high by hand with the record's seed and counts (``-j 3``, ``-j 2`` and ``-j 1``), and floor_noise at ff_hot with all eight samples, of which the first five repeated the earlier run to the printed digit. The tables of ff_hot_lv_res_high come from ``measure/montecarlo.py`` over that corner's folders. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
 
 .. list-table::
    :header-rows: 1
@@ -336,14 +336,14 @@ The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, o
      - 2.8
    * - no-signal reading with injected noise, transistors (uV)
      - ff_hot
-     - 5
-     - 43.09
-     - 1.09
+     - 8
+     - 43.21
+     - 0.86
      - 44.1
      - <= 50
-     - 6.3
+     - 7.9
      - <= 45
-     - 1.8
+     - 2.1
    * - model against transistors (dB)
      - ff_hot
      - 4
@@ -374,10 +374,102 @@ The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, o
      - 0.7
      - 
      - 
+   * - conformance, transistors (dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.626
+     - 0.099
+     - 0.75
+     - <= 1
+     - 3.8
+     - <= 0.8
+     - 1.8
+   * - error at 100 uV, transistors (dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.626
+     - 0.099
+     - 0.75
+     - 
+     - 
+     - 
+     - 
+   * - slope, transistors (mV/dB)
+     - ff_hot_lv_res_high
+     - 16
+     - 5.427
+     - 0.096
+     - 5.29
+     - 4.8 to 7.2
+     - 6.6
+     - 
+     - 
+   * - no-signal reading from offsets, transistors (uV)
+     - ff_hot_lv_res_high
+     - 16
+     - 24.85
+     - 1.68
+     - 27.4
+     - <= 50
+     - 14.9
+     - 
+     - 
+   * - no-signal reading with noise, model (uV)
+     - ff_hot_lv_res_high
+     - 16
+     - 44.13
+     - 1.34
+     - 46.1
+     - <= 50
+     - 4.4
+     - <= 45
+     - 0.6
+   * - no-signal reading with injected noise, transistors (uV)
+     - ff_hot_lv_res_high
+     - 8
+     - 46.50
+     - 1.07
+     - 48.1
+     - <= 50
+     - 3.3
+     - <= 45
+     - -1.4
+   * - model against transistors (dB)
+     - ff_hot_lv_res_high
+     - 4
+     - 0.396
+     - 0.038
+     - 0.43
+     - <= 0.5
+     - 2.7
+     - 
+     - 
+   * - V_REF seen by the tails (own draw) (V)
+     - ff_hot_lv_res_high
+     - 16
+     - 0.9577
+     - 0.0205
+     - 0.994
+     - 0.879 to 1.031
+     - 3.6
+     - 
+     - 
+   * - servo-biased stage gain (own draw)
+     - ff_hot_lv_res_high
+     - 16
+     - 5.2953
+     - 0.0960
+     - 5.468
+     - 5.044 to 5.356
+     - 0.6
+     - 
+     - 
 
-At ff_hot the record holds the architecture's conformance budget of 0.80 dB (worst 0.70 dB, 2.4 sigma from the mean) and the specification's 1 dB (4.4 sigma). The no-signal reading with noise reads 38.4 to 43.1 uV on the model, under the 45 uV budget, and 41.5 to 44.1 uV on transistors with injected noise over five samples. The model misses its 0.5 dB agreement in three of four samples (0.51 to 0.61 dB), as CI's ff_hot samples do. The servo's own bench, in its own draw, reads a stage gain above the ``cell_gain`` row's 5.356 in five of 16 samples. doc/design_notes.rst (Bottom of the range under mismatch) names the mechanism from these samples.
+At ff_hot the record holds the architecture's conformance budget of 0.80 dB (worst 0.70 dB, 2.4 sigma from the mean) and the specification's 1 dB (4.4 sigma). The no-signal reading with noise reads 38.4 to 43.1 uV on the model, under the 45 uV budget, and 41.5 to 44.1 uV on transistors with injected noise over eight samples. The model misses its 0.5 dB agreement in three of four samples (0.51 to 0.61 dB), as CI's ff_hot samples do. The servo's own bench, in its own draw, reads a stage gain above the ``cell_gain`` row's 5.356 in five of 16 samples. doc/design_notes.rst (Bottom of the range under mismatch) names the mechanism from these samples.
+
+At ff_hot_lv_res_high the conformance reads 0.43 to 0.75 dB, inside the 0.80 dB budget by 1.8 sigma. The no-signal reading with noise misses the architecture's 45 uV budget, though not the specification's 50 uV: 42.0 to 46.1 uV on the model (six of 16 samples over 45 uV) and 44.8 to 48.1 uV on transistors with injected noise (seven of eight over 45 uV). Noise sets it there (46.7 uV at the corner without mismatch), as in R26, and the offsets move it by about 4 uV. The model agrees with every one of its four samples within 0.5 dB (0.35 to 0.43 dB). The servo's own bench again reads a stage gain above 5.356 in five of 16 samples (5.14 to 5.47). Over the 16 samples the error at 100 uV correlates with the model's no-signal reading with noise (r = +0.89), with the no-signal reading from offsets (+0.70), with t5's offset at rest (+0.51), with det4's step (-0.65) and with the gain to t5 at the carrier (-0.42, 68.9 dB mean, sigma 0.65 dB), whose correlation with the reading from offsets is -0.91.
 
 Not run
 -------
 
-The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The Monte Carlo record at ff_hot_lv_res_high, and three floor_noise samples at ff_hot, were not finished (see above). The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.
+The distance record found no CI values in build/signoff/rssi, because CI was not run here. The model's records have no mismatch samples. The overload record was run at four corners only (ss_cold_res_low was left out), with no mismatch. A mismatch sample adds the OTA's own offset to what the loop stores (the recovery bench bounds it at 0.5 % of V_L), so the ff_hot case may be slower with samples. It has not been run.

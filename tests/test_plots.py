@@ -72,6 +72,16 @@ def test_step_and_spectrum_plots(tmp_path):
     assert (tmp_path / "noise.png").stat().st_size > 1000
 
 
+def test_supply_curves_take_the_corners_without_mismatch(tmp_path):
+    curves = datasheet.supply_curves(CASES / "good", CONFIG["corners"])
+    assert [corner for corner, _, _ in curves] == ["tt", "ff_hot"]
+    assert len(curves[0][1]) == 61 and curves[0][1][0] == pytest.approx(10.0)
+    assert max(curves[0][2]) == pytest.approx(-21.0, abs=0.01)
+    assert max(curves[1][2]) == pytest.approx(-22.0, abs=0.01)
+    datasheet.plot_supply(curves, -40, tmp_path / "supply.png")
+    assert (tmp_path / "supply.png").stat().st_size > 1000
+
+
 def test_garbled_inputs_fail():
     with pytest.raises(MeasureError, match="not a number"):
         datasheet.law_runs(CASES / "garbled", CONFIG["corners"])
@@ -83,6 +93,8 @@ def test_garbled_inputs_fail():
         datasheet.plot_step(CASES / "garbled", "unused.png")
     with pytest.raises(MeasureError, match="1 values, not 2"):
         datasheet.plot_spectrum(CASES / "garbled", "unused.png")
+    with pytest.raises(MeasureError, match="1 columns, not 2|not a number"):
+        datasheet.supply_curves(CASES / "garbled", CONFIG["corners"])
 
 
 def test_missing_inputs_fail(tmp_path):
@@ -94,6 +106,10 @@ def test_missing_inputs_fail(tmp_path):
         datasheet.plot_step(CASES / "missing", tmp_path / "step.png")
     with pytest.raises(MeasureError, match="no 'spectrum' points"):
         datasheet.plot_spectrum(CASES / "missing", tmp_path / "noise.png")
+    with pytest.raises(datasheet.DatasheetError, match="no such folder"):
+        datasheet.supply_curves(CASES / "missing", CONFIG["corners"])
+    with pytest.raises(datasheet.DatasheetError, match="no run at a corner"):
+        datasheet.supply_curves(CASES / "unknown", CONFIG["corners"])
     with pytest.raises(datasheet.DatasheetError, match="no such run folder"):
         datasheet.main(["--run", str(CASES / "absent"), "--out", str(tmp_path)])
     with pytest.raises(datasheet.DatasheetError, match="no value of row"):

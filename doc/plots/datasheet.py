@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from measure.law import conformance, level_dbv
-from measure.points import MeasureError, read_points, read_rows
+from measure.points import MeasureError, read_points, read_rows, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "rssi.toml"
@@ -311,6 +311,33 @@ def plot_spectrum(run, picture):
     save(figure, picture)
 
 
+# supply rejection to out
+
+def supply_curves(run, corners):
+    """(corner, frequencies, dB) of vdd to out at every corner the supply_out bench ran without mismatch."""
+    folder = bench_folder(run, "supply_out")
+    curves = []
+    for corner in corners:
+        if (folder / corner).is_dir():
+            frequencies, decibels = read_table(folder / corner / "supply_ac.txt", 2)
+            curves.append((corner, frequencies, decibels))
+    if not curves:
+        raise DatasheetError(f"{folder}: no run at a corner without mismatch")
+    return curves
+
+
+def plot_supply(curves, limit, picture):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, (corner, frequencies, decibels) in enumerate(curves):
+        axes.semilogx(frequencies, decibels, color=COLOURS[index % len(COLOURS)], linewidth=1, label=corner)
+    axes.axhline(limit, color="black", linewidth=0.8, linestyle="--", label=f"row, {limit:g} dB")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vdd to out (dB)")
+    axes.grid(True, which="both", linewidth=0.4)
+    axes.legend(fontsize=7)
+    save(figure, picture)
+
+
 # characteristics table
 
 # parameter, rows, conditions, digits
@@ -339,6 +366,8 @@ CHARACTERISTICS = [
     ("Step of one detector at out", ["detector_step"], "", 3),
     ("Least out", ["out_low"], "no signal to 1 V rms", 3),
     ("Least vdd - out", ["out_top"], "no signal to 1 V rms", 3),
+    ("Supply rejection to out", ["output_supply_rejection"], "worst, 10 Hz to 10 MHz, no signal", 3),
+    ("Reading error from supply ripple", ["supply_ripple_reading"], "20 mV pk of 1 MHz on vdd, 1 mV rms in", 2),
     ("Power", ["power"], "no signal and 100 mV rms, IBIAS included", 3),
     ("Model conformance", ["model_conformance"], "100 uV to 100 mV rms, noise and offsets", 2),
     ("Model agreement with transistors", ["model_agreement"], "conformance curve, same sample", 2),
@@ -447,6 +476,8 @@ def main(arguments=None):
         plot_slope(values, config, scratch / "slope_temperature.png")
         plot_step(step_run, scratch / "step_tt.png")
         plot_spectrum(noise_run, scratch / "noise_tt.png")
+        supplies = supply_curves(options.run, config["corners"])
+        plot_supply(supplies, config["rows"]["output_supply_rejection"]["max"], scratch / "supply_out.png")
         write_table(characteristics(values, config, options.run), label, scratch / "characteristics.rst")
         models = model_runs(options.run, config["corners"])
         plot_model(models, config["corners"], scratch / "model_law.png")
@@ -459,6 +490,8 @@ def main(arguments=None):
             "step source": f"Step bench at tt without mismatch, from {step_label}, {netlist(step_run, 'step')}.",
             "noise source": f"Input_noise bench at tt without mismatch, from {noise_label}, "
                             f"{netlist(noise_run, 'input_noise')}.",
+            "supply source": f"Supply_out bench without mismatch at {', '.join(corner for corner, _, _ in supplies)}, "
+                             f"from {label}, {netlist(options.run, 'supply_out')}.",
             "table source": f"From {label}.",
             "model source": f"Bench model, {len(models)} runs with mismatch samples, from {label}: each run's "
                             f"transistor law ({netlist(options.run, 'law')}) and the model without noise, "
