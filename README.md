@@ -92,7 +92,7 @@ Every unmet figure, and every part not built yet, is listed in `signoff/pending`
 
 The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain (see Model). It agrees with the transistors within 0.5 dB at tt and ss_cold (0.39 to 0.45 dB), and misses at ff_hot (0.54 to 0.58 dB), against 0.41 to 0.69 dB with six samples out before. What is left is one smooth shortfall of the model's rectified current from the middle of the range up: the taps that limit switch faster in the chain than the model's one-pole cells, and the drawn detectors rectify fast edges a little more than the schematic one (doc/design_notes.rst, Model agreement). The row stays open after three recorded attempts in this design and three before it.
 
-A Monte Carlo record of 16 samples at ff_hot, with seeds of its own (`make montecarlo`, doc/records.rst), reads conformance 0.37 to 0.70 dB (mean 0.55, sigma 0.10) and the model's no-signal reading with noise 38.4 to 43.1 uV. The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch).
+A Monte Carlo record of 16 samples at each of ff_hot and ff_hot_lv_res_high, with seeds of its own (`make montecarlo`, doc/records.rst, on the circuit of commit 0cc2601), reads conformance 0.37 to 0.70 dB (mean 0.55, sigma 0.10) and 0.43 to 0.75 dB (mean 0.63, sigma 0.10). The no-signal reading with noise reads 38.4 to 43.1 uV on the model at ff_hot, and at ff_hot_lv_res_high 42.0 to 46.1 uV on the model and 44.8 to 48.1 uV on transistors with injected noise, over the architecture's 45 uV budget in most samples there, because the chain's own noise is highest at that corner. The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch).
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
