@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
 	records records-parameters records-law records-fading records-overload records-distance \
-	from-rest-check montecarlo montecarlo-clean
+	from-rest-check montecarlo montecarlo-clean law-shape
 
 all: law
 
@@ -138,3 +138,16 @@ build/montecarlo/%/model/done: | $(VENV)/ready layout
 
 montecarlo-clean:
 	rm -rf build/montecarlo
+
+# the law's ripple split into the rectifier's own law, the cells' DC transfer and pole, det0 and the
+# loop's lift, from the blocks' own laws at one corner without mismatch, beside the transistor law
+SHAPE_CORNER ?= tt
+SHAPE_RUN = build/shape/$(SHAPE_CORNER)/spec
+
+law-shape: $(VENV)/ready layout
+	signoff sim sweeps/shape.toml model fwr_law lim_cell_ac cell_dc law --corner $(SHAPE_CORNER) --samples 0 -j 3 \
+		--out build/shape/$(SHAPE_CORNER)
+	python3 -m model.law_shape --blocks $(SHAPE_RUN)/model/$(SHAPE_CORNER)/blocks.json \
+		--rectifier $(SHAPE_RUN)/fwr_law/$(SHAPE_CORNER)/fwr_dc.txt \
+		--cell-dc $(SHAPE_RUN)/cell_dc/$(SHAPE_CORNER)/cell_dc.txt \
+		--cell-ac $(SHAPE_RUN)/lim_cell_ac/$(SHAPE_CORNER) --transistors $(SHAPE_RUN)/law/$(SHAPE_CORNER)

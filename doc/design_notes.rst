@@ -602,3 +602,116 @@ What still reaches out
    * From about 100 kHz to 2 MHz the summing node must follow vdd, because the taps' common mode and so the detectors' headroom follow vdd, but its capacitance to vss (the rectifiers' drains and the wiring, about 0.4 pF) draws a current that the fold supplies and copies at one half into R_F. With 1 pF added on isum the 630 kHz point rose from -23.7 to -18.7 dB, and with the fold's gate held to vdd by an ideal capacitor in a probe it fell to -33 dB.
 
    Three changes that were tried and not kept: detector tails of w=2 l=8 units (16 um2, as the tail mirror will have) in the schematic moved the response by 2.5 dB below 100 kHz and not at all above it; the fold's PMOS at w=120 l=2 moved it by 1.3 dB below 100 kHz at four times the gate area; and a filter capacitor nine times larger on ``nbd`` changed nothing, because the tails' own gate-drain capacitance, not the filter resistor, drives ``nbd`` at high frequency. The row needs the tails' output conductance removed (a cascode, or the tail mirror's long unit with one) and a summing node that is held against vss above a low corner while it follows vdd at DC, for example a common-gate NMOS between the fold and isum whose gate is a filtered vdd-referenced level. The latter costs the detectors about 0.15 V of headroom at ff_hot_lv_res_high, where they keep 0.26 V, and is a change to the plan. Both rows stay pending.
+
+The law's shape
+---------------
+
+With no mismatch the law bench reads a conformance of 0.534 dB at tt and 0.737 dB at ff_hot_lv_res_high, with the drawn stage extracted. Against its own line from 300 uV to 30 mV the law ripples by 0.356 and 0.346 dB with one stage's period, and it sits 0.25 dB or more over that line from 100 uV up to -76.5 and -76.0 dBV (the foot). These are the figures to design down before the spread between parts.
+
+Where the ripple comes from
+   ``make law-shape`` (``model/law_shape.py``) builds the chain from the blocks' own laws at one corner. Each cell is its odd DC transfer (``sweeps/cell_dc.sp``, loaded by a next stage and biased by the servo) followed by the one pole that loses the cell's gain at 10.7 MHz (``lim_cell_ac``), and each detector is the even part of the ``fwr_law`` DC transfer averaged over its tap's waveform. t0's gain, each cell's gain in the chain, det0's law and the offset loop's feedback at the carrier come from the ``model`` bench's block simulations. Adding one effect at a time gives the ripple against the narrow line below (one run of the target at each corner, stage extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - design
+        - tt
+        - ff_hot_lv_res_high
+      * - five tanh cells with the rectifier's own law
+        - 0.299 dB
+        - 0.317 dB
+      * - the cell's own DC transfer
+        - 0.305 dB
+        - 0.321 dB
+      * - one pole (26.3 and 22.7 MHz)
+        - 0.275 dB
+        - 0.249 dB
+      * - each cell's own pole in the chain (cell 5 drives no next pair)
+        - 0.291 dB
+        - 0.291 dB
+      * - det0's own law
+        - 0.291 dB
+        - 0.291 dB
+      * - the offset loop's lift at t1
+        - 0.292 dB
+        - 0.272 dB
+      * - transistors, law bench
+        - 0.356 dB
+        - 0.346 dB
+
+   The rectifier's own law sets the ripple. It goes from its square law to saturation within about 19 dB of input, against a stage spacing of 14.3 dB, so the sum of six such steps cannot be straight to better than about 0.3 dB. The cells' bandwidth lowers the ripple a little, because a pole rounds the limited taps, and det0 adds nothing, because t0 sits at the taps' common mode. With ideal cells, the ripple stays between 0.26 and 0.36 dB for half-scales from 65 to 174 mV rms. The estimate is noiseless and misses about 0.06 dB of ripple and most of the foot: at -80 dBV the transistors sit about 0.6 dB over it, as the ``model`` bench does.
+
+Candidates
+   Each candidate was simulated on its own block benches, on the schematic with the candidate's sizes and no mismatch, and its law was estimated with the candidate's block laws. The short pair also had its own law runs on the schematic, against today's schematic law of 0.449 and 0.552 dB (conformance), 0.344 and 0.354 dB (ripple) and -77.2 and -76.9 dBV (foot).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (tt / ff_hot_lv_res_high)
+        - stage of today
+        - cell pair at l=0.5
+        - cell loads at l=15 (R_L -6 %)
+        - rectifier k = 3, tails of 8 units
+        - rectifier units w=2 l=0.5
+      * - cell pole (``lim_cell_ac``)
+        - 32.5 / 28.0 MHz
+        - 49.7 / 42.6 MHz
+        - 34.4 / 29.6 MHz
+        - as today
+        - 33.0 / 28.3 MHz
+      * - cell DC gain, gain at the carrier
+        - 5.26 / 5.27, 13.85 / 13.69 dB
+        - 5.26 / 5.27, 14.14 / 14.05 dB
+        - 5.25 / 5.26, 13.90 / 13.75 dB
+        - as today
+        - 5.26 / 5.27, 13.87 / 13.71 dB
+      * - V_L, cell headroom (``lim_cell_limit``)
+        - 0.515 / 0.583 V, 0.215 / 0.067 V
+        - 0.498 / 0.571 V, 0.245 / 0.093 V
+        - 0.520 / 0.587 V, 0.212 / 0.064 V
+        - as today
+        - as today
+      * - gain to t5 at the carrier (``nbw``)
+        - 68.45 / 67.83 dB
+        - 70.50 / 70.20 dB
+        - 68.67 / 68.12 dB
+        - not run
+        - not run
+      * - half-scale, input capacitance a side (``fwr_law``)
+        - 108.8 / 121.6 mV, 56.0 / 54.7 fF
+        - as today
+        - as today
+        - 105.8 / 117.5 mV, 50.6 / 49.3 fF
+        - 126.4 / 136.1 mV, 20.6 / 20.2 fF
+      * - detector rest current, full-scale step
+        - 2.84 / 2.36 uA, 4.83 / 4.00 uA
+        - as today
+        - as today
+        - 4.08 / 3.40 uA, 4.67 / 3.88 uA
+        - 2.87 / 2.39 uA, 4.74 / 3.92 uA
+      * - ripple of the estimate
+        - 0.299 / 0.274 dB
+        - 0.322 / 0.317 dB
+        - 0.321 / 0.300 dB
+        - 0.286 / 0.258 dB
+        - 0.317 / 0.293 dB
+      * - law on the schematic: conformance, ripple, foot
+        - 0.449 / 0.552 dB, 0.344 / 0.354 dB, -77.2 / -76.9 dBV
+        - 0.445 / 0.472 dB, 0.338 / 0.362 dB, -69.8 / -69.5 dBV
+        - not run
+        - not run
+        - not run
+      * - input noise, noise bandwidth (``input_noise``, ``nbw``)
+        - 38.1 / 44.7 uV, 24.6 / 26.0 MHz
+        - 36.1 / 40.5 uV, 25.9 / 24.9 MHz
+        - 37.3 / 43.4 uV, 24.5 / 25.3 MHz
+        - not run
+        - not run
+      * - power at tt (``power``)
+        - 3.40 mW
+        - 3.29 mW
+        - 3.60 mW
+        - not run
+        - not run
+
+   No candidate moves the ripple by more than 0.04 dB in the estimate, so none reaches 0.25 dB. The short pair is the next cell to try: at the same DC gain it adds 2.0 to 2.4 dB of gain to t5, its input noise is 40.5 uV at ff_hot_lv_res_high (under the 42 uV of ``input_noise``), it takes 0.1 mW less, and its error at 100 uV falls from 0.365 to 0.277 dB at tt and from 0.552 to 0.358 dB at ff_hot_lv_res_high. Its foot reads -69.8 dBV only because a hump of the ripple near -72 dBV joins the run that starts at 100 uV, so the foot figure must be read beside the error curve. Its pairs have half the area of today's, in the replica too, so the cells' offsets and the servo's gain spread must be run with samples before it is taken, and the stage must be redrawn. A ripple of 0.25 dB needs another rectifier law, not another half-scale. In the estimate alone, a second rectifier on each tap with 2.3 times the half-scale and half of each tail current brings the ripple to 0.12 dB at tt, but it raises the bottom of the law, so it needs the short pair's gain. It has not been designed.

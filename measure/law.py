@@ -61,7 +61,12 @@ def foot(levels_vrms, readings_v, low=100e-6, narrow=(300e-6, 30e-3), threshold=
         raise MeasureError(f"the law has no point at {low:g} V rms")
     levels, readings = zip(*above)
     errors = errors_db(levels, readings, slope, offset)
-    decibels = [level_dbv(level) for level in levels]
+    return foot_top(levels, errors, threshold), errors[0]
+
+
+def foot_top(levels_vrms, errors, threshold=0.25):
+    """Top (dBV) of the run of levels, from the lowest upward, whose error exceeds threshold dB."""
+    decibels = [level_dbv(level) for level in levels_vrms]
     top = decibels[0]
     for index, error in enumerate(errors):
         if error <= threshold:
@@ -70,7 +75,7 @@ def foot(levels_vrms, readings_v, low=100e-6, narrow=(300e-6, 30e-3), threshold=
                 top = decibels[index - 1] + (before - threshold) / (before - error) * (decibels[index] - decibels[index - 1])
             break
         top = decibels[index]
-    return top, errors[0]
+    return top
 
 
 def main(folder):
