@@ -8,10 +8,10 @@ xbias vdd vss ibias nbl nbd nbx vcmb bias
 
 * tail bias copied from nbd and scaled by vref_scale; headroom is taken with v_ref 8 % high
 .param vref_scale=1
-xcopy copy nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy copy nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tails' unit
 vcopy copy vss 0.8
 fscale nb vss vcopy {vref_scale}
-xscaled nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xscaled nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * inputs at the cells' output common mode
 .param cm={vdd-0.23}

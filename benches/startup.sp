@@ -26,9 +26,9 @@ xnexts vdds 0 outps outns nextps nextns sums nbls nbds stage
 rsums vdds sums 20k
 
 * one detector-tail unit on each nbd, and one resistor unit of r_f
-xunitf drainf nbdf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitf drainf nbdf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tails' unit
 vunitf drainf 0 0.8
-xunits drains nbds 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunits drains nbds 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vunits drains 0 0.8
 vru ru 0 1
 xru ru 0 0 sky130_fd_pr__res_high_po_0p69 l=39

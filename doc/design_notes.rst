@@ -129,6 +129,12 @@ DRC of the first drawing
 Wiring capacitance of the outputs
    The extracted stage carries 67 to 69 fF of wiring on each output, against the 20 fF that the schematic estimated: 23 to 26 fF to vss, 14 to 18 fF to the tail, 12 fF between the outputs, and the rest to the inputs and the rectifier. The cell's pole and its load caps must be sized with that figure. Each input also couples 10 fF to the drains of its own half of the pair, which the cell's gain multiplies at the input. It lies inside the pair's rows, where every drain contact runs beside two gates, and moving the inputs' spine columns away from the outputs' took it only from 11.8 to 10.3 fF.
 
+Tail rows of the long unit
+   The rectifier tails are fourteen w=2 l=8 units, and one row of them would be 140 um wide. They are drawn in two rows of seven, BAABBAA under ABBAABB, so both tails share the centroid of the pair, with a shorted dummy at each row end. The upper row starts with an A unit because the rectifier pair's end dummy above it is on ``sa``, and a ``sb`` column under it would cross that gate's stub. The stage grew from 58.3 x 137.1 um to 95.4 x 145.6 um (13951 um^2) and its wiring from 335 to 388 fF. Its input noise is unchanged at 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot.
+
+Contacts closer than their pitch
+   Each contact of a row was snapped to the 5 nm grid on its own, so two neighbours could round 5 nm closer than the pitch. Once the stage was 95 um wide, the guard ring's licons and mcons broke licon.2 and mcon.2 that way. Only the first contact of a row is snapped now, and the others follow at the exact pitch.
+
 Slope reference
 ---------------
 
@@ -154,6 +160,45 @@ Reference loop margin
 
 Top of the output at 1.62 V
    With V_REF 8 % high and all six detectors saturated, the fold's output PMOS kept only 0.023 V of V_SD - V_dsat at ss, -40 C, 1.62 V with low resistors, because the filter node sits a follower V_GS (0.65 V) above out. The fold's PMOS were widened to w=60, the PMOS bank to w=30, and the follower and its replica to w=10 units, which halves their current density. The replica now lifts the filter node by 8/9 of the follower's V_GS (r_t of 4.5 units against r_f of 2), so out at no signal drops by about 0.07 V to 0.24 to 0.31 V. The fold keeps 0.13 V at that crossing.
+
+Tail mirror of one long unit
+   The detector tails, the six diodes at ``nref`` and the benches' copies of the unit were w=1 l=2 units of 2 um^2. Their mismatch added to the spread of each detector's step (1.6 to 2.4 % sigma in the Monte Carlo record), and their output conductance let a tail's current rise 0.086 % for 10 mV of drain voltage at tt. A tail's drain is its pair's common source, which follows vdd through the cells' loads. Every device of that mirror is now one w=2 l=8 unit of 16 um^2, seven to a tail with ``mult=7``, so V_REF/(46.8 R_U) a unit is kept. At 1.08 uA the unit's output conductance is 0.026 % of its current for 10 mV. Its V_GS is 0.73 V at tt and 0.76 to 0.77 V at ss_cold (0.70 and 0.75 V before), and its V_dsat is 0.18 and 0.14 V. At ss_cold the tails keep 0.57 to 0.62 V of V_DS - V_dsat at the ``fwr_law`` bench's headroom point (0.60 to 0.65 V before), and 0.54 V at ss_cold_res_low. A w=4 l=4 unit would have kept about 70 mV more and cut the conductance only by a third, and at w=1 l=16 V_GS reaches 0.95 V.
+
+   The results below come from ``signoff sim`` before and after the change, without mismatch unless samples are named, at the seven corners for the blocks and at two for the chain's law. At tt the old tails ran with their drains about 0.25 V above the diodes', so their output conductance had added about 2 % to every detector's current. The step falls by that much, and it keeps 1.7 mV above the row's 72.7 mV at ff_hot_lv_res_high.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - w=1 l=2
+        - w=2 l=8
+      * - V_REF seen by twelve tail units
+        - 0.913 to 0.992 V
+        - 0.908 to 0.985 V
+      * - the same at tt, 8 samples
+        - 0.910 to 0.994 V (sigma 34 mV)
+        - 0.920 to 0.972 V (sigma 20 mV)
+      * - detector step at out
+        - 75.7 to 82.4 mV
+        - 74.4 to 79.8 mV
+      * - vdd to out at 10 Hz
+        - -25.6 to -27.9 dB
+        - -28.5 to -31.1 dB
+      * - vdd to out, worst frequency
+        - -20.8 dB
+        - -22.8 dB
+      * - reading error from 1 MHz ripple
+        - 0.38 to 0.44 dB
+        - 0.30 to 0.38 dB
+      * - law conformance at tt, ff_hot_lv_res_high
+        - 0.534, 0.737 dB
+        - 0.533, 0.734 dB
+      * - slope at tt, ff_hot_lv_res_high
+        - 5.66, 5.44 mV/dB
+        - 5.55, 5.34 mV/dB
+      * - least rise a decade at tt, ff_hot_lv_res_high
+        - 108.4, 102.6 mV
+        - 106.4, 100.7 mV
 
 Benches
 -------

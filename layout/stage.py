@@ -20,8 +20,8 @@ LOAD_CAP_W = 0
 LOAD_CAP_L = 11.6
 RECT_W = 6.0
 RECT_L = 0.5
-RECT_TAIL_W = 1.0
-RECT_TAIL_L = 2.0
+RECT_TAIL_W = 2.0
+RECT_TAIL_L = 8.0
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/stage.gds"
 UNITS = os.path.join(os.path.dirname(OUT), "units")
@@ -65,7 +65,8 @@ def box(name, x1, y1, x2, y2):
 def cuts(name, size, pitch, start, stop, fixed, vertical):
     """a row of square cuts centred in [start, stop] across the fixed centre"""
     count = max(1, int((stop - start - size) / pitch) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    # snap the first cut only, so that rounding never narrows one gap below the pitch
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
     for i in range(count):
         centre = snap(first + i * pitch)
         if vertical:
@@ -244,10 +245,13 @@ columns = ["vss", "vss"] + ["tail", "vss"] * (TAIL_FINGERS // 2) + ["vss"]
 gates = ["vss"] + ["nbl"] * TAIL_FINGERS + ["vss"]
 y, below = stack_row(y, [], snap(TAIL_W / TAIL_FINGERS), TAIL_L, columns, gates)
 
-# rectifier tails, seven units each, interleaved
-half = ["sa", "vss", "sb", "vss"]
-columns = ["sa"] + [half[k % 4] for k in range(15)] + ["sb"]
-y, below = stack_row(y, below, RECT_TAIL_W, RECT_TAIL_L, columns, ["sa"] + ["nbd"] * 14 + ["sb"])
+# rectifier tails, seven units each, in two crossed rows, because one row would be 140 um wide
+# the upper row starts on sa, or an sb column under the pair row's end dummy would cross its gate stub
+for sequence in ("BAABBAA", "ABBAABB"):
+    nets = [{"A": "sa", "B": "sb"}[unit] for unit in sequence]
+    columns = [nets[0], nets[0]] + ["vss" if k % 2 == 0 else nets[k] for k in range(len(nets))] + ["vss"]
+    gates = [nets[0]] + ["nbd"] * len(nets) + ["vss"]
+    y, below = stack_row(y, below, RECT_TAIL_W, RECT_TAIL_L, columns, gates)
 
 # rectifier pairs, big units around the two small ones
 units_order = ["Ab", "Bb", "Bb", "Ab", "As", "Bs", "Bb", "Ab", "Ab", "Bb"]
