@@ -238,3 +238,68 @@ A supply check on out itself, run after the reviewer, added one more case.
      - blocks the product on any real supply
      - The bench found the main path in the slope reference, whose compensation capacitor went to vss while its pass devices' sources sit on vdd, and a second one in the fold, whose follower's body effect kept isum from following vdd. Both capacitors now go to vdd and both followers sit in their own p-wells. Over seven corners vdd to out now reads -20.8 to -23.2 dB worst, and 20 mV of 1 MHz ripple at 1 mV in moves the reading by 0.38 to 0.44 dB. The same bench on the former circuit read +6.7 to +7.5 dB and 13.0 to 14.6 dB at tt, ss_cold and ff_hot (``supply_out``, one run a corner with the drawn stage extracted). Both rows still miss (-40 dB, 0.1 dB). The detectors' tails change their current with the taps' common mode below 100 kHz, and the summing node's capacitance to vss is charged through the fold above it (doc/design_notes.rst, Supply at the output), so the rows stay pending.
      - own rows ``output_supply_rejection`` and ``supply_ripple_reading`` at seven corners, with the reported ``output_supply_rejection_dc`` and ``output_supply_rejection_signal``
+
+Review of the sample model and the Monte Carlo record
+-----------------------------------------------------
+
+The work on the model in the sample, matching as drawn and the Monte Carlo record was read as netlists, benches and records, CI was run on a clean clone with an empty HOME, and the law was drawn again at the hot corners with a seed that neither CI nor the record uses. A reader of the plan's new budgets then added R38 to R42. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - The record's 16 samples of one seed read 0.37 to 0.70 dB at ff_hot, but CI's samples read up to 0.99 dB and eight samples of another seed 0.48 to 1.02 dB at ff_hot and 0.60 to 1.06 dB at ff_hot_lv_res_high, so about one part in eight misses 1 dB at 85 C and one seed does not show it.
+     - blocks a row on a population
+     - Margin is judged on pooled draws: two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and ss_hot_res_high, worst at most 0.80 dB, with CI's own samples inside. Not built yet. The record now holds one seed at both hot corners (0.37 to 0.70 and 0.43 to 0.75 dB).
+     - ``make montecarlo`` (one seed so far), rows ``conformance`` and ``conformance_crossings``
+   * - R34
+     - The law's error is mostly its own shape: a ripple of about 1 dB peak to peak with one stage's period and a foot that climbs to +0.9 dB at 100 uV, 0.52 dB at tt with no mismatch.
+     - costs the margin of a locked row
+     - The law bench reports the ripple as the conformance from 300 uV to 30 mV against that range's own line (``conf_narrow_db``) and the top of the foot (``foot_dbv``). ``make law-shape`` splits the ripple: the rectifier's own law, which goes from square law to saturation within about 19 dB against 14.3 dB a stage, sets about 0.3 dB of it, and no candidate of k, tail, unit area or cell pole moves it by more than 0.04 dB. The shape rows are not built, because no design point meets them yet (doc/design_notes.rst, The law's shape).
+     - stretch row ``conformance_narrow``, reported row ``law_foot``, ``make law-shape``
+   * - R35
+     - The spread follows the no-signal reading from offsets and each detector's step, and the detector tails were seven w=1 l=2 units (14 um2) each.
+     - costs margin
+     - The whole tail mirror is one w=2 l=8 unit (R42). V_REF as twelve tail units see it spreads 0.920 to 0.972 V over eight samples at tt (sigma 20 mV) against 0.910 to 0.994 V (34 mV). The step's own budget (R41) and t5's residual are not built yet.
+     - row ``slope_reference_mismatch``, tests/test_netlists.py
+   * - R36
+     - The servo's own bench reads a stage gain of 5.069 to 5.501 at ff_hot over the record's 16 samples (sigma 2.4 %), five above the ``cell_gain`` row's 5.356, whose samples are drawn at tt only. The record at ff_hot_lv_res_high reads 5.14 to 5.47, again five above.
+     - blocks an own row on a population
+     - The servo centred within 1 % at every corner with at most 1.5 % sigma (R39), and the gain row's samples also at the hot corners. Not built yet.
+     - ``make montecarlo`` (``servo`` with samples)
+   * - R37
+     - CI on a clean clone with an empty HOME took 76.3 minutes and 537 CPU-minutes against the 450 CPU-minute budget.
+     - costs landing margin
+     - Runs are made cheaper before rows are added. The README gives the bench times and the CPU time of the last clean-clone run.
+     - the README's table of bench times
+   * - R38
+     - A cell pole nearer the carrier widens the noise band referred to the carrier gain, 0.43 fp (1 + (f0/fp)^2)^5, which is least at fp = 3 f0, so it cannot narrow the band.
+     - would break the noise bandwidth row
+     - The cell's pole stays at or above 3 f0 at the slowest corner. The trade table's candidates all raise the pole (short pair 42.6 to 49.7 MHz) and keep the noise bandwidth at 24.5 to 26 MHz.
+     - row ``noise_bandwidth`` at seven corners, the trade table in doc/design_notes.rst
+   * - R39
+     - A servo sigma of 1 % is not open within 3.6 mW by the named levers, since the replica is a whole cell.
+     - budget not physically open
+     - Budget of 1.5 % sigma, centred within 1 %, its spread named part by part first. Not built yet.
+     - none yet (listed in signoff/pending)
+   * - R40
+     - Shape rows at tt alone, an error at 100 uV that carries the ripple's phase, and a peak-to-peak ripple against the whole-range line all miss the failure.
+     - a gate that cannot see the failure
+     - The ripple is read against the narrow range's own line and the foot as the top of the run of levels from 100 uV up that sit 0.25 dB over that line, with known-answer tests. The rows at tt, ff_hot and ff_hot_lv_res_high come with the stage that meets them.
+     - tests/test_measure.py (the foot), the law bench's ``conf_narrow_db`` and ``foot_dbv``
+   * - R41
+     - Larger tails alone cannot bring a detector's step to 0.8 % sigma, because the pairs' idle split from 3 um2 units sets about 2 %.
+     - budget not physically open
+     - Step budget of 1.2 % sigma from tail current and idle split reported apart. The tails are now 16 um2 units. The report of the two parts is not built yet.
+     - none yet (listed in signoff/pending)
+   * - R42
+     - The tails, the nref diodes and the reference bench's units were to change in different work, so the mirror would have run across unlike units in between.
+     - order forces work twice
+     - Every device of the tail mirror (the tails, the six nref diodes and the bench copies) is one w=2 l=8 unit of 16 um2, with ``mult`` where a device has copies, changed at once with the drawn stage.
+     - tests/test_netlists.py, which fails on a mirror device of another size, row ``slope_reference_mismatch``, ``signoff/stage.toml``
