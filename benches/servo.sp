@@ -10,12 +10,13 @@ xcell vdd 0 inp inn outp outn isum nbl nbd stage
 xnext vdd 0 outp outn nextp nextn isum nbl nbd stage
 vsum isum 0 {vdd-0.47}
 
-* servo rebuilt from its parts and broken at the bleed gate
+* servo rebuilt from its parts and broken at the bleed gate; the parts take the ibias master's
+* gate, as in the bias block, and the stages the detector tails' gate
 ib2 vdd ibias2 10u
 xref vdd 0 ibias2 nblr nbdr nbxr vcmr bias
-xrep vdd 0 nblo nbdr ono gpo bias_replica
-xota vdd 0 gpo ono ctla nbdr bias_ota
-xtail vdd 0 ctlb nblo nbdr bias_tail
+xrep vdd 0 nblo ibias2 ono gpo bias_replica
+xota vdd 0 gpo ono ctla ibias2 bias_ota
+xtail vdd 0 ctlb nblo ibias2 bias_tail
 lbreak ctla ctlb 1e6
 cinj ctlb inj 1
 vinj inj 0 dc 0 ac 1

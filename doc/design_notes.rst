@@ -27,6 +27,9 @@ Replica offset against its area
 Gain of 5.0 with a half-size replica
    A replica of half the width and tail current with two loads in series a side has the cells' gain and output resistance, and saves 0.23 mW. Its eight tt samples read 4.91 to 5.18 against 4.85 to 5.15, because 180 um2 a device gives an offset near 2 % of the 17 mV replica input. A replica of the cells' width at l=2 and half the current matched the area, but its higher output resistance put the gain at 4.96 at tt and 4.84 at ss_cold_res_low. The replica is a full cell.
 
+Servo bench biased from the detector tails' gate
+   The ``servo`` bench rebuilds the servo from its parts to break its loop, and it gave the replica, the OTA and the servo's tail the gate of the detector tails (``nbd``) where the bias block gives them the IBIAS master's gate. Both were w=1 l=2 units near 1 uA, so the two gates sat within a few millivolts. Once the tail mirror became a w=2 l=8 unit, ``nbd`` rose by about 30 mV, the rebuilt OTA ran at about three times its current, and the bench read 52.8 to 65.2 degrees over the seven corners in a clean-clone run, four of them under 60. The rebuilt parts now take the IBIAS master's gate as in the bias block, and the bench reads 72.9 to 86.9 degrees.
+
 Cell headroom at a gain of 5.0
    The pair stays at gm/Id of about 17.6 at ff_hot, so V_L rises to 0.57 V there. The least V_DS - V_dsat of the limited cells is 0.088 V at ff_hot_lv_res_high. Deeper weak inversion would need a pair so wide that its capacitance pulls the cell pole under 30 MHz.
 
