@@ -123,10 +123,10 @@ Square law and no dead zone
    The terms odd in v cancel, and the first even term is the square. The mean current of a small carrier therefore grows with its power from zero amplitude, with no threshold to cross, so there is no dead zone at weak signal. At large amplitude one pair's small device takes all of its tail and the other none, which gives the full-scale step of (k - 1)/(k + 1) I_T. The ``fwr_law`` bench reads half of that step at 95 to 122 mV rms over the corners.
 
 Pedestal and intercept
-   With no signal every rectifier passes 2 I_T/(k + 1), so the six together pass 2.4 I_T. This idle current (the pedestal) is kept, and together with the follower's V_GS replica it sets out's no-signal level of 0.24 to 0.31 V over the corners. The best-fit line meets the no-signal level at 18 to 29 uV of input over the corners and samples, which is the no-signal reading from offsets. The intercept is the input level at which the best-fit line would reach 0 V, -148.3 to -134.2 dBV in the run above. It is a property of the fit and lies far under the range.
+   With no signal every rectifier passes 2 I_T/(k + 1), so the six together pass 2.4 I_T. This idle current (the pedestal) is kept, and together with the follower's V_GS replica it sets out's no-signal level of 0.24 to 0.29 V over the corners. The best-fit line meets the no-signal level at 14 to 27 uV of input over the corners and samples, which is the no-signal reading from offsets. The intercept is the input level at which the best-fit line would reach 0 V, -149.6 to -139.5 dBV over the samples of its row in the run above. It is a property of the fit and lies far under the range.
 
 Ripple between taps
-   The sum of S-shaped detector laws one stage gain apart is a line with a periodic deviation whose period is G in dB (13.5 dB). Its size is set by the width of the rectifier's transition against the tap spacing. The error plot shows it as a periodic error of a few tenths of a dB, and it is what leaves the narrow conformance row (300 uV to 30 mV) at 0.53 dB against its 0.5 dB stretch goal. At the bottom of the range the law bends toward the pedestal, which gives the largest error, at 100 uV.
+   The sum of S-shaped detector laws one stage gain apart is a line with a periodic deviation whose period is G in dB (13.5 dB). Its size is set by the width of the rectifier's transition against the tap spacing. The error plot shows it as a periodic error of a few tenths of a dB, and it leaves the narrow conformance row (300 uV to 30 mV) at 0.28 to 0.45 dB against its 0.5 dB stretch goal. The rectifier's own law, which goes from its square law to saturation over about 19 dB of input, sets most of it (doc/design_notes.rst, The law's shape). At the bottom of the range the law bends toward the pedestal, which gives the largest error, at 100 uV.
 
 Step response and noise
 -----------------------
@@ -135,7 +135,7 @@ Step response and noise
 
    Out after 40 dB steps of input level at 2.5 us, up (left) and down (right). Before 2.5 us out rises from its no-signal level to the first level. |step source|
 
-The filter's two real poles together give -90 degrees near 1.3 MHz at tt. Out settles to within 1 dB of its final value in 0.44 to 0.80 us over the corners. After a lasting strong signal, a step down settles in at most 1.6 us (row ``settling_after_history``), because the offset loop must first release the offset that the strong signal stored (see below).
+The filter's two real poles together give -90 degrees near 1.3 MHz at tt. Out settles to within 1 dB of its final value in 0.43 to 0.77 us over the corners. After a lasting strong signal, a step down settles in at most 1.5 us (row ``settling_after_history``), because the offset loop must first release the offset that the strong signal stored (see below).
 
 .. figure:: plots/noise_tt.png
 
@@ -163,17 +163,17 @@ A replica cell of the cells' device sizes, current density and split loads is dr
 
    A = \frac{R_b}{R_a} = \frac{26}{5} = 5.2
 
-at low frequency, with its output resistance inside the loop. The drawn stage biased by the servo reads 5.07 to 5.30 over eight mismatch samples at tt. The servo's tail current is capped by a copy of IBIAS, so that the servo has no second stable state with its tail gate at the rail, and the ``startup`` bench reads a gain of 5.18 to 5.26 after 1 us and 100 us supply ramps. The servo keeps 73.4 to 84.8 degrees of phase margin.
+at low frequency, with its output resistance inside the loop. The drawn stage biased by the servo reads 5.10 to 5.29 over eight mismatch samples at tt. The servo's tail current is capped by a copy of IBIAS, so that the servo has no second stable state with its tail gate at the rail, and the ``startup`` bench reads a gain of 5.18 to 5.26 after 1 us and 100 us supply ramps. The servo keeps 72.9 to 86.9 degrees of phase margin.
 
 Slope reference
 ---------------
 
-An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. V_REF seen by twelve tail units stays within 0.914 to 0.993 V over the seven corners (0.948 to 0.954 V over the five that pair process and temperature alike), and its spread over eight mismatch samples at tt is reported by its own row. The reference loop keeps at least 68 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
+An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. Every device of that mirror, the six diodes and the seven units of each tail, is one w=2 l=8 unit of 16 um^2. V_REF seen by twelve tail units stays within 0.908 to 0.985 V over the seven corners, and spreads 0.920 to 0.972 V over eight mismatch samples at tt (its own row). The amplifier's compensation capacitor goes to vdd, so the pass gate follows the supply above the loop's bandwidth. The reference loop keeps at least 67 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
 
 Supply rejection
 ----------------
 
-The fold and the slope reference are PMOS current sources from vdd, so their gate nodes must follow vdd. The reference's compensation capacitor and the fold's summing capacitor go to vdd, and the NMOS followers that drive both PMOS gates sit in their own p-wells, so neither gate lags the supply through body effect. What still reaches out comes from the detectors. Their tails change current with the taps' common mode, which the cells' resistor loads tie to vdd, and the summing node, which follows vdd to keep the detectors' headroom, draws current through its capacitance to vss that the fold copies into the filter. vdd reaches out at -25.6 to -27.9 dB at 10 Hz and at -20.8 to -23.2 dB at worst, between 0.3 and 1 MHz, against the -40 dB of the project's row, and 20 mV pk of 1 MHz on vdd at 1 mV rms in moves the reading by 0.38 to 0.44 dB against 0.1 dB. Both rows are listed under Known limits.
+The fold and the slope reference are PMOS current sources from vdd, so their gate nodes must follow vdd. The reference's compensation capacitor and the fold's summing capacitor go to vdd, and the NMOS followers that drive both PMOS gates sit in their own p-wells, so neither gate lags the supply through body effect. What still reaches out comes from the detectors. Their tails change current with the taps' common mode, which the cells' resistor loads tie to vdd, and the summing node, which follows vdd to keep the detectors' headroom, draws current through its capacitance to vss that the fold copies into the filter. vdd reaches out at -28.5 to -31.1 dB at 10 Hz and at -22.8 to -24.8 dB at worst, between 0.3 and 1 MHz, against the -40 dB of the project's row, and 20 mV pk of 1 MHz on vdd at 1 mV rms in moves the reading by 0.30 to 0.38 dB against 0.1 dB. Both rows are listed under Known limits.
 
 .. figure:: plots/supply_out.png
 
@@ -186,7 +186,7 @@ Layout
 
    The drawn stage (limiting cell and its rectifier), from ``make layout-plot``.
 
-The stage measures 58.3 x 137.1 um (8046 um^2 by signoff's count) and carries 335 fF of extracted wiring. The input pair is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
+The stage measures 95.4 x 145.6 um (13951 um^2 by signoff's count) and carries 388 fF of extracted wiring. The input pair is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, its two tails as two rows of seven w=2 l=8 units in crossed order, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
 
 Bottom of the range under mismatch
 ----------------------------------
@@ -404,19 +404,16 @@ Known limits
      - 42.1 uV at ff_hot, 46.1 uV at ff_hot_lv_res_high and 46.1 uV at ss_hot_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
    * - output_supply_rejection (project row, -40 dB)
      - missed
-     - -20.8 to -23.2 dB at worst over the seven corners, against +6.7 to +7.5 dB before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
+     - -22.8 to -24.8 dB at worst over the seven corners, against +6.7 to +7.5 dB at tt, ss_cold and ff_hot before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
    * - supply_ripple_reading (project row, 0.1 dB)
      - missed
-     - 0.38 to 0.44 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB before.
-   * - conformance_narrow (stretch)
-     - missed
-     - 0.53 dB against 0.5 dB at tt, from the ripple between taps.
+     - 0.30 to 0.38 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB at tt, ss_cold and ff_hot before.
    * - model_agreement
      - missed
-     - 0.39 to 0.58 dB against 0.5 dB over nine samples, the three at ff_hot outside (0.54 to 0.58 dB). The model reads each detector's step, cell 1's gain and the loop's lift in the sample's own chain. The limited taps switch faster in the chain than in the model's one-pole cells, and its rectified current falls short from the middle of the range up. See Model below.
+     - 0.36 to 0.56 dB against 0.5 dB over nine samples, two of the three at ff_hot outside (0.49 to 0.56 dB). The model reads each detector's step, cell 1's gain and the loop's lift in the sample's own chain. The limited taps switch faster in the chain than in the model's one-pole cells, and its rectified current falls short from the middle of the range up. See Model below.
    * - distance_error (stretch)
      - reported
-     - 4.3 to 7.9 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
+     - 4.3 to 7.5 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
 
 The specification's no-signal row ``floor`` is judged on the model. The ``floor_noise`` row is an estimate on transistors, because ngspice's devices are silent in a transient: the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there.
 
@@ -441,29 +438,29 @@ The model follows the ripple between taps and the rise at the bottom, and it now
      - from offsets, model (uV)
    * - tt
      - 40.1
-     - 36.0 to 42.4
-     - 20.0 to 26.7
-     - 18.7 to 26.3
+     - 35.3 to 40.0
+     - 17.6 to 24.4
+     - 16.3 to 23.5
    * - ss_cold
      - 36.2
-     - 31.7 to 37.2
-     - 18.5 to 24.1
-     - 16.8 to 23.2
+     - 31.5 to 35.5
+     - 16.7 to 22.2
+     - 15.2 to 21.1
    * - ff_hot
-     - 43.2
-     - 39.4 to 46.6
-     - 21.4 to 29.3
-     - 20.3 to 29.2
+     - 43.0
+     - 38.0 to 43.6
+     - 18.1 to 26.6
+     - 16.9 to 26.1
    * - ss_cold_res_low
      - 33.5
-     - 32.6 to 33.9
-     - 20.2 to 21.1
-     - 19.4 to 20.2
+     - 28.3 to 33.1
+     - 14.2 to 19.9
+     - 12.9 to 19.5
    * - ff_hot_lv_res_high
-     - 46.7
-     - 46.1 to 47.3
-     - 27.0 to 27.4
-     - 26.5 to 26.9
+     - 46.6
+     - 42.1 to 46.5
+     - 21.2 to 26.6
+     - 19.9 to 26.4
 
 .. list-table::
    :header-rows: 1
@@ -474,20 +471,20 @@ The model follows the ripple between taps and the rise at the bottom, and it now
      - conformance, model with noise (dB)
      - largest difference of the curves (dB)
    * - tt
-     - 0.60 to 0.81
-     - 0.45 to 0.49
-     - 0.45
-     - 0.41 to 0.45
+     - 0.40 to 0.71
+     - 0.34 to 0.41
+     - 0.29 to 0.39
+     - 0.39 to 0.44
    * - ss_cold
-     - 0.50 to 0.66
-     - 0.45 to 0.68
-     - 0.45 to 0.68
-     - 0.39 to 0.43
+     - 0.35 to 0.53
+     - 0.45 to 0.56
+     - 0.44 to 0.56
+     - 0.36 to 0.38
    * - ff_hot
-     - 0.74 to 0.92
-     - 0.59 to 0.69
-     - 0.56 to 0.69
-     - 0.54 to 0.58
+     - 0.43 to 0.81
+     - 0.48 to 0.55
+     - 0.48 to 0.54
+     - 0.49 to 0.56
 
 
 .. include:: plots/sources.rst

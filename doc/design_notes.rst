@@ -644,12 +644,12 @@ The fold follower's body
    With the reference fixed, the fold's PMOS gate lagged vdd above 100 kHz. Its NMOS follower from isum had its body at vss, so isum had to move 1.16 times as far as vdd to keep the fold's V_SG, and a capacitor on isum cannot move it so. The follower now sits in its own p-well, and the summing capacitor goes to vdd, so isum follows vdd within -63 dB and the worst of vdd to out fell to -23.7 dB at tt (-27.2 dB below 10 kHz). isum sits 0.14 V lower (see Summing node level). The fold loop's gain rose with the follower's, and its step overshot by 9.7 % at ss_cold_res_low. The summing capacitor grew from 32 x 32 um to 40 x 40 um, which gives 3.4 % at most over the seven corners.
 
 What still reaches out
-   The bench reads -20.8 to -23.2 dB worst over the seven corners, against the -40 dB of the ``output_supply_rejection`` row, and 0.38 to 0.44 dB of reading error from 20 mV of 1 MHz ripple at 1 mV in, against 0.1 dB. Two causes are left, and neither sits in the fold's PMOS references.
+   After these two changes the bench read -20.8 to -23.2 dB worst over the seven corners, and 0.38 to 0.44 dB of reading error from 20 mV of 1 MHz ripple at 1 mV in. The tail mirror of one w=2 l=8 unit (see Slope reference) cut the tails' output conductance to a third, and the clean-clone run now reads -22.8 to -24.8 dB worst (-28.5 to -31.1 dB at 10 Hz) against the -40 dB of the ``output_supply_rejection`` row, and 0.30 to 0.38 dB against 0.1 dB. Two causes are left, and neither sits in the fold's PMOS references.
 
    * Below about 100 kHz the detectors' own currents rise 0.1 % for 10 mV of vdd. A tail's drain is its pair's common source, which follows the tap's common mode, and the cells' resistor loads tie that to vdd, so the w=1 l=2 tail units change their current through their output conductance (5.9 nA of 7.6 uA for 10 mV at tt). V_REF's own supply dependence (the reference's resistor node at -39 dB of vdd) adds about a third as much, and the fold's output PMOS, whose drain sits on the filter node while its source moves, adds its own output conductance. Before the changes above, these three moved out by 0.24, 0.10 and 0.18 mV for 10 mV of vdd at tt, and the follower by 0.05 mV.
    * From about 100 kHz to 2 MHz the summing node must follow vdd, because the taps' common mode and so the detectors' headroom follow vdd, but its capacitance to vss (the rectifiers' drains and the wiring, about 0.4 pF) draws a current that the fold supplies and copies at one half into R_F. With 1 pF added on isum the 630 kHz point rose from -23.7 to -18.7 dB, and with the fold's gate held to vdd by an ideal capacitor in a probe it fell to -33 dB.
 
-   Three changes that were tried and not kept: detector tails of w=2 l=8 units (16 um2, as the tail mirror will have) in the schematic moved the response by 2.5 dB below 100 kHz and not at all above it; the fold's PMOS at w=120 l=2 moved it by 1.3 dB below 100 kHz at four times the gate area; and a filter capacitor nine times larger on ``nbd`` changed nothing, because the tails' own gate-drain capacitance, not the filter resistor, drives ``nbd`` at high frequency. The row needs the tails' output conductance removed (a cascode, or the tail mirror's long unit with one) and a summing node that is held against vss above a low corner while it follows vdd at DC, for example a common-gate NMOS between the fold and isum whose gate is a filtered vdd-referenced level. The latter costs the detectors about 0.15 V of headroom at ff_hot_lv_res_high, where they keep 0.26 V, and is a change to the plan. Both rows stay pending.
+   Two changes were tried and not kept: the fold's PMOS at w=120 l=2 moved the response by 1.3 dB below 100 kHz at four times the gate area, and a filter capacitor nine times larger on ``nbd`` changed nothing, because the tails' own gate-drain capacitance, not the filter resistor, drives ``nbd`` at high frequency. The row needs the tails' output conductance removed (a cascode on the long unit) and a summing node that is held against vss above a low corner while it follows vdd at DC, for example a common-gate NMOS between the fold and isum whose gate is a filtered vdd-referenced level. The latter costs the detectors about 0.15 V of headroom at ff_hot_lv_res_high, where they keep 0.26 V, and is a change to the plan. Both rows stay pending.
 
 The law's shape
 ---------------

@@ -236,7 +236,7 @@ A supply check on out itself, run after the reviewer, added one more case.
    * - R32
      - vdd reached out almost unattenuated. An .ac from vdd to out read -25 dB at 100 Hz and +7 dB near 1 MHz at tt, ff_hot and ss_cold, and 20 mV pk of 1 MHz on vdd moved out by 158 mV pk-pk at 1 mV in (tt), which an ADC sampling out reads as many dB of error. The plan named the fold's capacitors to vss as the cause. The row ``supply_rejection`` looks only at t1, so no row saw it.
      - blocks the product on any real supply
-     - The bench found the main path in the slope reference, whose compensation capacitor went to vss while its pass devices' sources sit on vdd, and a second one in the fold, whose follower's body effect kept isum from following vdd. Both capacitors now go to vdd and both followers sit in their own p-wells. Over seven corners vdd to out now reads -20.8 to -23.2 dB worst, and 20 mV of 1 MHz ripple at 1 mV in moves the reading by 0.38 to 0.44 dB. The same bench on the former circuit read +6.7 to +7.5 dB and 13.0 to 14.6 dB at tt, ss_cold and ff_hot (``supply_out``, one run a corner with the drawn stage extracted). Both rows still miss (-40 dB, 0.1 dB). The detectors' tails change their current with the taps' common mode below 100 kHz, and the summing node's capacitance to vss is charged through the fold above it (doc/design_notes.rst, Supply at the output), so the rows stay pending.
+     - The bench found the main path in the slope reference, whose compensation capacitor went to vss while its pass devices' sources sit on vdd, and a second one in the fold, whose follower's body effect kept isum from following vdd. Both capacitors now go to vdd and both followers sit in their own p-wells. Over seven corners vdd to out then read -20.8 to -23.2 dB worst, and 20 mV of 1 MHz ripple at 1 mV in moved the reading by 0.38 to 0.44 dB. With the tail mirror of one long unit (R42) the clean-clone run of c99496a reads -22.8 to -24.8 dB and 0.30 to 0.38 dB. The same bench on the former circuit read +6.7 to +7.5 dB and 13.0 to 14.6 dB at tt, ss_cold and ff_hot (``supply_out``, one run a corner with the drawn stage extracted). Both rows still miss (-40 dB, 0.1 dB). The detectors' tails change their current with the taps' common mode below 100 kHz, and the summing node's capacitance to vss is charged through the fold above it (doc/design_notes.rst, Supply at the output), so the rows stay pending.
      - own rows ``output_supply_rejection`` and ``supply_ripple_reading`` at seven corners, with the reported ``output_supply_rejection_dc`` and ``output_supply_rejection_signal``
 
 Review of the sample model and the Monte Carlo record
