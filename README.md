@@ -114,7 +114,7 @@ The datasheet (doc/datasheet.rst) plots both conformance curves of every sample.
 
 ![law at tt](doc/plots/law_tt.png)
 
-The plot comes from `make`: the law bench at tt with no mismatch, with the drawn stages extracted. Its conformance is 0.52 dB, largest at 100 uV, where the line begins to meet the pedestal.
+The plot comes from `make` on commit 74bcc7f: the law bench at tt with no mismatch, with the drawn stages extracted. Its conformance is 0.53 dB, largest at 100 uV, where the line begins to meet the pedestal. Against its own line from 300 uV to 30 mV the law ripples by 0.37 dB, and it sits 0.25 dB or more over that line from 100 uV up to -76.1 dBV.
 
 ## Set-up and use
 
