@@ -46,7 +46,7 @@ Ports
      - bias current, 10 uA sunk from vdd by this pin
    * - out
      - output
-     - reading, about 0.28 V with no signal at tt, rising by the slope below, for a 10 pF load
+     - reading, about 0.27 V with no signal at tt, rising by the slope below, for a 10 pF load
 
 Operating conditions
 --------------------
