@@ -763,3 +763,61 @@ Candidates
         - not run
 
    No candidate moves the ripple by more than 0.04 dB in the estimate, so none reaches 0.25 dB. The short pair is the next cell to try: at the same DC gain it adds 2.0 to 2.4 dB of gain to t5, its input noise is 40.5 uV at ff_hot_lv_res_high (under the 42 uV of ``input_noise``), it takes 0.1 mW less, and its error at 100 uV falls from 0.365 to 0.277 dB at tt and from 0.552 to 0.358 dB at ff_hot_lv_res_high. Its foot reads -69.8 dBV only because a hump of the ripple near -72 dBV joins the run that starts at 100 uV, so the foot figure must be read beside the error curve. Its pairs have half the area of today's, in the replica too, so the cells' offsets and the servo's gain spread must be run with samples before it is taken, and the stage must be redrawn. A ripple of 0.25 dB needs another rectifier law, not another half-scale. In the estimate alone, a second rectifier on each tap with 2.3 times the half-scale and half of each tail current brings the ripple to 0.12 dB at tt, but it raises the bottom of the law, so it needs the short pair's gain. It has not been designed.
+
+Split rectifier
+   A second rectifier on each tap whose law sits about half a stage spacing higher cancels most of the ripple, because its ripple is half a period away from that of the first. In the estimate, today's law on four sevenths of the tail beside the same law on three sevenths and at 2.0 to 2.3 times the input reads 0.14 dB at tt. The candidate keeps the seven tail units of each pair and splits them four to three. Four units feed today's pairs, and three feed a wide pair of w=2 l=0.5 units, each unit with its own source resistor of about 45 kohm (res_high_po_0p35, l=40). Every unit of a pair sees the same resistor, so the idle split stays at k = 4 and the rest current does not move. Alone, the wide half reaches half of its step at 0.33 V with 199.8 mV rms at tt. Its source drop is a tail current of V_REF/R_U through a res_high_po resistor, so the wide half's spread does not follow the resistor corner.
+
+   The block rows come from scratch copies of the ``fwr_law`` deck that instantiate each candidate, on the schematic at tt and ff_hot_lv_res_high without mismatch. The estimate is ``model/law_shape.py`` with the candidate's DC law in the blocks of ``make law-shape`` at the same corner, which has the drawn stage extracted. The law, ``lim_cell_ac`` and ``out_filter_dc`` rows are single schematic runs at tt without mismatch, with the candidate in ``fwr`` and today's chain otherwise, beside a run of today's chain in the same series.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (tt / ff_hot_lv_res_high)
+        - rectifier of today
+        - split, wide half degenerated
+        - split, wide half of w=1 l=2 units
+        - one degenerated rectifier (l=10, seven units)
+      * - half-scale, input capacitance a side (``fwr_law``)
+        - 108.1 / 120.9 mV, 55.9 / 54.6 fF
+        - 138.3 / 149.0 mV, 69.1 / 68.0 fF
+        - 128.5 / 138.2 mV, 91.3 / 89.1 fF
+        - 170.3 / 179.9 mV, 46.5 / 46.5 fF
+      * - rest current, step at 0.33 V and at 0.52 V
+        - 2.80 / 2.32 uA, 4.73 / 3.91 uA, 4.75 uA / not run
+        - 2.83 / 2.35 uA, 4.50 / 3.65 uA, 4.70 / 3.90 uA
+        - 2.84 / 2.35 uA, 4.64 / 3.82 uA, 4.70 / 3.90 uA
+        - 2.86 / 2.37 uA, 4.55 / 3.68 uA, 4.67 / 3.88 uA
+      * - least V_DS - V_dsat at 0.33 V peak, V_REF 8 % high
+        - 0.340 / 0.256 V
+        - 0.328 / 0.243 V
+        - 0.328 / 0.239 V
+        - 0.339 / 0.255 V
+      * - ripple and conformance of the estimate
+        - 0.296 / 0.277 dB, 0.480 / 0.551 dB
+        - 0.116 / 0.178 dB, 0.303 / 0.364 dB
+        - 0.169 / 0.223 dB, 0.394 / 0.461 dB
+        - 0.398 / 0.430 dB, 0.587 / 0.536 dB
+      * - error at 100 uV and signal current there against today's, estimate
+        - 0.096 / 0.264 dB
+        - 0.182 / 0.250 dB, -1.60 / -1.69 dB
+        - 0.260 / 0.363 dB, -0.95 / -0.86 dB
+        - 0.587 / 0.536 dB, -2.76 / -2.87 dB
+      * - cell pole (``lim_cell_ac``), step and rest level at out (``out_filter_dc``), tt
+        - 32.54 MHz, 78.3 mV, 0.268 V
+        - 32.38 MHz, 74.7 mV, 0.271 V
+        - not run
+        - not run
+      * - law at tt: conformance, ripple, error at 100 uV, foot
+        - 0.452 dB, 0.361 dB, 0.366 dB, -77.0 dBV
+        - 0.602 dB, 0.188 dB, 0.602 dB, -71.7 dBV
+        - not run
+        - not run
+
+   On the schematic the split holds the law within 0.10 dB of its line from -68 to -20 dBV at tt, and the 0.188 dB of its ripple figure is the foot reaching 300 uV, not a ripple. It is not taken, because it lifts the bottom of the law. The foot rises from -77.0 to -71.7 dBV and the error at 100 uV from 0.37 to 0.60 dB, against 0.18 dB in the estimate, which misses most of the foot. A schematic run of the split with the short cell pair (l=0.5 in the cells and the replica) read a conformance of 0.583 dB, all of it at 100 uV, a ripple of 0.195 dB and a foot at -71.3 dBV, so the short pair's gain does not bring the foot back. The step at 0.33 V is 4.6 % lower at tt on ``out_filter_dc`` and 6.6 % lower at ff_hot_lv_res_high on ``fwr_law``, which would put the lowest corner of ``detector_step`` near 70 mV against its 72.7 mV (scaled, not run). At the taps' limited swing of 0.52 V the step stays within 1 % at tt. The split adds no tail current, 13 fF a side on each tap and about 3 mV of rest level at out.
+
+   Other sizes of the wide half read as follows in the estimate at tt. With w=2 units, resistors of l=30 and l=80 give 0.130 and 0.234 dB. With w=6 units, l=20, 40 and 80 give 0.223, 0.126 and 0.227 dB for 90 to 99 fF a side. With w=1 units and l=40 it gives 0.123 dB, and 0.164 dB at ff_hot_lv_res_high, for 61.7 and 60.5 fF, at 1.8 dB less signal current at 100 uV. Wide halves in strong inversion (w=1 l=2, w=0.5 l=4 and w=0.42 l=8) read 0.17 to 0.31 dB for 91 to 122 fF. One rectifier degenerated on all seven units reads 0.37 to 0.41 dB for l=10 to 40, so a wider transition of a single rectifier does not flatten the sum.
+
+   The split has not been run at ff_hot_lv_res_high on the schematic, with mismatch, or drawn and extracted, and the chain's other rows were not run with it. The foot must be understood before the split is taken.
+
+Resistor copies with m
+   A first probe of the split drew the wide half's four source resistors as one res_high_po instance with ``m=4``, and its rest current rose to 3.98 uA against 2.83 uA. The multiplier did not put the kit's resistor subcircuit in parallel, so every resistor bank is drawn as separate instances, as in ip/.
