@@ -762,7 +762,7 @@ Candidates
         - not run
         - not run
 
-   No candidate moves the ripple by more than 0.04 dB in the estimate, so none reaches 0.25 dB. The short pair is the next cell to try: at the same DC gain it adds 2.0 to 2.4 dB of gain to t5, its input noise is 40.5 uV at ff_hot_lv_res_high (under the 42 uV of ``input_noise``), it takes 0.1 mW less, and its error at 100 uV falls from 0.365 to 0.277 dB at tt and from 0.552 to 0.358 dB at ff_hot_lv_res_high. Its foot reads -69.8 dBV only because a hump of the ripple near -72 dBV joins the run that starts at 100 uV, so the foot figure must be read beside the error curve. Its pairs have half the area of today's, in the replica too, so the cells' offsets and the servo's gain spread must be run with samples before it is taken, and the stage must be redrawn. A ripple of 0.25 dB needs another rectifier law, not another half-scale. In the estimate alone, a second rectifier on each tap with 2.3 times the half-scale and half of each tail current brings the ripple to 0.12 dB at tt, but it raises the bottom of the law, so it needs the short pair's gain. It has not been designed.
+   No candidate moves the ripple by more than 0.04 dB in the estimate, so none reaches 0.25 dB. The short pair is the next cell to try: at the same DC gain it adds 2.0 to 2.4 dB of gain to t5, its input noise is 40.5 uV at ff_hot_lv_res_high (under the 42 uV of ``input_noise``), it takes 0.1 mW less, and its error at 100 uV falls from 0.365 to 0.277 dB at tt and from 0.552 to 0.358 dB at ff_hot_lv_res_high. Its foot reads -69.8 dBV only because a hump of the ripple near -72 dBV joins the run that starts at 100 uV, so the foot figure must be read beside the error curve. Its pairs have half the area of today's, in the replica too, so the cells' offsets and the servo's gain spread must be run with samples before it is taken, and the stage must be redrawn. A ripple of 0.25 dB needs another rectifier law, not another half-scale. In the estimate alone, a second rectifier on each tap with 2.3 times the half-scale and half of each tail current brings the ripple to 0.12 dB at tt, but it raises the bottom of the law. A first design of it follows.
 
 Split rectifier
    A second rectifier on each tap whose law sits about half a stage spacing higher cancels most of the ripple, because its ripple is half a period away from that of the first. In the estimate, today's law on four sevenths of the tail beside the same law on three sevenths and at 2.0 to 2.3 times the input reads 0.14 dB at tt. The candidate keeps the seven tail units of each pair and splits them four to three. Four units feed today's pairs, and three feed a wide pair of w=2 l=0.5 units, each unit with its own source resistor of about 45 kohm (res_high_po_0p35, l=40). Every unit of a pair sees the same resistor, so the idle split stays at k = 4 and the rest current does not move. Alone, the wide half reaches half of its step at 0.33 V with 199.8 mV rms at tt. Its source drop is a tail current of V_REF/R_U through a res_high_po resistor, so the wide half's spread does not follow the resistor corner.
