@@ -212,7 +212,7 @@ The cell has no load capacitors: the next pair's gates and the wiring set its po
 | layout/ | the first stage's layout script and its plot |
 | benches/ | ngspice testbenches |
 | measure/ | measurement scripts that the benches' post steps run |
-| model/ | the chain's model, its block simulations, the command benches `model` and `model_floor`, the records and the distance error |
+| model/ | the chain's model, its block simulations, the command benches `model` and `model_floor`, the records, the distance error and the estimate of the law's shape |
 | signoff/ | sign-off configurations, the locked limits, and the list of open items |
 | tests/ | tests of the measurement scripts, and planted faults in tests/faults/ |
 | sweeps/ | configurations and decks run outside CI by make targets |
