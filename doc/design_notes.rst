@@ -819,5 +819,63 @@ Split rectifier
 
    The split has not been run at ff_hot_lv_res_high on the schematic, with mismatch, or drawn and extracted, and the chain's other rows were not run with it. The foot must be understood before the split is taken.
 
+The foot
+   The foot is a tilt of the narrow line and not a fault at the bottom of the chain. Between 300 uV and 30 mV the summed detector current of the law bench grows faster than in ``make law-shape``. Against the estimate it goes from 0.975 at 300 uV to 1.003 at 30 mV, while at 100 uV the two agree within 3 % (tt, drawn stage extracted, no mismatch). A line that is 2.5 % too steep sits about 0.7 dB under the law at 100 uV, because 100 uV lies 30 dB below the middle of the narrow range.
+
+   The excess slope comes from the taps that drive a next cell. At small signal, most of a cell's pole is the next pair's gate capacitance, 2.37 pF a side at 10.7 MHz. That capacitance falls away once the next pair switches, so a limited tap keeps growing and squaring up for about 30 dB after it limits. At 30 mV in, t4 carries 638 mV peak at the carrier with 28.9 % third harmonic, against 608 mV and 23.7 % in the estimate, whose fixed pole stops the growth. A two-stage testbench shows the same thing. With the real next stage as load, the limited output reaches 628 mV peak, and with a linear 2.37 pF a side it reaches 608 mV. t5 drives no next pair and agrees with the estimate (651 against 646 mV). The detectors follow their taps, so each keeps adding current after its tap limits. The law then climbs faster in the middle of its range than at the bottom, where det5 and det4 carry the reading.
+
+   The table splits the error at 100 uV against the narrow line. Transistor rows are runs of a scratch copy of the law bench (0 V sources in each detector's iout, tap waveforms written out), at tt and ff_hot_lv_res_high with the drawn stage extracted and no mismatch. Estimate rows run the blocks of ``make law-shape`` at the same corner through ``model/law_shape.py``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - error at 100 uV
+        - tt
+        - ff_hot_lv_res_high
+      * - estimate
+        - 0.126 dB
+        - 0.299 dB
+      * - estimate with t4 from the law bench
+        - 0.417 dB
+        - 0.595 dB
+      * - the detectors' own laws on all six taps of the law bench
+        - 0.507 dB
+        - 0.696 dB
+      * - the detectors' measured currents through the filter's law
+        - 0.748 dB
+        - 0.972 dB
+      * - law bench, scratch copy
+        - 0.722 dB (foot -76.4 dBV)
+        - 0.948 dB (foot -76.1 dBV)
+
+   The taps' waveforms account for about two thirds of the gap, and t4 alone for most of that. The remaining 0.24 dB at tt is in det4 and det3. In the chain, det4's current runs 2 % low at 100 uV and 1 % high from 10 mV up, against its own law on its own tap. Part of it is the rest current, which falls by 7 to 24 nA a detector as isum moves with the summed current. With isum held at its rest voltage the error at 100 uV falls by 0.06 dB. A lone detector driven by a squared wave gives up to 0.8 % more than its DC law, and the last 0.1 dB or so is not placed.
+
+   The suspects at the bottom of the chain move the foot little. The following are law bench runs at tt against 0.722 dB and -76.4 dBV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - error at 100 uV
+        - foot
+      * - every level held three times as long
+        - 0.724 dB
+        - -76.4 dBV
+      * - offset loop held at its rest correction
+        - 0.626 dB
+        - -77.8 dBV
+      * - isum held at its rest voltage
+        - 0.661 dB
+        - -77.0 dBV
+      * - a sixth stage on t5, its detector off isum
+        - 0.544 dB
+        - -78.3 dBV
+
+   det0 and t0 add less than 0.01 dB. The loop's held run removes its lift at t1, which the estimate already holds (0.09 dB). A lone detector reads the same at 1 MHz as at 10.7 MHz within 0.1 %, and 10 mV of common mode at twice the carrier moves it by 3 nA or less.
+
+   The split rectifier raises the foot for the same reason. Its wide half is still in its transition at the taps' limited swing, so it turns the late growth of the taps into current. Take the idealized split law (today's law on four sevenths beside three sevenths at 2.0 or 2.3 times the input) on the law bench's own taps at tt. The error at 100 uV is then 0.78 dB and the foot -74.6 and -72.9 dBV, against 0.30 and 0.26 dB on the estimate's taps. This is an estimate, not a run of the split.
+
+   Two fixes can be tried. The first is in the estimate. The fixed pole of cells 1 to 4 is replaced by a table of the loaded tap against input level, read from a two-stage testbench, so that the law's shape can be designed with the foot in it. The second is in the cell. The collapsing gate capacitance is made a smaller share of the pole, for example by the short pair (l=0.5, half the gate area) with a MIM capacitor on each tap that restores today's pole and noise bandwidth. Neither has been run. The sixth stage on t5 lowers the foot, but it costs a cell's current, which the power row cannot take.
+
 Resistor copies with m
    A first probe of the split drew the wide half's four source resistors as one res_high_po instance with ``m=4``, and its rest current rose to 3.98 uA against 2.83 uA. The multiplier did not put the kit's resistor subcircuit in parallel, so every resistor bank is drawn as separate instances, as in ip/.
