@@ -9,7 +9,7 @@ XMP1B isum gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58
 XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide, v_dsat near 0.1 v, so that it keeps 0.1 v at the top at 1.62 v
 * slows the fold loop well under the gp pole, which the w=60 pmos gates pulled down; it goes to
 * vdd, because isum must follow the supply for the fold to hold its current
-XCS isum vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCS isum vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 40 um, so the fold loop's step overshoots 2 % at most with its follower in its own well
 
 * pmos bank, 8 ua a unit
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
