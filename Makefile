@@ -97,42 +97,44 @@ from-rest-check: $(VENV)/ready layout
 		done; \
 	done
 
-# mismatch at the hot corners on a seed that CI does not draw; sample k is seed MC_SEED * 10000 + k
-MC_CORNERS ?= ff_hot ff_hot_lv_res_high
-MC_SEED ?= 11
+# mismatch at the hot corners on seeds that CI does not draw; sample k of seed s is s * 10000 + k.
+# each CORNER:SEED of MC_RECORD is a part of the record, and the tables pool the seeds of a corner
+MC_RECORD ?= ff_hot_lv_res_high:11 ff_hot_lv_res_high:21 ff_hot:11 ss_hot_res_high:11
 MC_SAMPLES ?= 16
 MC_NOISE_SAMPLES ?= 8
 MC_MODEL_SAMPLES ?= 4
 MC_JOBS ?= 4
 MC_COMMIT := $(shell git rev-parse --short HEAD)
-MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(MC_SEED) -j $(MC_JOBS)
+MC_CORNER = $(firstword $(subst -seed, ,$*))
+MC_SIM = signoff sim sweeps/montecarlo.toml --seed $(lastword $(subst -seed, ,$*)) -j $(MC_JOBS) --corner $(MC_CORNER)
 
-# each part of each corner is a target of its own, so that an interrupted record goes on where it
-# stopped; a row that misses does not stop it, because the tables then check that every run printed
-# its figures. make montecarlo-clean starts afresh
-MC_PARTS := $(foreach corner,$(MC_CORNERS),build/montecarlo/$(corner)/main/done \
-	build/montecarlo/$(corner)/noise/done build/montecarlo/$(corner)/model/done)
+# each part of each corner and seed is a target of its own, so that an interrupted record goes on
+# where it stopped; a row that misses does not stop it, because the tables then check that every run
+# printed its figures. make montecarlo-clean starts afresh
+MC_FOLDERS := $(foreach part,$(MC_RECORD),build/montecarlo/$(subst :,-seed,$(part)))
+MC_PARTS := $(foreach folder,$(MC_FOLDERS),$(folder)/main/done $(folder)/noise/done $(folder)/model/done)
 
 montecarlo: $(VENV)/ready layout $(MC_PARTS)
-	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml --corners $(MC_CORNERS) \
+	python3 -m measure.montecarlo build/montecarlo --config sweeps/montecarlo.toml --corners $(MC_RECORD) \
 		--expect law=$(MC_SAMPLES) floor=$(MC_SAMPLES) model_floor=$(MC_SAMPLES) reference=$(MC_SAMPLES) \
 		servo=$(MC_SAMPLES) floor_noise=$(MC_NOISE_SAMPLES) model=$(MC_MODEL_SAMPLES) \
 		--label "make montecarlo on commit $(MC_COMMIT), transistors with the drawn stage extracted \
-	and the model, seed $(MC_SEED) (samples $(MC_SEED)0001 on), $(MC_SAMPLES) samples of law, floor, model_floor, \
-	reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) of model at $(MC_CORNERS)."
+	and the model, at CORNER:SEED $(MC_RECORD) (sample k of seed s is s * 10000 + k), $(MC_SAMPLES) samples of \
+	law, floor, model_floor, reference and servo, $(MC_NOISE_SAMPLES) of floor_noise and $(MC_MODEL_SAMPLES) \
+	of model a part."
 
 build/montecarlo/%/main/done: | $(VENV)/ready layout
-	$(MC_SIM) law floor model_floor reference servo --corner $* --samples $(MC_SAMPLES) \
+	$(MC_SIM) law floor model_floor reference servo --samples $(MC_SAMPLES) \
 		--out $(@D) || echo "montecarlo: $* main: a row missed or a run failed"
 	touch $@
 
 build/montecarlo/%/noise/done: | $(VENV)/ready layout
-	$(MC_SIM) floor_noise --corner $* --samples $(MC_NOISE_SAMPLES) \
+	$(MC_SIM) floor_noise --samples $(MC_NOISE_SAMPLES) \
 		--out $(@D) || echo "montecarlo: $* noise: a row missed or a run failed"
 	touch $@
 
 build/montecarlo/%/model/done: | $(VENV)/ready layout
-	$(MC_SIM) model --corner $* --samples $(MC_MODEL_SAMPLES) \
+	$(MC_SIM) model --samples $(MC_MODEL_SAMPLES) \
 		--out $(@D) || echo "montecarlo: $* model: a row missed or a run failed"
 	touch $@
 

@@ -35,6 +35,15 @@ BUDGETS = {"law.conf_db": (None, 0.80), "model_floor.floor_uv": (None, 45.0), "f
 
 KEY = "law.err_100u_db"
 
+# sample k of seed s is numbered s * 10000 + k
+SEED_BASE = 10000
+
+# what the error at 100 uV is regressed on, from the model's read of the same chain
+GAINS = [f"model_floor.cell{cell}_gain" for cell in range(1, 6)]
+GAIN_T5 = "model_floor.gain_t5_db"
+REGRESSORS = [GAIN_T5, "model_floor.floor_offsets_uv", "model_floor.t5_offset_uv"] + \
+    [f"model_floor.det{detector}_step_ua" for detector in range(6)]
+
 
 def read_figures(folder):
     """Figures `name = number` that one run printed: a deck's run.log and its post step's post.log,
@@ -90,7 +99,27 @@ def collect(root):
             entry[key] = value
     if not samples:
         raise MeasureError(f"{root}: no sample runs of {', '.join(REQUIRED)}")
+    for figures in samples.values():
+        if all(name in figures for name in GAINS):
+            if min(figures[name] for name in GAINS) <= 0:
+                raise MeasureError(f"a cell gain at or below zero in {figures}")
+            figures[GAIN_T5] = 20 * math.log10(math.prod(figures[name] for name in GAINS))
     return samples
+
+
+def seed_of(sample):
+    return sample // SEED_BASE
+
+
+def parse_parts(words):
+    """[(corner, seed or None)] from words CORNER or CORNER:SEED."""
+    parts = []
+    for word in words:
+        corner, colon, seed = word.partition(":")
+        if not corner or (colon and not seed.isdigit()):
+            raise MeasureError(f"record part {word!r}: give CORNER or CORNER:SEED")
+        parts.append((corner, int(seed) if colon else None))
+    return parts
 
 
 def parse_expected(words):
@@ -104,16 +133,22 @@ def parse_expected(words):
     return expected
 
 
-def check_counts(root, corners, expected):
-    """Every corner has exactly the expected number of sample runs of each bench."""
+def check_counts(root, parts, expected):
+    """Every part (a corner, or a corner and seed) has exactly the expected number of sample runs of each bench."""
     counts = {}
     for folder in pathlib.Path(root).glob("**/spec/*/*/"):
         match = RUN.match(folder.name)
         if match and folder.parent.name in expected:
-            key = (match["corner"], folder.parent.name)
-            counts[key] = counts.get(key, 0) + 1
-    problems = [f"{corner} {bench}: {counts.get((corner, bench), 0)} sample runs, not {count}"
-                for corner in corners for bench, count in expected.items() if counts.get((corner, bench), 0) != count]
+            for key in ((match["corner"], None), (match["corner"], seed_of(int(match["sample"])))):
+                counts[key + (folder.parent.name,)] = counts.get(key + (folder.parent.name,), 0) + 1
+    problems = []
+    for part in parts:
+        corner, seed = part if isinstance(part, tuple) else (part, None)
+        where = corner if seed is None else f"{corner} seed {seed}"
+        for bench, count in expected.items():
+            found = counts.get((corner, seed, bench), 0)
+            if found != count:
+                problems.append(f"{where} {bench}: {found} sample runs, not {count}")
     if problems:
         raise MeasureError("runs missing or extra: " + "; ".join(problems))
 
@@ -238,21 +273,70 @@ def worst(values, bounds):
     return min(values, key=slack)
 
 
-def summary(samples, limits):
-    """One row a corner and figure: count, mean, sigma, least, greatest, worst and the margins."""
-    rows = []
+def groups(samples):
+    """[(corner, seed label, entries)]: each seed of a corner apart, then all of them pooled where there are several."""
+    found = []
     for corner in sorted({corner for corner, _ in samples}):
-        entries = [figures for (where, _), figures in sorted(samples.items()) if where == corner]
+        seeds = sorted({seed_of(sample) for where, sample in samples if where == corner})
+        for seed in seeds:
+            found.append((corner, str(seed), [figures for (where, sample), figures in sorted(samples.items())
+                                              if where == corner and seed_of(sample) == seed]))
+        if len(seeds) > 1:
+            found.append((corner, "pooled", [figures for (where, _), figures in sorted(samples.items())
+                                              if where == corner]))
+    return found
+
+
+def summary(samples, limits):
+    """One row a corner, seed and figure: count, mean, sigma, least, greatest, worst and the margins."""
+    rows = []
+    for corner, seed, entries in groups(samples):
         for name in sorted({name for figures in entries for name in figures}):
             values = [figures[name] for figures in entries if name in figures]
             mean = float(numpy.mean(values))
             sigma = float(numpy.std(values, ddof=1)) if len(values) > 1 else None
             bounds = limits.get(name, (None, None))
             budget = BUDGETS.get(name, (None, None))
-            rows.append({"corner": corner, "figure": name, "count": len(values), "mean": mean, "sigma": sigma,
-                         "least": min(values), "greatest": max(values), "worst": worst(values, bounds),
-                         "limit": bounds, "margin_sigma": margin_sigma(mean, sigma, bounds),
-                         "budget": budget, "budget_margin_sigma": margin_sigma(mean, sigma, budget)})
+            rows.append({"corner": corner, "seed": seed, "figure": name, "count": len(values), "mean": mean,
+                         "sigma": sigma, "least": min(values), "greatest": max(values),
+                         "worst": worst(values, bounds), "limit": bounds,
+                         "margin_sigma": margin_sigma(mean, sigma, bounds), "budget": budget,
+                         "budget_margin_sigma": margin_sigma(mean, sigma, budget)})
+    return rows
+
+
+def regression(samples, key=KEY, regressors=REGRESSORS):
+    """Least squares of key on the regressors over each corner's pooled samples.
+
+    One row a regressor: its coefficient in the joint fit, the same scaled by the spreads (beta), and
+    r squared of the regressor alone; the joint fit's r squared is in every row. The joint fit needs two
+    samples more than it has regressors, and a spread in each; otherwise its figures are None."""
+    rows = []
+    for corner in sorted({corner for corner, _ in samples}):
+        entries = [figures for (where, _), figures in sorted(samples.items()) if where == corner]
+        usable = [figures for figures in entries if key in figures and all(name in figures for name in regressors)]
+        if not usable:
+            continue
+        target = numpy.array([figures[key] for figures in usable])
+        columns = numpy.array([[figures[name] for name in regressors] for figures in usable])
+        spreads = columns.std(axis=0)
+        joint = None
+        if len(usable) >= len(regressors) + 2 and target.std() > 0 and all(spreads > 0):
+            design = numpy.column_stack([columns, numpy.ones(len(usable))])
+            solution, *_ = numpy.linalg.lstsq(design, target, rcond=None)
+            residual = target - design @ solution
+            joint = (solution[:-1], 1 - float(residual.var() / target.var()))
+        for index, name in enumerate(regressors):
+            alone = None
+            if spreads[index] > 0 and target.std() > 0:
+                alone = float(numpy.corrcoef(columns[:, index], target)[0, 1] ** 2)
+            coefficient = beta = r_squared = None
+            if joint:
+                coefficient = float(joint[0][index])
+                beta = coefficient * float(spreads[index] / target.std())
+                r_squared = joint[1]
+            rows.append({"corner": corner, "figure": name, "count": len(usable), "coefficient": coefficient,
+                         "beta": beta, "alone": alone, "joint": r_squared})
     return rows
 
 
@@ -306,11 +390,11 @@ def write_samples(path, samples):
 def write_summary(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "figure", "count", "mean", "sigma", "least", "greatest", "worst", "min", "max",
-                         "margin_sigma", "budget_min", "budget_max", "budget_margin_sigma"])
+        writer.writerow(["corner", "seed", "figure", "count", "mean", "sigma", "least", "greatest", "worst", "min",
+                         "max", "margin_sigma", "budget_min", "budget_max", "budget_margin_sigma"])
         for row in rows:
-            writer.writerow([row["corner"], row["figure"], row["count"], row["mean"], number(row["sigma"], 6),
-                             row["least"], row["greatest"], row["worst"], number(row["limit"][0], 6),
+            writer.writerow([row["corner"], row["seed"], row["figure"], row["count"], row["mean"],
+                             number(row["sigma"], 6), row["least"], row["greatest"], row["worst"], number(row["limit"][0], 6),
                              number(row["limit"][1], 6), number(row["margin_sigma"]), number(row["budget"][0], 6),
                              number(row["budget"][1], 6), number(row["budget_margin_sigma"])])
 
@@ -321,6 +405,15 @@ def write_correlation(path, rows):
         writer.writerow(["corner", "figure", "count", "r_with_" + KEY.replace(".", "_"), "own_draw"])
         for row in rows:
             writer.writerow([row["corner"], row["figure"], row["count"], number(row["r"]), int(row["own_draw"])])
+
+
+def write_regression(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "figure", "count", "coefficient", "beta", "r2_alone", "r2_joint"])
+        for row in rows:
+            writer.writerow([row["corner"], row["figure"], row["count"], number(row["coefficient"], 6),
+                             number(row["beta"]), number(row["alone"]), number(row["joint"])])
 
 
 def rst_table(header, body):
@@ -340,11 +433,12 @@ def write_draws(path, found):
             writer.writerow([corner, sample] + [repr(values[name]) if name in values else "" for name in names])
 
 
-def write_rst(path, rows, correlations, draws, label):
+def write_rst(path, rows, correlations, draws, label, regressions=()):
     lines = ["Monte Carlo record", "==================", "", label, ""]
-    header = ["corner", "figure", "samples", "mean", "sigma", "least", "greatest", "worst", "limit",
+    header = ["corner", "seed", "figure", "samples", "mean", "sigma", "least", "greatest", "worst", "limit",
               "margin (sigma)", "budget", "margin to budget (sigma)"]
-    body = [[row["corner"], row["figure"], str(row["count"]), number(row["mean"]), number(row["sigma"]),
+    body = [[row["corner"], row["seed"], row["figure"], str(row["count"]), number(row["mean"]),
+             number(row["sigma"]),
              number(row["least"]), number(row["greatest"]), number(row["worst"]), bound_text(row["limit"]),
              number(row["margin_sigma"], 3), bound_text(row["budget"]), number(row["budget_margin_sigma"], 3)]
             for row in rows]
@@ -354,6 +448,13 @@ def write_rst(path, rows, correlations, draws, label):
     body = [[row["corner"], row["figure"], str(row["count"]), number(row["r"], 3) or "too few samples",
              "yes" if row["own_draw"] else ""] for row in correlations]
     lines += rst_table(["corner", "figure", "samples", "r", "own draw"], body)
+    if regressions:
+        lines += [f"Least squares of {KEY} on the model's read of the same samples, all seeds of a corner pooled. "
+                  "Beta is the coefficient scaled by the spreads of the figure and of the error.", ""]
+        body = [[row["corner"], row["figure"], str(row["count"]), number(row["coefficient"], 3) or "too few samples",
+                 number(row["beta"], 3), number(row["alone"], 3), number(row["joint"], 3)] for row in regressions]
+        lines += rst_table(["corner", "figure", "samples", "coefficient", "beta", "r squared alone",
+                            "r squared of the joint fit"], body)
     lines += ["Out at rest and at 100 uV as the benches of the chain read them in the same sample, against "
               "the spread between samples (draws.csv holds every value).", ""]
     body = [[row["corner"], "rest" if row["point"] == "rest" else "100 uV", str(row["samples"]),
@@ -369,25 +470,28 @@ def main(argv=None):
     parser.add_argument("--config", default="sweeps/montecarlo.toml", help="configuration whose rows give the limits")
     parser.add_argument("--label", default="", help="the run that made the record, for the table's heading")
     parser.add_argument("--out", help="folder for the tables (default: root)")
-    parser.add_argument("--corners", nargs="+", default=[], help="corners that must each hold every expected run")
+    parser.add_argument("--corners", nargs="+", default=[], metavar="CORNER[:SEED]",
+                        help="corners, or corners and seeds, that must each hold every expected run")
     parser.add_argument("--expect", nargs="+", default=[], metavar="BENCH=COUNT",
                         help="sample runs of each bench at each corner")
     options = parser.parse_args(argv)
     if options.corners or options.expect:
         if not (options.corners and options.expect):
             raise MeasureError("--corners and --expect go together")
-        check_counts(options.root, options.corners, parse_expected(options.expect))
+        check_counts(options.root, parse_parts(options.corners), parse_expected(options.expect))
     out = pathlib.Path(options.out or options.root)
     out.mkdir(parents=True, exist_ok=True)
     samples = collect(options.root)
     rows = summary(samples, read_limits(options.config))
     correlations = correlation(samples)
+    regressions = regression(samples)
     draws = draw_check(options.root)
     write_samples(out / "samples.csv", samples)
     write_summary(out / "montecarlo.csv", rows)
     write_correlation(out / "correlation.csv", correlations)
+    write_regression(out / "regression.csv", regressions)
     write_draws(out / "draws.csv", draws)
-    write_rst(out / "montecarlo.rst", rows, correlations, draw_summary(draws), options.label)
+    write_rst(out / "montecarlo.rst", rows, correlations, draw_summary(draws), options.label, regressions)
     print(f"montecarlo: {len(samples)} samples, {len(rows)} figures at corners, tables in {out}")
 
 

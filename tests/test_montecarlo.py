@@ -233,3 +233,67 @@ def test_expected_counts_are_read_or_refused():
     for garbled in (["law"], ["law=x"], ["=4"], ["law=0"]):
         with pytest.raises(MeasureError, match="BENCH=COUNT"):
             montecarlo.parse_expected(garbled)
+
+
+def write_model_floor(root, corner, sample, gains, floor_offsets, t5_offset, steps):
+    lines = [f"cell{cell}_gain = {gain}" for cell, gain in enumerate(gains, 1)]
+    lines += [f"floor_uv = 40", f"floor_offsets_uv = {floor_offsets}", f"t5_offset_uv = {t5_offset}"]
+    lines += [f"det{detector}_step_ua = {step}" for detector, step in enumerate(steps)]
+    write_run(root, "model_floor", corner, sample, lines, log="command.log")
+
+
+def test_gain_to_t5_is_the_product_of_the_cells_in_db(tmp_path):
+    write_sample(tmp_path, "ff_hot", 110001, 0.5, 30.0)
+    write_model_floor(tmp_path, "ff_hot", 110001, [5.0, 5.0, 5.0, 4.0, 2.0], 20.0, 100.0, [4.0] * 6)
+    figures = montecarlo.collect(tmp_path)[("ff_hot", 110001)]
+    assert figures[montecarlo.GAIN_T5] == pytest.approx(20 * math.log10(1000.0))
+
+
+def test_seeds_are_summarized_apart_and_pooled(tmp_path):
+    for sample, error in [(110001, 0.4), (110002, 0.6), (210001, 1.0), (210002, 1.4)]:
+        write_sample(tmp_path, "ff_hot", sample, error, 30.0)
+    write_sample(tmp_path, "tt", 110001, 0.2, 30.0)
+    rows = [row for row in montecarlo.summary(montecarlo.collect(tmp_path), {}) if row["figure"] == "law.conf_db"]
+    found = {(row["corner"], row["seed"]): (row["count"], row["mean"], row["greatest"]) for row in rows}
+    assert found[("ff_hot", "11")] == (2, pytest.approx(0.5), 0.6)
+    assert found[("ff_hot", "21")] == (2, pytest.approx(1.2), 1.4)
+    assert found[("ff_hot", "pooled")] == (4, pytest.approx(0.85), 1.4)
+    assert ("tt", "pooled") not in found and found[("tt", "11")][0] == 1
+
+
+def test_counts_are_checked_for_each_seed_of_a_corner(tmp_path):
+    for sample in (110001, 110002, 210001):
+        write_sample(tmp_path, "ff_hot", sample, 0.4, 30.0)
+    montecarlo.check_counts(tmp_path, montecarlo.parse_parts(["ff_hot:11"]), {"law": 2})
+    montecarlo.check_counts(tmp_path, montecarlo.parse_parts(["ff_hot"]), {"law": 3})
+    with pytest.raises(MeasureError, match="ff_hot seed 21 law: 1 sample runs, not 2"):
+        montecarlo.check_counts(tmp_path, montecarlo.parse_parts(["ff_hot:11", "ff_hot:21"]), {"law": 2})
+    for garbled in (["ff_hot:"], [":11"], ["ff_hot:x"]):
+        with pytest.raises(MeasureError, match="CORNER:SEED"):
+            montecarlo.parse_parts(garbled)
+
+
+def regression_samples(first, second):
+    """Error = 0.5 + first - 2 second, exactly, over six samples."""
+    xs = [(1.0, 0.0), (2.0, 1.0), (0.0, 3.0), (4.0, 1.0), (3.0, 5.0), (1.0, 2.0)]
+    return {("ff_hot", 110001 + index): {montecarlo.KEY: 0.5 + a - 2 * b, first: a, second: b}
+            for index, (a, b) in enumerate(xs)}
+
+
+@pytest.mark.parametrize("order", [("x.a", "x.b"), ("x.b", "x.a")])
+def test_regression_recovers_known_coefficients_in_either_order(order):
+    samples = regression_samples("x.a", "x.b")
+    rows = {row["figure"]: row for row in montecarlo.regression(samples, regressors=list(order))}
+    assert rows["x.a"]["coefficient"] == pytest.approx(1.0)
+    assert rows["x.b"]["coefficient"] == pytest.approx(-2.0)
+    assert rows["x.a"]["joint"] == pytest.approx(1.0)
+    assert rows["x.b"]["beta"] < 0 < rows["x.a"]["beta"]
+    assert 0 < rows["x.a"]["alone"] < 1
+
+
+def test_regression_leaves_the_joint_fit_open_with_too_few_samples():
+    samples = dict(list(regression_samples("x.a", "x.b").items())[:3])
+    rows = montecarlo.regression(samples, regressors=["x.a", "x.b"])
+    assert [row["coefficient"] for row in rows] == [None, None]
+    assert all(row["alone"] is not None for row in rows)
+    assert montecarlo.regression(samples, regressors=["x.c"]) == []

@@ -132,7 +132,7 @@ The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Pytho
 
 While designing, one bench at one corner is run with `signoff sim signoff/rssi.toml BENCH --corner tt`. `make crossings` runs each block's shortest bench at fast transistors, 85 C and 1.98 V with high resistors, the one crossing of the specification's ranges that is not a CI corner. Its last results are in doc/crossings.rst.
 
-`make montecarlo` draws mismatch at ff_hot and ff_hot_lv_res_high on a seed that CI does not use (sweeps/montecarlo.toml) and writes the spread of every figure, its margin to its limit in sigma, one line a sample and the correlation of the error at 100 uV with the other figures into build/montecarlo. `MC_SEED`, `MC_SAMPLES` (law, floor, model_floor, reference and servo), `MC_NOISE_SAMPLES` (floor_noise), `MC_MODEL_SAMPLES` (model), `MC_CORNERS` and `MC_JOBS` (runs at once in each command) set the draw. Each corner's three commands are make targets of their own, so `make -j 3 montecarlo` runs three at once and an interrupted record goes on where it stopped, and `make montecarlo-clean` starts afresh. A row that misses does not stop the record, and the tables fail unless every expected run printed its figures. `make from-rest-check` runs the stepped benches (`CHECK_BENCHES`, law, floor and func by default) beside their decks that read every level from rest (sweeps/from_rest.toml), two samples at `CHECK_CORNER` where a bench's rows have samples, and prints their difference level by level. The record is described in doc/records.rst and the check in doc/design_notes.rst (Benches).
+`make montecarlo` draws mismatch at the hot corners on seeds that CI does not use (sweeps/montecarlo.toml) and writes into build/montecarlo the spread of every figure for each seed and pooled over a corner's seeds, its margin to its limit in sigma, one line a sample, the correlation of the error at 100 uV with the other figures, and its least-squares fit on the model's read of the same samples (gain to t5, floor from offsets, t5's offset at rest and each detector's step). `MC_RECORD` lists the parts as CORNER:SEED (two seeds at ff_hot_lv_res_high and one at ff_hot and ss_hot_res_high by default), and `MC_SAMPLES` (law, floor, model_floor, reference and servo), `MC_NOISE_SAMPLES` (floor_noise), `MC_MODEL_SAMPLES` (model) and `MC_JOBS` (runs at once in each command) set the draw. Each part's three commands are make targets of their own, so `make -j 3 montecarlo` runs three at once and an interrupted record goes on where it stopped, and `make montecarlo-clean` starts afresh. A row that misses does not stop the record, and the tables fail unless every expected run printed its figures. `make from-rest-check` runs the stepped benches (`CHECK_BENCHES`, law, floor and func by default) beside their decks that read every level from rest (sweeps/from_rest.toml), two samples at `CHECK_CORNER` where a bench's rows have samples, and prints their difference level by level. The record is described in doc/records.rst and the check in doc/design_notes.rst (Benches).
 
 `make law-shape` (`SHAPE_CORNER`, tt by default) runs the model, rectifier, cell and law benches at one corner without mismatch and splits the law's ripple against its line from 300 uV to 30 mV into the rectifier's own law, the cells' DC transfer and pole, det0 and the offset loop's lift (model/law_shape.py, doc/design_notes.rst, The law's shape). The law bench reports that ripple as `conf_narrow_db` and the top of the law's foot, where the law comes within 0.25 dB of that line counted up from 100 uV, as `foot_dbv`.
 
