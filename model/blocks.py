@@ -15,6 +15,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHAIN_DECK = ROOT / "benches" / "model_chain.sp"
 CELL_DECK = ROOT / "benches" / "model_cell.sp"
+TONE_DECK = ROOT / "benches" / "model_tone.sp"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 LAW_DECK = ROOT / "benches" / "law.sp"
 RSSI = ROOT / "ip" / "rssi.spice"
@@ -23,6 +24,12 @@ SENSED_RSSI = "rssi_sensed.spice"
 
 CARRIER_HZ = 10.7e6
 CARRIER_PEAKS_V = [float(peak) for peak in numpy.geomspace(0.3e-3, 0.4, 20)]
+
+# carrier peaks at a loaded cell's input, each held six periods, of which the last four are read;
+# the first hold reads the detector at rest, and the last peaks are those of the limited taps
+TONE_PEAKS_V = [0.0, 0.005, 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3, 0.45, 0.6, 0.8, 1.0]
+TONE_HOLD_PERIODS = 6
+TONE_READ_PERIODS = 4
 
 # carrier averaging window of the blocks deck: three periods to settle, four to average
 CARRIER_FROM_S = 3 / CARRIER_HZ
@@ -262,6 +269,55 @@ def cell_deck(header, netlist, bench):
     return fill(CELL_DECK, values)
 
 
+def tone_envelope():
+    """pwl points of the tone deck's envelope: each peak held TONE_HOLD_PERIODS, with 1 ns edges."""
+    hold = TONE_HOLD_PERIODS / CARRIER_HZ
+    points = []
+    for index, peak in enumerate(TONE_PEAKS_V):
+        start = index * hold
+        points += [(start + (1e-9 if index else 0.0), peak), (start + hold, peak)]
+    return points
+
+
+def tone_deck(header, netlist, bench):
+    points = tone_envelope()
+    values = {"HEADER": str(header), "NETLIST": str(netlist), "HOLD": f"{TONE_HOLD_PERIODS / CARRIER_HZ:.6g}",
+              "ENVELOPE": " ".join(f"{time_s:.9g} {peak:.6g}" for time_s, peak in points),
+              "STOP": f"{points[-1][0]:.9g}"}
+    values.update({key.upper(): f"{bench[key]:.10g}" for key in ["nbl", "nbd", "cell_cm", "isum"]})
+    return fill(TONE_DECK, values)
+
+
+def read_tone(text, source):
+    """Fundamentals at the carrier of a loaded cell's input and output, and the mean current of the
+    stage's own detector, one set a held peak after the first, which gives the detector's rest."""
+    points = parse_points(text, source)
+    group(points, "end", 1, source, 1)
+    rows = group(points, "cell_tone", 4, source)
+    hold = TONE_HOLD_PERIODS / CARRIER_HZ
+    read = TONE_READ_PERIODS / CARRIER_HZ
+    inputs, outputs, currents = [], [], []
+    for index, peak in enumerate(TONE_PEAKS_V):
+        end = (index + 1) * hold
+        chosen = rows[(rows[:, 0] >= end - read - 2e-9) & (rows[:, 0] <= end + 1e-12)]
+        whole = chosen[chosen[:, 0] > end - read]
+
+        # ngspice's branch current flows from the held node into the detector, so the sunk current is its negative
+        current = -float(numpy.mean(whole[:, 3]))
+        if index == 0:
+            if numpy.max(numpy.abs(chosen[:, 1])) > 1e-6:
+                raise SimulationError(f"{source}: the input is not at rest in the first hold")
+            rest = current
+            continue
+        fundamental = carrier_fundamental(chosen[:, 0], chosen[:, 1:3], CARRIER_HZ)
+        if not math.isclose(abs(fundamental[0]), peak, rel_tol=0.02):
+            raise SimulationError(f"{source}: the input at the carrier reads {abs(fundamental[0]):.4g} V, not {peak:g} V")
+        inputs.append(float(abs(fundamental[0])))
+        outputs.append(float(abs(fundamental[1])))
+        currents.append(current)
+    return {"input_peak_v": inputs, "output_peak_v": outputs, "detector_rest_a": rest, "detector_a": currents}
+
+
 def blocks_deck(header, netlist, bench):
     detectors, measures = [], []
     for k, peak in enumerate(CARRIER_PEAKS_V, 1):
@@ -474,6 +530,7 @@ def simulate_blocks(folder, header, netlist):
     chain, bench = read_chain(text, folder / "chain.log")
     nominal = nominal_header(folder, header)
     cell = read_cell(run_ngspice(folder, "cell", cell_deck(nominal, netlist, bench)), folder / "cell.log")
+    cell["tone"] = read_tone(run_ngspice(folder, "tone", tone_deck(nominal, netlist, bench)), folder / "tone.log")
     text = run_ngspice(folder, "blocks", blocks_deck(nominal, netlist, bench))
     parameters = {"corner": corner_from_environment(), "carrier_hz": CARRIER_HZ}
     parameters.update(chain)

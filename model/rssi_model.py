@@ -1,7 +1,8 @@
 """The successive-detection chain as equations, with parameters from block simulations.
 
 A cell is its odd DC transfer T followed by one pole, so that a limited cell shares its swing
-between signal and noise as the transistors do. The reading is the filter's DC transfer of the
+between signal and noise as the transistors do. The pole of a cell that drives the next cell's
+pair rises with the level at its input, as that pair's gate capacitance falls away. The reading is the filter's DC transfer of the
 summed detector means, each detector being its even DC law applied to its tap's waveform.
 """
 
@@ -19,13 +20,19 @@ class ModelError(Exception):
 SAMPLES_PER_PERIOD = 64
 NOISE_PERIODS = 2048
 BALANCE_STEPS = 60
+
+# cells 1 to 4 drive the next cell's pair, whose gate capacitance falls away as it is steered;
+# cell 5 drives the offset loop and its wires
+LOADED_CELLS = 4
+LOAD_RATIO_RANGE = (0.25, 8.0)
+LOAD_LINEAR_PEAK_V = 0.02
 LIFT_STEPS = 4
 REQUIRED = {
     "carrier_hz": None,
     "chain": ["tap_offset_v", "isum_v", "out_v"],
     "chain_ac": ["freq_hz", "tap_gain"],
     "noise": ["freq_hz", "tap_density_v"],
-    "cell": ["input_v", "output_v", "gain", "carrier_gain"],
+    "cell": ["input_v", "output_v", "gain", "carrier_gain", "carrier_phase_deg", "tone"],
     "detector": ["input", "tap", "carrier"],
     "filter": ["current_a", "out_v", "poles_hz"],
     "sample": ["detector_rest_a", "detector_limited_v", "detector_limited_a", "cell1_carrier_gain",
@@ -167,6 +174,8 @@ class Chain:
             mid_band = self.stage_carrier_gain[index] * math.sqrt(1 + (self.carrier_hz / pole) ** 2)
             self.input_scale[index] = mid_band / slope
 
+        self.load_peak_v, self.load_ratio = self.load_table(cell)
+
         # each cell's input offset, so that the rest point is the chain's
         self.cell_offset = numpy.zeros(5)
         self.correction_rest = self.tap_offset[1] - self.transfer(self.input_scale[0] * self.tap_offset[0])
@@ -219,8 +228,55 @@ class Chain:
     def small_signal_gain(self, volts, step=1e-4):
         return float((self.transfer(volts + step) - self.transfer(volts - step)) / (2 * step))
 
-    def pole(self, index, frequencies):
-        pole = self.stage_pole_hz[index]
+    def load_table(self, cell):
+        """The loaded cell's pole against the peak at its input, as a ratio to its pole at small signal.
+
+        The tone deck's cell is the one of the DC law and the carrier gain, and its own detector is
+        the one of the detector's law, so with the pole fixed this model gives that detector's step
+        to within a scale. The scale is read where the cell and its load are linear (peaks up to
+        LOAD_LINEAR_PEAK_V, steps of a twentieth of the largest or more), because a pole found from
+        a step in the detector's transition would take up any such scale several times over. At
+        every larger peak the pole is the one that gives the measured step over that scale, found by
+        bisection on its logarithm and held at the search's ends."""
+        tone = cell["tone"]
+        inputs, steps = table(tone["input_peak_v"], numpy.asarray(tone["detector_a"]) - float(tone["detector_rest_a"]),
+                              "cell.tone")
+        if numpy.any(steps <= 0):
+            raise ModelError("cell.tone: a detector current at or below its rest")
+        lag = -math.radians(float(cell["carrier_phase_deg"]))
+        if not 0 < lag < math.pi / 2:
+            return inputs, numpy.ones_like(inputs)
+        pole = self.carrier_hz / math.tan(lag)
+        scale = float(cell["carrier_gain"]) * math.sqrt(1 + (self.carrier_hz / pole) ** 2) / self.small_signal_gain(0.0)
+        angle = 2 * math.pi * numpy.arange(SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
+        harmonics = numpy.arange(SAMPLES_PER_PERIOD // 2 + 1)
+        rest = numpy.interp(0.0, *self.tap_law)
+
+        def step(spectrum, ratio):
+            wave = numpy.fft.irfft(spectrum / (1 + 1j * harmonics * self.carrier_hz / (pole * ratio)), SAMPLES_PER_PERIOD)
+            peak = float(numpy.max(numpy.abs(wave - wave.mean())))
+            return (detector_mean(self.tap_law, wave) - rest) * self.carrier_ratio(peak)
+
+        spectra = [numpy.fft.rfft(self.transfer(scale * peak * numpy.sin(angle))) for peak in inputs]
+        linear = (inputs <= LOAD_LINEAR_PEAK_V * (1 + 1e-6)) & (steps >= steps.max() / 20)
+        if not numpy.any(linear):
+            raise ModelError("cell.tone: no peak where the cell is linear and the detector's step can be read")
+        gain = float(numpy.mean([wanted / step(spectrum, 1.0) for spectrum, wanted, chosen
+                                 in zip(spectra, steps, linear) if chosen]))
+        ratios = numpy.ones_like(inputs)
+        for index in range(int(numpy.nonzero(linear)[0][-1]) + 1, len(inputs)):
+            low, high = math.log(LOAD_RATIO_RANGE[0]), math.log(LOAD_RATIO_RANGE[1])
+            for _ in range(40):
+                middle = (low + high) / 2
+                if gain * step(spectra[index], math.exp(middle)) < steps[index]:
+                    low = middle
+                else:
+                    high = middle
+            ratios[index] = math.exp((low + high) / 2)
+        return inputs, ratios
+
+    def pole(self, index, frequencies, ratio=1.0):
+        pole = self.stage_pole_hz[index] * ratio
         if math.isinf(pole):
             return numpy.ones_like(frequencies, dtype=complex)
         return 1 / (1 + 1j * frequencies / pole)
@@ -234,13 +290,24 @@ class Chain:
         return response
 
     def cell_output(self, index, wave, sample_rate):
-        """One cell's output for a periodic record at its input."""
+        """One cell's output for a periodic record at its input.
+
+        The next pair's gate capacitance falls away as that pair is steered, so the pole of a cell
+        that drives one rises once it limits. It takes the tone deck's ratio at the peak of a sine
+        of the input's power."""
         count = len(wave)
-        key = (index, count, sample_rate)
-        if key not in self.pole_records:
-            self.pole_records[key] = self.pole(index, numpy.fft.rfftfreq(count, 1 / sample_rate))
         limited = self.transfer(self.input_scale[index] * (wave + self.cell_offset[index]))
-        return numpy.fft.irfft(numpy.fft.rfft(limited) * self.pole_records[key], count)
+        ratio = 1.0
+        if index < LOADED_CELLS:
+            ratio = float(numpy.interp(math.sqrt(2) * numpy.std(wave), self.load_peak_v, self.load_ratio))
+        if ratio == 1.0:
+            key = (index, count, sample_rate)
+            if key not in self.pole_records:
+                self.pole_records[key] = self.pole(index, numpy.fft.rfftfreq(count, 1 / sample_rate))
+            response = self.pole_records[key]
+        else:
+            response = self.pole(index, numpy.fft.rfftfreq(count, 1 / sample_rate), ratio)
+        return numpy.fft.irfft(numpy.fft.rfft(limited) * response, count)
 
     def propagate(self, input_wave, sample_rate, correction, lift=0.0, first=None):
         """Tap waveforms t0 to t5 for a periodic record at t0, with lift added at t1.

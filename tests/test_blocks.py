@@ -200,3 +200,40 @@ def test_sensed_chain_needs_six_detectors_on_the_sum():
         sensed(original.replace("t3p t3n isum nbl", "t3p t3n isum3x nbl"))
     with pytest.raises(SimulationError, match="nodes"):
         sensed(original.replace("t0p t0n isum nbd fwr", "t0p t0n isum fwr"))
+
+
+def tone_log(gain=4.0, input_scale=1.0, rest=3e-6):
+    """A tone record of a linear cell whose detector sinks its rest plus 1 uA per volt of input peak."""
+    hold = blocks.TONE_HOLD_PERIODS / blocks.CARRIER_HZ
+    stop = hold * len(blocks.TONE_PEAKS_V)
+    lines = []
+    for time_s in numpy.arange(0, stop + 0.5e-9, 1e-9):
+        peak = blocks.TONE_PEAKS_V[min(int(time_s / hold), len(blocks.TONE_PEAKS_V) - 1)]
+        value = input_scale * peak * math.sin(2 * math.pi * blocks.CARRIER_HZ * time_s)
+        current = rest + 1e-6 * peak
+        lines.append(f"point cell_tone {time_s:.12g} {value:.9g} {gain * value:.9g} {-current:.9g}")
+    return "\n".join(lines + ["point end 1"]) + "\n"
+
+
+def test_tone_reads_each_held_peak_at_the_carrier():
+    tone = blocks.read_tone(tone_log(), "tone.log")
+    peaks = blocks.TONE_PEAKS_V[1:]
+    assert tone["input_peak_v"] == pytest.approx(peaks, rel=1e-3)
+    assert tone["output_peak_v"] == pytest.approx([4.0 * peak for peak in peaks], rel=1e-3)
+    assert tone["detector_rest_a"] == pytest.approx(3e-6)
+    assert tone["detector_a"] == pytest.approx([3e-6 + 1e-6 * peak for peak in peaks], rel=1e-6)
+
+
+def test_tone_with_the_wrong_input_or_no_end_fails():
+    with pytest.raises(blocks.SimulationError, match="input at the carrier"):
+        blocks.read_tone(tone_log(input_scale=0.5), "tone.log")
+    with pytest.raises(blocks.SimulationError, match="no 'end' points"):
+        blocks.read_tone(tone_log().replace("point end 1\n", ""), "tone.log")
+
+
+def test_tone_deck_holds_every_peak():
+    deck = blocks.tone_deck("header.spice", "cells.spice", {"nbl": 0.8, "nbd": 0.7, "cell_cm": 1.6, "isum": 1.6})
+    envelope = deck.split("pwl(")[1].split(")")[0].split()
+    peaks = [float(value) for value in envelope[1::2]]
+    assert peaks == [peak for peak in blocks.TONE_PEAKS_V for _ in range(2)]
+    assert "@" not in deck

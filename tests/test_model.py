@@ -33,7 +33,9 @@ def parameters(gain=5.2, limit=None, law=lambda v: 1e-3 * v ** 2, density=0.0, o
                      "tap_phase_deg": [[0.0] * 4 for _ in range(6)]},
         "noise": {"freq_hz": frequencies, "tap_density_v": [[density * gain ** tap] * 4 for tap in range(6)]},
         "cell": {"input_v": cell_in.tolist(), "output_v": cell_out.tolist(), "gain": gain, "carrier_gain": gain,
-                 "carrier_phase_deg": 0.0, "pole_hz": math.inf},
+                 "carrier_phase_deg": 0.0, "pole_hz": math.inf,
+                 "tone": {"input_peak_v": [0.01, 0.1, 1.0], "output_peak_v": [gain * 0.01, gain * 0.1, gain],
+                          "detector_rest_a": 0.0, "detector_a": [1e-9, 1e-7, 1e-5]}},
         "detector": {
             "input": {"input_v": detector_in.tolist(), "current_a": law(detector_in).tolist()},
             "tap": {"input_v": detector_in.tolist(), "current_a": law(detector_in).tolist()},
@@ -246,3 +248,64 @@ def test_carrier_ratio_between_swept_peaks():
     known["detector"]["carrier"]["current_a"] = [0.0] * len(peaks)
     with pytest.raises(ModelError, match="no step"):
         Chain(known).carrier_ratio(0.1)
+
+
+def tone_case(ratios=(1.0, 1.0, 1.5, 2.0), scale=1.0):
+    """A cell limited at 0.15 V with its pole at the carrier, whose detector steps are those of the given
+    pole ratios, times scale."""
+    known = parameters(limit=0.15)
+    known["chain_ac"]["tap_phase_deg"] = [[-45.0 * tap] * 4 for tap in range(6)]
+    known["sample"]["cell1_carrier_phase_deg"] = -45.0
+    known["cell"]["carrier_phase_deg"] = -45.0
+    known["cell"]["carrier_gain"] = 5.2 / math.sqrt(2)
+    angle = 2 * math.pi * numpy.arange(64) / 64
+    harmonics = numpy.arange(33)
+    peaks = [0.01, 0.02, 0.05, 0.2]
+    steps = []
+    for peak, ratio in zip(peaks, ratios):
+        spectrum = numpy.fft.rfft(numpy.clip(5.2 * peak * numpy.sin(angle), -0.15, 0.15))
+        wave = numpy.fft.irfft(spectrum / (1 + 1j * harmonics / ratio), 64)
+        steps.append(scale * 1e-3 * numpy.mean(wave ** 2))
+    known["cell"]["tone"] = {"input_peak_v": peaks, "output_peak_v": [0.05, 0.1, 0.15, 0.15], "detector_rest_a": 2e-6,
+                             "detector_a": [2e-6 + step for step in steps]}
+    return known
+
+
+def test_load_table_gives_the_pole_ratio_of_the_measured_step():
+    chain = Chain(tone_case())
+    assert list(chain.load_peak_v) == [0.01, 0.02, 0.05, 0.2]
+    assert chain.load_ratio == pytest.approx([1.0, 1.0, 1.5, 2.0], rel=1e-4)
+    assert Chain(tone_case((1.0, 1.0, 0.5, 0.8))).load_ratio == pytest.approx([1.0, 1.0, 0.5, 0.8], rel=1e-4)
+
+
+def test_load_table_takes_the_detector_scale_from_the_linear_peaks():
+    assert Chain(tone_case(scale=1.1)).load_ratio == pytest.approx([1.0, 1.0, 1.5, 2.0], rel=1e-4)
+
+
+def test_only_cells_that_drive_a_next_pair_take_the_load_ratio():
+    chain = Chain(tone_case())
+    count = 64 * 4
+    time_s = numpy.arange(count) / (64 * 10.7e6)
+    wave = 0.2 * numpy.sin(2 * math.pi * 10.7e6 * time_s)
+    fundamentals = []
+    for index in (0, 4):
+        output = chain.cell_output(index, wave, 64 * 10.7e6)
+        fundamentals.append(2 * abs(numpy.fft.rfft(output)[4]) / count)
+    before = 2 * abs(numpy.fft.rfft(chain.transfer(chain.input_scale[0] * wave))[4]) / count
+    assert fundamentals[0] == pytest.approx(before / abs(1 + 0.5j), rel=1e-3)
+    assert chain.load_ratio[-1] == pytest.approx(2.0, rel=1e-4)
+    assert fundamentals[1] == pytest.approx(before / abs(1 + 1j), rel=1e-6)
+
+
+def test_missing_or_garbled_tone_fails():
+    known = tone_case()
+    known["cell"]["tone"]["detector_a"][1] = 1e-6
+    with pytest.raises(ModelError, match="at or below its rest"):
+        Chain(known)
+    known = tone_case()
+    known["cell"]["tone"]["input_peak_v"] = [0.03, 0.04, 0.05, 0.2]
+    with pytest.raises(ModelError, match="no peak where the cell is linear"):
+        Chain(known)
+    del known["cell"]["tone"]
+    with pytest.raises(ModelError, match="cell.tone"):
+        Chain(known)
