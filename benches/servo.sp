@@ -14,7 +14,7 @@ vsum isum 0 {vdd-0.47}
 * gate, as in the bias block, and the stages the detector tails' gate
 ib2 vdd ibias2 10u
 xref vdd 0 ibias2 nblr nbdr nbxr vcmr bias
-xrep vdd 0 nblo ibias2 ono gpo bias_replica
+xrep vdd 0 nblo nbdr ono gpo bias_replica
 xota vdd 0 gpo ono ctla ibias2 bias_ota
 xtail vdd 0 ctlb nblo ibias2 bias_tail
 lbreak ctla ctlb 1e6

@@ -1,16 +1,34 @@
-.subckt bias_replica vdd vss nbl nbd on gp
+.subckt bias_replica vdd vss nbl nbd on ref
 
-* a cell pair at a full cell current; its 360 um2 a device holds the offset near 1.5 % of dv
-XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ the cells' tail device
-* the cells' loads, so output resistance is inside the loop
-XR1A op r1 vss sky130_fd_pr__res_high_po_5p73 l=16
-XR1B r1 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
-XR2A on r2 vss sky130_fd_pr__res_high_po_5p73 l=16
-XR2B r2 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+* the drawn cell pair and tail, finger for finger, at a full cell current
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ the drawn fingers, so the binned model matches the extracted cells
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the drawn tail fingers
 
-* gain reference, ix = 1 ua through r_a (5 units, dv ~ 14 mV) and r_b (26 units), a ratio of 5.2
+* loads, each side two parallel strings of four cell segments
+* a side is the cells' two-segment load, heads included, at four times its area for matching
+XR1A1 op r1a1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1A2 r1a1 r1a2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1A3 r1a2 r1a3 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1A4 r1a3 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B1 op r1b1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B2 r1b1 r1b2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B3 r1b2 r1b3 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR1B4 r1b3 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A1 on r2a1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A2 r2a1 r2a2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A3 r2a2 r2a3 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2A4 r2a3 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B1 on r2b1 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B2 r2b1 r2b2 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B3 r2b2 r2b3 vss sky130_fd_pr__res_high_po_5p73 l=16
+XR2B4 r2b3 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+
+* gain reference
+* ix runs from op down one string, so gp - gn = ix r_a (7 units, about 22 mV) and ref = op - ix r_b.
+* the pair taps the string 14 units down, where its gates sit at the output common mode as in the cells.
+* r_b is 35.75 units, 1.8 % under 5.2 r_a, because the servo holds the replica's chord gain and the
+* cells' small-signal gain sits above it by the pair's compression at 22 mV
 XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=26
@@ -24,40 +42,48 @@ XRB10 b9 b10 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB11 b10 b11 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB12 b11 b12 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB13 b12 b13 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB14 b13 b14 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB15 b14 b15 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB16 b15 b16 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB17 b16 b17 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB18 b17 b18 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB19 b18 b19 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB20 b19 b20 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB21 b20 b21 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB22 b21 b22 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB23 b22 b23 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB24 b23 b24 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB25 b24 b25 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRB26 b25 gp vss sky130_fd_pr__res_high_po_2p85 l=26
+XRB14 b13 gp vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA1 gp a1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA2 a1 a2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA3 a2 a3 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRA4 a3 a4 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRA5 a4 gn vss sky130_fd_pr__res_high_po_2p85 l=26
-XM4 gn nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRA5 a4 a5 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA6 a5 a6 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRA7 a6 gn vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC1 gn c1 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC2 c1 c2 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC3 c2 c3 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC4 c3 c4 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC5 c4 c5 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC6 c5 c6 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC7 c6 c7 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC8 c7 c8 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC9 c8 c9 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC10 c9 c10 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC11 c10 c11 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC12 c11 c12 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC13 c12 c13 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC14 c13 c14 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRC15 c14 ref vss sky130_fd_pr__res_high_po_2p85 l=26
+XRD1 c14 d1 vss sky130_fd_pr__res_high_po_2p85 l=26 $ three units across the last one, for the quarter unit off 36
+XRD2 d1 d2 vss sky130_fd_pr__res_high_po_2p85 l=26
+XRD3 d2 ref vss sky130_fd_pr__res_high_po_2p85 l=26
+XM4 ref nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a detector-tail unit: ix = v_ref / 46.8 r_u keeps dv flat over the resistor corners
 
-* same ix out of on, so the chain leaves the output difference alone
-XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same ix out of on, so the string leaves the output difference alone
+XM5 on nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2, so the two copies match within 0.1 % of gain
 
 .ends
 
 .subckt bias_ota vdd vss inp inm out nbd
 
-* 200 um2 a device, about 0.4 mV of offset
-XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pair, 800 um2 a device
+XM1 d1 inm src vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM2 d2 inp src vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XM0 src nbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua, a low gm for the servo margin
 
 * level-shifted pmos loads; a plain pmos diode would sit below the pair sources.
-* loads in strong inversion and 32 um2 followers keep the ota offset near 0.85 mV sigma,
+* loads in strong inversion, 32 um2 followers and the larger pair keep the ota offset near 0.5 mV sigma,
 * and 2 uA followers keep the inner pole above 5 MHz
 XP1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1 vdd d1 g1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,8 +102,8 @@ XN1 m1 m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.
 XN2 out m1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4 out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dominant pole of the servo, 14 pF for 72 degrees at ss_cold
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
+* dominant pole of the servo
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112 $ 25 pf for 69 degrees at ss_cold with the 22 mV reference
 
 .ends
 
@@ -190,7 +216,7 @@ XR10 ibias nbx vss sky130_fd_pr__res_high_po_0p35 l=20
 XC2 nbx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * servo
-Xreplica vdd vss nbli ibias on gp bias_replica
+Xreplica vdd vss nbli nbd on gp bias_replica
 Xota vdd vss gp on ctl ibias bias_ota
 Xtail vdd vss ctl nbli ibias bias_tail
 
