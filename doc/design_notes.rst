@@ -36,6 +36,15 @@ Cell headroom at a gain of 5.0
 Law error at the bottom with mismatch
    At a cell gain of 5.0 the drawn chain read its largest law error at 100 uV, where the line meets the pedestal: 0.71 dB at tt and 0.88 dB at ff_hot_lv_res_high without mismatch, and 0.93 to 1.14 dB over three samples at ff_hot and ff_hot_lv_res_high, because the samples' offsets raise the reading near the bottom. The servo ratio is now 26 : 5 units with I_x of 1 uA (14 mV of replica input), which gives a cell gain of 5.2 and moves the bottom of the law down by about 1.7 dB. The range row of the correction pair grew to 103 uA with it, so its tail is 62 units. The extra cell current was paid for by running vcm and the servo's tail diode at half their current.
 
+Servo gain spread and centring
+   A Monte Carlo record read the servo-biased cell at 5.07 to 5.50 at ff_hot (sigma 2.4 %), with the nominal gain 0.7 to 1.8 % above 5.2 over the seven corners. The gain's sensitivity to a small offset in series with each device, times that device's mismatch sigma from the kit, named the parts at tt: the replica pair 1.52 %, the replica loads 0.73 %, the OTA 0.72 % (its pair, PMOS loads and NMOS mirror in about equal shares), the replica and cell tails 0.27 %, the I_x copies 0.19 %, the cell's loads 0.12 % and the resistor string 0.13 %, which gives 1.84 % against 2.05 % over 32 samples. Before, only the replica pair and the OTA had been counted, and the loads made up most of the rest.
+
+   The nominal excess had three causes. The pair's gates sat 45 mV below the output common mode, because the OTA held the bottom of r_b at on, so the replica's tail saw less V_DS than the cells' tails and the servo gave the cells more current (0.3 to 0.5 % for each 14.6 mV of reference). The servo holds the replica's chord gain, so the cells' small-signal gain sits above it by the pair's compression, 0.36 to 1.16 % at 14.6 mV, largest at ss_cold. I_x was a copy of IBIAS, so the reference difference followed the resistor corner and the compression grew with its square at high resistance.
+
+   The string now runs from op through r_b to the compared node, and the pair taps it 14 units down, at the output common mode. I_x is one detector-tail unit (v_ref over a poly unit), so the 22 mV difference holds over the resistor corners. r_a is 7 units, and r_b is 35.75 units, 1.8 % under 5.2 r_a, which folds the mean compression into the ratio. Each replica load is two parallel strings of four cell segments, so it has the cells' heads at four times the area. The OTA pair is w=80 l=10. Four times the area of the OTA's PMOS loads (two l=20 devices in series, since l=20 is the longest bin) made the level-shifted load ring with 37 % overshoot, so the loads stayed at w=4 l=20. The larger reference raised the loop gain, and the integrating capacitor went to 25 pF for 70 degrees at ss_cold.
+
+   The drawn stage's pair is 16 fingers of w=22.5 a side and its tail six of w=10, and the binned model gives those fingers another threshold than one w=360 device. A replica of single wide devices held the drawn cells 0.03 to 1.5 % under 5.2, and the replica is now written finger for finger as drawn, so it must change with the drawn cell. With the drawn stage, the ``servo`` bench reads 5.168 to 5.228 without mismatch over the seven corners, and 0.52 to 1.00 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high with two seeds each (5.055 to 5.274 over 16 samples at ff_hot, 1.05 % over 32 at tt). The phase margin is 70.5 to 84.3 degrees, start-up holds 5.165 to 5.223, and power at tt is 3.36 mW.
+
 Rectifier and output filter
 ---------------------------
 
