@@ -237,7 +237,8 @@ class Chain:
         LOAD_LINEAR_PEAK_V, steps of a twentieth of the largest or more), because a pole found from
         a step in the detector's transition would take up any such scale several times over. At
         every larger peak the pole is the one that gives the measured step over that scale, found by
-        bisection on its logarithm and held at the search's ends."""
+        bisection on its logarithm and held at the search's ends. A step under the fixed pole's in the
+        detector's transition is left to the detector's own law."""
         tone = cell["tone"]
         inputs, steps = table(tone["input_peak_v"], numpy.asarray(tone["detector_a"]) - float(tone["detector_rest_a"]),
                               "cell.tone")
@@ -273,7 +274,9 @@ class Chain:
                 else:
                     high = middle
             ratios[index] = math.exp((low + high) / 2)
-        return inputs, ratios
+
+        # the load only loses capacitance as the next pair is steered, so the pole never falls
+        return inputs, numpy.maximum.accumulate(numpy.maximum(ratios, 1.0))
 
     def pole(self, index, frequencies, ratio=1.0):
         pole = self.stage_pole_hz[index] * ratio
