@@ -1,8 +1,8 @@
 .subckt bias_replica vdd vss nbl nbd on gp
 
-* a cell pair at a full cell current; its 360 um2 a device holds the offset near 1.5 % of dv
-XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+* a cell pair at a full cell current; its 180 um2 a device holds the offset near 2 % of dv
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
 XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ the cells' tail device
 * the cells' loads, so output resistance is inside the loop
 XR1A op r1 vss sky130_fd_pr__res_high_po_5p73 l=16

@@ -1,11 +1,12 @@
 .subckt lim_cell vdd vss inp inn outp outn nb
 
 * input pair
-* w=360 keeps gm/id near 21 at tt for the noise of a 1.8k load; 360 um2 for 1/f, l=1 to match the replica
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.58 ps=720.58
+* w=360 keeps gm/id near 22 at tt for the noise of a 1.8k load, l=0.5 as in the replica.
+* the short gate halves the load this pair puts on the previous tap, a load that falls away as the pair switches
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
 
-* tail, same device as the replica tail at twice its width, ~265 ua at tt
+* tail, same device as the replica tail at twice its width, ~255 ua at tt
 XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * loads, r_l ~ 1.85k sets the first pair's noise at a gain of 5
@@ -14,5 +15,11 @@ XR1A outp r1 vss sky130_fd_pr__res_high_po_5p73 l=16
 XR1B r1 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 XR2A outn r2 vss sky130_fd_pr__res_high_po_5p73 l=16
 XR2B r2 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
+
+* tap loads, nfet gates held in inversion by the taps' common mode
+* 100 um2 a side, about 0.8 pf: a linear share of the tap pole as large as the next pair's gate, pole near 34 mhz at tt.
+* a gate and not a mim, so the share follows the pair's own gate over the process corners
+XMC1 vss outp vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2 vss outn vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends
