@@ -875,7 +875,139 @@ The foot
 
    The split rectifier raises the foot for the same reason. Its wide half is still in its transition at the taps' limited swing, so it turns the late growth of the taps into current. Take the idealized split law (today's law on four sevenths beside three sevenths at 2.0 or 2.3 times the input) on the law bench's own taps at tt. The error at 100 uV is then 0.78 dB and the foot -74.6 and -72.9 dBV, against 0.30 and 0.26 dB on the estimate's taps. This is an estimate, not a run of the split.
 
-   Two fixes can be tried. The first is in the estimate. The fixed pole of cells 1 to 4 is replaced by a table of the loaded tap against input level, read from a two-stage testbench, so that the law's shape can be designed with the foot in it. The second is in the cell. The collapsing gate capacitance is made a smaller share of the pole, for example by the short pair (l=0.5, half the gate area) with a MIM capacitor on each tap that restores today's pole and noise bandwidth. Neither has been run. The sixth stage on t5 lowers the foot, but it costs a cell's current, which the power row cannot take.
+   Two fixes can be tried. The first is in the estimate. The fixed pole of cells 1 to 4 is replaced by a table of the loaded tap against input level, read from a two-stage testbench, so that the law's shape can be designed with the foot in it. The second is in the cell. The collapsing gate capacitance is made a smaller share of the pole, for example by the short pair (l=0.5, half the gate area) with a linear capacitor on each tap that restores today's pole and noise bandwidth. The second is built (see Linear tap loads), and the first has not been run. The sixth stage on t5 lowers the foot, but it costs a cell's current, which the power row cannot take.
+
+Linear tap loads
+   The cell pair is w=360 l=0.5, in the cells and in the replica. Each tap carries an nfet_01v8 gate of w=20 l=5 to vss, which the taps' common mode holds in strong inversion (1.34 V at ff_hot_lv_res_high, the lowest of the corners run). The short pair halves the part of each tap's load that falls away when the next pair switches, and the linear gate takes its place, so the cell pole stays near its former value (34.3 MHz at tt against 32.5 MHz). t5 drives no next pair, so it is loaded by a copy of the cell pair with its drains on vdd and a tail of w=5 l=2 (about 22 uA). The law moved by 0.01 dB or less with that tail at 9, 22 and 66 uA, and with 66 and 265 uA on the l=1 pair, so only its gate matters. The tap load is a gate and not a MIM capacitor because its corner then follows the pair's own gate. A MIM capacitor of 20 x 20 um gives nearly the same pole at tt (33.9 MHz), but it reads 43.6 against 42.8 uV of input noise and 0.334 against 0.320 dB of conformance at ff_hot_lv_res_high.
+
+   The table compares the circuit of d30aa22 with the one before it (180d821). Each figure is a single schematic run without mismatch, and both circuits were run in the same series. The power is the larger of the two levels of the ``power`` bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (tt / ff_hot / ff_hot_lv_res_high / ss_cold)
+        - before
+        - linear tap loads
+      * - conformance (``law``)
+        - 0.452 / 0.527 / 0.559 / 0.434 dB
+        - 0.369 / 0.375 / 0.320 / 0.376 dB
+      * - ripple, against the 300 uV to 30 mV line
+        - 0.361 / 0.367 / 0.358 / 0.318 dB
+        - 0.299 / 0.305 / 0.292 / 0.282 dB
+      * - error at 100 uV
+        - 0.366 / 0.527 / 0.559 / 0.140 dB
+        - 0.112 / 0.291 / 0.253 / -0.126 dB
+      * - foot
+        - -77.0 / -76.9 / -76.8 / -78.5 dBV
+        - -80.0 / -78.9 / -79.5 / -80.0 dBV
+      * - cell pole (``lim_cell_ac``)
+        - 32.5 / 37.3 / 28.0 / 28.7 MHz
+        - 34.3 / 39.2 / 29.5 / 30.5 MHz
+      * - gain to t5 at the carrier, noise bandwidth (``nbw``)
+        - 68.45 / 68.51 / 67.83 / 68.32 dB, 24.6 / 25.1 / 26.0 / 25.0 MHz
+        - 68.86 / 69.01 / 68.09 / 68.68 dB, 24.6 / 24.8 / 26.3 / 25.3 MHz
+      * - input noise (``input_noise``)
+        - 38.1 / 41.7 / 44.7 / 33.8 uV
+        - 36.3 / 39.1 / 42.8 / 32.9 uV
+      * - cell headroom (``lim_cell_limit``)
+        - 0.215 / 0.107 / 0.067 / 0.329 V
+        - 0.245 / 0.147 / 0.093 / 0.351 V
+      * - offset loop and servo phase margin (``loop``, ``servo``), tt / ff_hot / ss_cold
+        - 71.1 / 65.6 / 76.4 deg, 81.9 / 86.9 / 73.0 deg
+        - 71.3 / 66.0 / 76.5 deg, 79.5 / 85.4 / 70.1 deg
+      * - power at tt (``power``)
+        - 3.40 mW
+        - 3.32 mW
+
+   A foot of -80.0 dBV means that the error at 100 uV is already under 0.25 dB, so the figure reads the bottom of the range. At ss_hot_res_high the input noise is 42.7 against 44.7 uV, and the cell headroom is 0.119 V. Over all seven corners the least headroom is 0.093 V, at ff_hot_lv_res_high. At tt the ``func``, ``step`` and ``ripple`` benches read 107.4 mV a decade, 0.60 us and 0.030 dB (106.5 mV, 0.60 us and 0.030 dB before).
+
+   The foot falls by 3.0, 2.0 and 2.6 dB at tt, ff_hot and ff_hot_lv_res_high, and at tt and ss_cold it reaches the bottom of the range. Most of what is left at ff_hot sits in the lowest 4 dB of the range. There the error against the narrow line is 0.39 dB at 100 uV and 0.13 dB at 126 uV. The ripple is still set by the rectifier's own law.
+
+   The candidates below are scratch copies of the circuit of 180d821, each run on the schematic at tt without mismatch. The input noise at ff_hot_lv_res_high is given because that corner limits how much capacitance the taps can carry.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - candidate
+        - conformance, ripple, error at 100 uV, foot
+        - cell pole, gain to t5
+        - input noise at tt, at ff_hot_lv_res_high
+        - power
+      * - before
+        - 0.452, 0.361, 0.366 dB, -77.0 dBV
+        - 32.5 MHz, 68.45 dB
+        - 38.1, 44.7 uV
+        - 3.40 mW
+      * - copy of the pair on t5 (tail of 66 uA)
+        - 0.396, 0.315, 0.288 dB, -78.7 dBV
+        - 32.5 MHz, 67.92 dB
+        - 38.6 uV, not run
+        - 3.51 mW
+      * - short pair, MIM of 16 x 16 um on each tap
+        - 0.424, 0.312, 0.185 dB, -69.9 dBV
+        - 38.3 MHz, 69.62 dB
+        - 35.7 uV, not run
+        - 3.29 mW
+      * - short pair, MIM of 12 x 12 um on each tap
+        - 0.438, 0.331, 0.219 dB, -69.8 dBV
+        - 42.6 MHz, 70.02 dB
+        - 35.6 uV, not run
+        - 3.29 mW
+      * - both, MIM of 16 x 16 um
+        - 0.391, 0.293, 0.143 dB, -79.0 dBV
+        - 38.3 MHz, 69.34 dB
+        - 35.8, 41.9 uV
+        - 3.40 mW
+      * - both, MIM of 20 x 20 um
+        - 0.367, 0.300, 0.114 dB, -80.0 dBV
+        - 33.9 MHz, 68.77 dB
+        - 36.4, 43.7 uV
+        - 3.40 mW
+      * - both, MIM of 24 x 24 um
+        - 0.332, 0.299, 0.108 dB, -80.0 dBV
+        - 29.7 MHz, not run
+        - not run, 46.5 uV
+        - not run
+      * - both, nfet gate of w=20 l=5 (taken, tail of 22 uA)
+        - 0.369, 0.299, 0.112 dB, -80.0 dBV
+        - 34.3 MHz, 68.86 dB
+        - 36.3, 42.8 uV
+        - 3.32 mW
+
+   The short pair alone reads its foot at -69.9 dBV only because the hump of the ripple near -72 dBV joins the run from 100 uV, as in Candidates. The copy on t5 lowers the error at 100 uV by 0.08 dB, the short pair with a MIM of 16 x 16 um by 0.18 dB, and both together by 0.22 dB. More linear capacitance lowers the foot further, but the input noise at ff_hot_lv_res_high then rises past its former 44.7 uV (45.0 uV with a MIM of 22 x 22 um). A tap gate of w=26 l=5 (31.3 MHz at tt) holds the conformance to 0.347, 0.348 and 0.347 dB at tt, ff_hot and ff_hot_lv_res_high, with the foot at -80.0, -79.2 and -79.5 dBV, but its input noise is 44.2 uV at ff_hot_lv_res_high and at ss_hot_res_high. At w=28 it reaches 44.7 uV. Shorter pairs with a MIM load for a pole near 35.5 MHz read 0.354 dB (l=0.35) and 0.343 dB (l=0.25) of conformance at tt, but the cell gain spread grows with them (see below).
+
+   Mismatch was run at tt with seed 1, on the schematic. Over eight samples the ``servo`` bench reads a cell gain of 5.118 to 5.494 (sigma 0.121), against 5.159 to 5.426 (sigma 0.089) with the l=1 pair, because the replica's pairs have half the area. Pairs of l=0.35 and l=0.25 read sigma 0.147 and 0.182. The no-signal reading of ``floor`` is 14.0 to 22.8 uV over eight samples (16.7 to 23.5 uV before). Over three samples the law reads 0.345 to 0.404 dB at tt and 0.386 to 0.410 dB at ff_hot, against 0.373 to 0.475 and 0.368 to 0.673 dB, and the foot is -80.0 dBV at tt and -80.0 to -79.3 dBV at ff_hot in every sample. The wider gain spread is the cost of this change, and ``cell_gain`` must be run with its own seeds before the drawn stage follows.
+
+   The drawn stage still has the l=1 pair and no tap loads, so nothing in this section was run on the extracted stage. With the pair at l=0.5 the generator in layout/stage.py stops because the stubs of outn and outp cross in the pair's rows, so the pair rows must be rewired. The two tap gates (w=20 l=5) need a place near the loads. The extracted taps carry about 50 fF more than the schematic (see Wiring capacitance of the outputs), which lowers the pole by about 2 % at tt (estimated, not run).
+
+Split rectifier on the linear tap loads
+   The split rectifier was run on the circuit of d30aa22 with scratch copies of ``fwr`` and the schematic without mismatch. 4:3 is the split of Split rectifier (four tail units to today's pairs, three to the degenerated wide pairs with l=40 source resistors), and 5:2 moves one unit back to today's pairs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - conformance, ripple, foot
+        - tt
+        - ff_hot
+        - ff_hot_lv_res_high
+        - ss_cold
+      * - no split
+        - 0.369, 0.299 dB, -80.0 dBV
+        - 0.375, 0.305 dB, -78.9 dBV
+        - 0.320, 0.292 dB, -79.5 dBV
+        - 0.376, 0.282 dB, -80.0 dBV
+      * - split 4:3
+        - 0.407, 0.109 dB, -74.4 dBV
+        - 0.537, 0.141 dB, -74.2 dBV
+        - 0.453, 0.092 dB, -75.9 dBV
+        - not run
+      * - split 5:2
+        - 0.300, 0.197 dB, -78.3 dBV
+        - 0.458, 0.239 dB, -77.1 dBV
+        - 0.406, 0.222 dB, -78.0 dBV
+        - 0.276, 0.174 dB, -80.0 dBV
+
+   The split 5:2 holds the conformance to 0.35 dB at tt and 0.50 dB at the hot corners, and the ripple to 0.25 dB at all four, but at tt and the hot corners its foot is only 0.2 to 1.3 dB lower than before the linear tap loads, and the error at 100 uV is 0.30, 0.46 and 0.41 dB. A likely cause is that the wide halves' own law ends about half a stage spacing higher, with no tap after t5 to carry it further down. This was not tested. Its input noise at ff_hot_lv_res_high is 42.9 uV. On the circuit with the MIM of 20 x 20 um, other wide halves trade the same way at tt: 5:2 with l=30 resistors reads 0.235 dB of ripple and a foot at -78.7 dBV, and 6:1 with l=40 reads 0.291 dB and -79.6 dBV. The split stays out of ``fwr``.
 
 Resistor copies with m
    A first probe of the split drew the wide half's four source resistors as one res_high_po instance with ``m=4``, and its rest current rose to 3.98 uA against 2.83 uA. The multiplier did not put the kit's resistor subcircuit in parallel, so every resistor bank is drawn as separate instances, as in ip/.

@@ -14,7 +14,7 @@ weyr-logamp is a received-signal-strength indicator for the 10.7 MHz IF strip of
  ibias (10 uA from the bench) -> bias: replica gain servo, slope reference, mirrors, vcm
 ```
 
-The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (the offset loop's integrator and its reference filter are nfet_01v8 gate capacitors). A cell with the rectifier on its output forms a stage, and the stage is drawn (see Layout). Every chain simulation below uses the drawn stage's extracted netlist (capacitance only) for all five stages, and the schematics of the other blocks.
+The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (the offset loop's integrator, its reference filter and the cells' tap loads are nfet_01v8 gate capacitors). A cell with the rectifier on its output forms a stage, and the stage is drawn (see Layout). Every chain simulation below uses the drawn stage's extracted netlist (capacitance only) for all five stages, and the schematics of the other blocks.
 
 ## Ports
 
