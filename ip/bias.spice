@@ -1,8 +1,8 @@
 .subckt bias_replica vdd vss nbl nbd on ref
 
 * the drawn cell pair and tail, finger for finger, at a full cell current
-XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ the drawn fingers, so the binned model matches the extracted cells
-XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=1 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XM1 on gp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ the drawn fingers, so the binned model matches the extracted cells
+XM2 op gn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XM3 tail nbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the drawn tail fingers
 
 * loads, each side two parallel strings of four cell segments
