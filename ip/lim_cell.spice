@@ -1,13 +1,13 @@
 .subckt lim_cell vdd vss inp inn outp outn nb
 
-* input pair
-* w=360 keeps gm/id near 22 at tt for the noise of a 1.8k load, l=0.5 as in the replica.
+* input pair, written as the drawn fingers so that the binned model sees what is drawn
+* 360 um wide keeps gm/id near 22 at tt for the noise of a 1.8k load, l=0.5 as in the replica.
 * the short gate halves the load this pair puts on the previous tap, a load that falls away as the pair switches
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
-* tail, same device as the replica tail at twice its width, ~255 ua at tt
-XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* tail, the replica's tail fingers, ~255 ua at tt
+XM3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads, r_l ~ 1.85k sets the first pair's noise at a gain of 5
 * two segments a side, as drawn interleaved; the second head resistance is 3.6 % of r_l, so the replica is split alike

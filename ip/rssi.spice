@@ -18,8 +18,8 @@ xstage5 vdd vss t4p t4n t5p t5n isum nbl nbd stage
 
 * t5 load, a copy of a cell's input pair with its drains on vdd.
 * it gives t5 the load of t1 to t4, which falls as the pair switches, so det5 follows its tap as the others do
-XMD1 vdd t5p dummy vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
-XMD2 vdd t5n dummy vss sky130_fd_pr__nfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XMD1 vdd t5p dummy vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XMD2 vdd t5n dummy vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 m=16 mult=16 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMD3 dummy nbl vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ~22 ua; the law moves by 0.01 db or less from 9 to 66 ua
 
 xloop vdd vss t5p t5n t1p t1n nbx offset_loop
