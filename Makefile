@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all law plots test test-measure signoff crossings clean layout layout-plot \
 	records records-parameters records-law records-fading records-overload records-distance \
-	from-rest-check montecarlo montecarlo-clean law-shape
+	from-rest-check montecarlo montecarlo-clean law-shape step-budget
 
 all: law
 
@@ -151,3 +151,15 @@ law-shape: $(VENV)/ready layout
 		--rectifier $(SHAPE_RUN)/fwr_law/$(SHAPE_CORNER)/fwr_dc.txt \
 		--cell-dc $(SHAPE_RUN)/cell_dc/$(SHAPE_CORNER)/cell_dc.txt \
 		--cell-ac $(SHAPE_RUN)/lim_cell_ac/$(SHAPE_CORNER) --transistors $(SHAPE_RUN)/law/$(SHAPE_CORNER)
+
+# a lone detector's step and rest current over mismatch, split into the pairs', the tails' and the shared
+# bias's parts by copies of the rectifier whose parts draw no mismatch
+STEP_CORNERS ?= tt,ff_hot_lv_res_high
+STEP_SEED ?= 31
+STEP_SAMPLES ?= 16
+
+step-budget: $(VENV)/ready layout
+	python3 sweeps/fwr_variants.py build/step_deck/fwr_variants.spice
+	signoff sim sweeps/step.toml fwr_parts --corner $(STEP_CORNERS) --samples $(STEP_SAMPLES) --seed $(STEP_SEED) -j 2 \
+		--out build/step
+	python3 -m measure.step_budget build/step

@@ -43,10 +43,10 @@ Half-scale twice too small
    The first law script read the half-differential sweep as the differential input. The 10.7 MHz transient mean exposed it, and the script now reads the differential column.
 
 Half-scale of 80 to 85 mV out of reach at k = 4
-   The slope factor of nfet_01v8 is about 1.5, so even in deep weak inversion a k = 4 pair reaches half-scale near 96 mV rms. The rectifier gives 108 mV at tt, 95 mV at ss_cold and 121 mV at ff_hot. Lengths under 0.5 um made it worse, because drain-induced barrier lowering between the big devices (drains at vdd) and the small ones (drains on isum) moved the idle split. The cost is error at the bottom of the law, which stays open.
+   The slope factor of nfet_01v8 is about 1.5, so even in deep weak inversion a k = 4 pair reaches half-scale near 96 mV rms. The rectifier gives 104 mV at tt, 90 mV at ss_cold and 119 mV at ff_hot with its units at w=12 l=1 (108, 94 and 122 mV at w=6 l=0.5). Lengths under 0.5 um made it worse, because drain-induced barrier lowering between the big devices (drains at vdd) and the small ones (drains on isum) moved the idle split. The cost is error at the bottom of the law, which stays open.
 
 Rectifier input capacitance
-   The rectifier loads each cell output with 56 fF a side, not the 20 fF the cell's pole was first sized with.
+   The rectifier loads each cell output with 208 fF a side at tt (56 fF with units of w=6 l=0.5, see Step spread from the idle split), not the 20 fF the cell's pole was first sized with.
 
 Summing node level
    isum sits one fold PMOS V_SG below vdd plus the fold follower's V_GS, not near 1.1 V. A rectifier bench that held iout at 1.1 V put the ff_hot small devices falsely into triode. Since the fold follower sits in its own p-well (see Supply at the output), isum is 1.41 V at tt, 1.17 V at ss_cold, 1.15 V at ss_cold_res_low and 1.65 V at ff_hot (``out_filter_dc``), and the block benches hold it at vdd - 0.47 V, the lowest level the fold gives. Before, the follower's body effect put it about 0.14 V higher and the benches held vdd - 0.42 V.
@@ -56,6 +56,83 @@ Low slope
 
 Slow filter
    R2 loads C_F, so the first capacitors gave 0.96 us of settling. Both capacitors were made about 1.6 times smaller.
+
+Step spread from the idle split
+   A detector's step is its limited current less its rest current, and the rest is the small unit's share of each tail. The threshold mismatch between a pair's small unit and its four big units moves that share by about 0.8 times the mismatch over n U_T, and the step moves by about 0.6 of the rest current's relative change, so with 3 um2 units the pairs set most of a detector's own spread. ``make step-budget`` runs a lone detector (``sweeps/fwr_parts.sp``) beside copies of it whose pairs, tails or both draw no mismatch, all biased from one copy of ``nbd``. Each copy is read against the one that draws none, so the shared slope reference and its bench copies (1.8 % sigma, which the row ``slope_reference_mismatch`` reports) drop out of a detector's own figures. Each column is a draw of its own and agrees with the others within the sampling error of 64 samples (about 9 %).
+
+   The pair units are now w=12 l=1 at the same w/l, four times the area, and the own step reads 0.83 % sigma at tt and 0.75 % at ff_hot_lv_res_high over 64 samples. Less drain-induced barrier lowering at l=1 lifts the idle split from 0.185 to 0.189 (0.2 ideally), which raises the rest current 2 % and lowers the step 1 %.
+
+   The figures below come from ``make step-budget`` (seed 31, 64 samples unless noted) and from single runs without mismatch. The rectifier is never drawn in ``fwr_law``, ``out_filter_dc`` and ``fwr_parts``, so those figures are from its schematic. ``lim_cell_ac`` and the law ran with the drawn stage extracted unless the schematic is named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (tt / ff_hot_lv_res_high)
+        - w=6 l=0.5
+        - w=12 l=1
+      * - own step sigma, mean of both ends, 16 samples
+        - 1.89 / 1.67 %
+        - 0.99 / 0.89 %
+      * - own step sigma, mean of both ends
+        - 1.63 / 1.43 %
+        - 0.83 / 0.75 %
+      * - own step sigma at the positive end, as ``out_filter_dc`` takes it
+        - 1.65 / 1.47 %
+        - 0.90 / 0.82 %
+      * - pairs' part, mean of both ends
+        - 1.97 / 1.72 %
+        - 0.95 / 0.83 %
+      * - tails' part, mean of both ends and positive end
+        - 0.21 %, 0.46 %
+        - 0.21 %, 0.46 %
+      * - own rest current sigma
+        - 2.61 / 2.29 %
+        - 1.20 / 1.06 %
+      * - idle split of pairs a and b, sigma
+        - 4.24, 4.59 / 3.73, 4.05 %
+        - 1.97, 2.15 / 1.74, 1.89 %
+      * - rest current, full-scale step (``fwr_law``)
+        - 2.80 / 2.32 uA, 4.73 / 3.91 uA
+        - 2.85 / 2.37 uA, 4.68 / 3.87 uA
+      * - half-scale, input capacitance a side (``fwr_law``)
+        - 108.1 / 120.9 mV, 55.9 / 54.6 fF
+        - 104.5 / 117.4 mV, 207.6 / 202.6 fF
+      * - input capacitance a side at 0.3 V differential, tt
+        - 23.8 fF
+        - 89.5 fF
+      * - DC law from 10 to 90 % of its step (``fwr_law``)
+        - 13.5 / 13.6 dB
+        - 13.6 / 13.6 dB
+      * - least V_DS - V_dsat (``fwr_law``), seven corners
+        - 0.256 V
+        - 0.231 V
+      * - detector step at out (``out_filter_dc``), seven corners
+        - 74.4 to 79.8 mV
+        - 73.9 to 79.3 mV
+      * - cell pole, gain at the carrier (``lim_cell_ac``), tt
+        - 30.1 MHz, 13.69 dB
+        - 28.5 MHz, 13.64 dB
+      * - ripple and conformance of the estimate (``make law-shape``), tt
+        - 0.296 dB, 0.480 dB
+        - 0.285 dB, 0.476 dB
+      * - law at tt: conformance, ripple, slope
+        - 0.533 dB, 0.374 dB, 5.55 mV/dB
+        - 0.591 dB, 0.341 dB, 5.73 mV/dB
+      * - law at tt on the schematic: conformance, ripple, slope
+        - 0.452 dB, 0.361 dB, 5.48 mV/dB
+        - 0.490 dB, 0.370 dB, 5.65 mV/dB
+      * - law at ff_hot_lv_res_high and ff_hot: conformance, slope
+        - 0.734 / 0.649 dB, 5.34 / 5.63 mV/dB
+        - 0.821 / 0.744 dB, 5.59 / 5.81 mV/dB
+      * - law at ff_hot_lv_res_high, samples 1 and 2 as CI draws them
+        - 0.876, 0.378 dB
+        - 0.715, 0.526 dB
+
+   The larger gates add about 150 fF to each tap, which lowers the cell's pole by 5 % and the gain to t5 at the carrier by 0.25 dB (the ``model`` bench's cell gains at tt). Like the next pair's gate, that capacitance falls away as the tap swings: at 0.3 V of differential input it is 89.5 fF a side, against 207.6 fF at rest. The limited taps then likely keep growing for longer, as described under The foot, and the law's slope rises 3 to 4.5 % on the transistors, against 0.3 % in the ``model`` bench, whose detectors follow their DC law. This was not traced further. The ripple moves by less than 0.04 dB, but the error at 100 uV rises by 0.06 dB at tt and by 0.09 to 0.10 dB at the hot corners without mismatch, because the steeper line runs further under the foot (0.12 dB at tt on the schematic). With CI's two samples at ff_hot_lv_res_high the worse one falls from 0.876 to 0.715 dB and the better one rises from 0.378 to 0.526 dB. Two samples are not a population, and the conformance spread has not been drawn with this rectifier.
+
+   Units of w=10.2 l=0.85 (2.9 times the area) were also run. They read an own step of 0.97 / 0.86 % sigma over 64 samples and 1.14 / 1.02 % over the first 16 (tt / ff_hot_lv_res_high), 152 fF a side at rest and 65 fF at 0.3 V, and a law without mismatch of 0.568 / 0.790 dB at 5.65 / 5.48 mV/dB. They meet the budget with little margin over 16 samples, at about 60 % of the cost to the law.
+
+   The stage grew from 95.4 x 145.6 um to 95.4 x 151.6 um (14524 um^2) and passes DRC and LVS. Its wiring capacitance and the noise row of the stage were not rerun.
 
 Follower gate-source voltage
    A follower of w/l = 15 at 20 uA needed 0.75 V at ss_cold. It is now w/l = 40 at 12 uA (0.64 V), and a diode replica of it lifts the filter node by its own V_GS.

@@ -296,8 +296,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R41
      - Larger tails alone cannot bring a detector's step to 0.8 % sigma, because the pairs' idle split from 3 um2 units sets about 2 %.
      - budget not physically open
-     - Step budget of 1.2 % sigma from tail current and idle split reported apart. The tails are now 16 um2 units. The report of the two parts is not built yet.
-     - none yet (listed in signoff/pending)
+     - Step budget of 1.2 % sigma from tail current and idle split reported apart. The tails are 16 um2 units and the pair units w=12 l=1 (12 um2), and a detector's own step reads 0.75 to 0.99 % sigma at tt and ff_hot_lv_res_high, of which the tails give 0.21 %. The larger pairs add about 150 fF to each tap (doc/design_notes.rst, Step spread from the idle split).
+     - ``make step-budget`` (sweeps/fwr_parts.sp, measure/step_budget.py)
    * - R42
      - The tails, the nref diodes and the reference bench's units were to change in different work, so the mirror would have run across unlike units in between.
      - order forces work twice

@@ -136,6 +136,8 @@ While designing, one bench at one corner is run with `signoff sim signoff/rssi.t
 
 `make law-shape` (`SHAPE_CORNER`, tt by default) runs the model, rectifier, cell and law benches at one corner without mismatch and splits the law's ripple against its line from 300 uV to 30 mV into the rectifier's own law, the cells' DC transfer and pole, det0 and the offset loop's lift (model/law_shape.py, doc/design_notes.rst, The law's shape). The law bench reports that ripple as `conf_narrow_db` and the top of the law's foot, where the law comes within 0.25 dB of that line counted up from 100 uV, as `foot_dbv`.
 
+`make step-budget` draws mismatch on a lone detector at tt and ff_hot_lv_res_high (`STEP_CORNERS`, `STEP_SEED` 31, `STEP_SAMPLES` 16) beside copies of it whose pairs, tails or both draw no mismatch (sweeps/fwr_parts.sp), and prints the spread of its rest current and step split into those parts. It fails when a detector's own step spreads by more than 1.2 % sigma (measure/step_budget.py, doc/design_notes.rst, Step spread from the idle split).
+
 `make records` runs the records that are too long for CI, and writes their tables and CSV files into build/records: the model's law from 10 uV to 1 V rms at the five corners, readings under Rayleigh fading, weak signals after a lasting 1 V rms overload on transistors (sweeps/records.toml), and the distance error that the worst conformance error gives. Each part has its own target (`records-law`, `records-fading`, `records-overload`, `records-distance`). Their last results are in doc/records.rst.
 
 ## Benches
