@@ -296,8 +296,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R41
      - Larger tails alone cannot bring a detector's step to 0.8 % sigma, because the pairs' idle split from 3 um2 units sets about 2 %.
      - budget not physically open
-     - Step budget of 1.2 % sigma from tail current and idle split reported apart. The tails are now 16 um2 units. The report of the two parts is not built yet.
-     - none yet (listed in signoff/pending)
+     - Step budget of 1.2 % sigma from tail current and idle split reported apart. With the tails of 16 um2 units and the pair units of w=6 l=0.5 a detector's own step reads 1.43 to 1.65 % sigma at tt and ff_hot_lv_res_high, of which the tails give 0.21 %. Pair units of w=12 l=1 read 0.75 to 0.99 %, but their gate capacitance falls away with the tap's swing and raised the law's error at ff_hot_lv_res_high from 0.32 to 0.52 dB on the cell with linear tap loads, so the budget stays open (doc/design_notes.rst, Step spread from the idle split).
+     - ``make step-budget`` (sweeps/fwr_parts.sp, measure/step_budget.py), listed in signoff/pending
    * - R42
      - The tails, the nref diodes and the reference bench's units were to change in different work, so the mirror would have run across unlike units in between.
      - order forces work twice
