@@ -666,7 +666,7 @@ Model agreement
 
    Two mends were tried on the ff_hot record at 100 mV and not kept. A cell whose load capacitance falls to half as the next pair steers, with its pole at balance held to the phase at the carrier, brought the fundamentals of t2 to t4 within 2 % of the chain's and their third harmonics within 4 %, but raised the model's sum only from 46.18 to 46.31 uA, and it needs a time-stepped cell, which the noisy law cannot afford. A time-stepped pair whose common source lags the tail (0.25 ns) and is pulled by its gates' capacitance (half of the node's), fitted to the trapezoid reads within 0.012 uA, predicts 0.014, 0.023 and 0.040 uA on the chain's taps against the lone detectors' 0.015, 0.021 and 0.041 uA, but adds only 0.06 uA on the model's rounder taps. The mend needs a cell that reproduces the limited taps' edges and a detector law for fast edges taken from the drawn stage, not from the lone schematic instance.
 
-   Both needs are now met by one block simulation. ``benches/model_tone.sp`` drives a drawn stage, loaded by a second and a third as in the chain, with the carrier at 16 peaks from 5 mV to 1 V, each held six periods. It reads the stage's fundamentals and its own detector's mean current. The model keeps its one-pole cell, and for cells 1 to 4 it raises the pole with the level at the cell's input (taken as the peak of a sine of the input's power). At each peak the pole is the one that gives the tone's detector step through the model's cell and detector law, over a scale read at the peaks of 20 mV or less, where the cell and its load are linear. Cell 5 keeps its pole from the chain. The fitted pole rises to 3.3 to 4.4 times its small-signal value at peaks of 0.8 V and more, and cell 5's pole in the chain is 3.7 to 4.0 times that of cells 1 to 4, which is the bound for a load with the next pair's gate capacitance gone. In the detector's transition the fit asks for a pole up to 40 % lower, because there the model's detector gives a little more current than the drawn one. The load cannot gain capacitance, so the ratio is held at 1 or more and never falls with the level, and the detector's own law keeps that difference. On the law and block logs of ``model`` runs made before the servo change below, with three samples a corner (``signoff sim``), the nine samples of CI read 0.34, 0.39 and 0.31 dB at tt, 0.34, 0.26 and 0.30 dB at ss_cold and 0.29, 0.31 and 0.30 dB at ff_hot, against 0.44, 0.39, 0.40, 0.36, 0.38, 0.38, 0.56, 0.49 and 0.51 dB with the fixed pole. The ratio as fitted, falling in the transition, read 0.22 to 0.45 dB, and a ratio fitted to the tone's fundamental instead of its detector read 0.58 to 0.64 dB at ff_hot, because the fundamental hardly moves once the tap limits. The tone deck adds about 15 s to each ``model`` and ``model_floor`` run.
+   Both needs are now met by one block simulation. ``benches/model_tone.sp`` drives a drawn stage, loaded by a second and a third as in the chain, with the carrier at 16 peaks from 5 mV to 1 V, each held six periods. It reads the stage's fundamentals and its own detector's mean current. The model keeps its one-pole cell, and for every cell that drives a pair it raises the pole with the level at the cell's input (taken as the peak of a sine of the input's power). At each peak the pole is the one that gives the tone's detector step through the model's cell and detector law, over a scale read at the peaks of 20 mV or less, where the cell and its load are linear. Every cell drives a pair since t5 has its copy of the cell pair (see The law's shape), so all five take the ratio. The fitted pole rises to 3.3 to 4.4 times its small-signal value at peaks of 0.8 V and more, and before t5 had its copy of the pair, cell 5's pole in the chain was 3.7 to 4.0 times that of cells 1 to 4, which is the bound for a load with the next pair's gate capacitance gone. In the detector's transition the fit asks for a pole up to 40 % lower, because there the model's detector gives a little more current than the drawn one. The load cannot gain capacitance, so the ratio is held at 1 or more and never falls with the level, and the detector's own law keeps that difference. On the law and block logs of ``model`` runs made before the servo change below, with three samples a corner (``signoff sim``), the nine samples of CI read 0.34, 0.39 and 0.31 dB at tt, 0.34, 0.26 and 0.30 dB at ss_cold and 0.29, 0.31 and 0.30 dB at ff_hot, against 0.44, 0.39, 0.40, 0.36, 0.38, 0.38, 0.56, 0.49 and 0.51 dB with the fixed pole. The ratio as fitted, falling in the transition, read 0.22 to 0.45 dB, and a ratio fitted to the tone's fundamental instead of its detector read 0.58 to 0.64 dB at ff_hot, because the fundamental hardly moves once the tap limits. The tone deck adds about 15 s to each ``model`` and ``model_floor`` run.
 
 Fold fault and the slope
    The planted fault that draws the fold 1:1 was first aimed at a row on the model's slope at tt. The fault sends twice the current into the filter, but the top of out runs into its headroom, and the slope read 7.13 mV/dB, inside the 4.8 to 7.2 window. The same fault puts the model's conformance at 9.1 dB, so the fault is aimed at the model's conformance at tt.

@@ -21,9 +21,9 @@ SAMPLES_PER_PERIOD = 64
 NOISE_PERIODS = 2048
 BALANCE_STEPS = 60
 
-# cells 1 to 4 drive the next cell's pair, whose gate capacitance falls away as it is steered;
-# cell 5 drives the offset loop and its wires
-LOADED_CELLS = 4
+# every cell drives a pair whose gate capacitance falls away as it is steered: cells 1 to 4 the next
+# cell's, and cell 5 the copy of that pair on t5
+LOADED_CELLS = 5
 LOAD_RATIO_RANGE = (0.25, 8.0)
 LOAD_LINEAR_PEAK_V = 0.02
 LIFT_STEPS = 4

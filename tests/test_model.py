@@ -283,7 +283,8 @@ def test_load_table_takes_the_detector_scale_from_the_linear_peaks():
     assert Chain(tone_case(scale=1.1)).load_ratio == pytest.approx([1.0, 1.0, 1.5, 2.0], rel=1e-4)
 
 
-def test_only_cells_that_drive_a_next_pair_take_the_load_ratio():
+def test_only_cells_that_drive_a_pair_take_the_load_ratio(monkeypatch):
+    monkeypatch.setattr(rssi_model, "LOADED_CELLS", 4)
     chain = Chain(tone_case())
     count = 64 * 4
     time_s = numpy.arange(count) / (64 * 10.7e6)
