@@ -7,7 +7,7 @@ import klayout.db as db
 
 # sizes, taken from ip/lim_cell.spice and ip/fwr.spice
 PAIR_W = 360.0
-PAIR_L = 1.0
+PAIR_L = 0.5
 PAIR_UNITS = 8
 PAIR_FINGERS = 2
 PAIR_ROWS = 2
@@ -16,8 +16,9 @@ TAIL_L = 2.0
 TAIL_FINGERS = 6
 LOAD_L = 32.0
 LOAD_SEGMENTS = 2
-LOAD_CAP_W = 0
-LOAD_CAP_L = 11.6
+TAP_CAP_W = 5.0
+TAP_CAP_L = 5.0
+TAP_CAP_FINGERS = 4
 RECT_W = 6.0
 RECT_L = 0.5
 RECT_TAIL_W = 2.0
@@ -84,8 +85,6 @@ def make_units():
     units = {
         "loads": ("sky130_fd_pr__res_high_po_5p73", {"l": segment_l, "nx": 2 * LOAD_SEGMENTS + 2, "guard": 0}),
     }
-    if LOAD_CAP_W:
-        units["load_cap"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": LOAD_CAP_W, "l": LOAD_CAP_L})
     script = []
     for name, (device, values) in units.items():
         script += [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{device}_defaults]"]
@@ -205,11 +204,15 @@ def channel(y0, nets, rows):
         via2(column_x[net], y)
         low, high = column_span.get(net, (y, y))
         column_span[net] = (min(low, y), max(high, y))
+    landed = []
     for net, x, y, side, metal in rows:
         yt = track_y[net]
         if metal == "met1":
             box("met1", x - 0.15, y, x + 0.15, yt - side * 0.16)
-            via1(x, yt)
+            # stubs of one net that meet share the bar above and one via, because two vias would merge
+            if not any(net == other and abs(x - x2) < 0.6 for other, x2 in landed):
+                via1(x, yt)
+                landed.append((net, x))
         else:
             box("met3", x - 0.25, y, x + 0.25, yt)
             via2(x, yt)
@@ -274,7 +277,15 @@ for row in range(PAIR_ROWS):
     gates += ["tail"]
     y, below = stack_row(y, below, finger_w, PAIR_L, columns, gates)
 
-# loads, ABBA segments between dummies, and the load caps beside them
+# tap loads, gate fingers in crossed order under the loads
+# the row starts on outn, or its first outp gate stub would cross an outn drain stub of the pair below
+tap = {"A": "outp", "B": "outn"}
+sequence = "".join(("BAAB", "ABBA")[k % 2] for k in range(TAP_CAP_FINGERS // 2))
+gates = [tap[unit] for unit in sequence]
+columns = ["vss"] * (len(gates) + 1)
+y, below = stack_row(y, below, TAP_CAP_W, TAP_CAP_L, columns, gates)
+
+# loads, ABBA segments between dummies
 loads = units["loads"]
 pads = sorted(shapes_of(loads, "met1"), key=lambda pad: (pad.center().x, pad.center().y))
 if LOAD_SEGMENTS == 2:
@@ -291,22 +302,6 @@ for k, (low, high) in enumerate(ends):
     pins.append((low, x_res + bottom.center().x, y_res + bottom.bottom, -1, "met1"))
     pins.append((high, x_res + upper.center().x, y_res + upper.top, +1, "met1"))
 
-# the top plate is the output; a via3 well clear of the plate takes it down
-if LOAD_CAP_W:
-    cap = units["load_cap"]
-    plate = max(shapes_of(cap, "met3"), key=lambda shape: shape.area())
-    top_plate = max(shapes_of(cap, "met4"), key=lambda shape: shape.area())
-    y_cap = snap(y_base + 2.2 - plate.bottom)
-    x_cap = snap(x_res + loads.dbbox().right + 2.0 - plate.left)
-    for net in ["outp", "outn"]:
-        top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x_cap, y_cap)))
-        pins.append(("vss", x_cap + plate.right - 0.5, y_cap + plate.bottom, -1, "met3"))
-        xt = x_cap + top_plate.left + 0.5
-        yv = y_cap + plate.bottom - 1.8
-        box("met4", xt - 0.25, yv - 0.25, xt + 0.25, y_cap + top_plate.bottom + 0.3)
-        via3(xt, yv)
-        pins.append((net, xt, yv, -1, "met3"))
-        x_cap = snap(x_cap + plate.width() + 2.0)
 channel(y, nets, below + take(-1))
 y = y_res + pads[-1].top + 0.3
 rows = take(+1)
