@@ -186,7 +186,7 @@ Layout
 
    The drawn stage (limiting cell and its rectifier), from ``make layout-plot``.
 
-The stage measures 95.4 x 145.6 um (13951 um^2 by signoff's count) and carries 388 fF of extracted wiring. The input pair is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, its two tails as two rows of seven w=2 l=8 units in crossed order, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
+In ``signoff run signoff/stage.toml`` on commit fd0cac7 the stage measures 95.4 x 154.9 um (14840 um^2 by signoff's count) and carries 405 fF of extracted wiring. The input pair (l=0.5) is drawn as two rows of two-finger units in ABBA and BAAB order with shorted dummies, the rectifier's unbalanced pairs as one mirror-symmetric row with the small units in the middle, its two tails as two rows of seven w=2 l=8 units in crossed order, the tap loads as one row of w=5 l=5 gate fingers, four a tap in crossed order, under the loads, and the loads as two interleaved series segments a side. A guard ring on vss and a tap row under every transistor row surround the devices. The stage's configuration passes Magic and KLayout DRC, LVS and the extraction, and its noise row reads 4.76, 4.23 and 5.05 nV/rtHz at tt, ss_cold and ff_hot on the extraction. Every chain figure above uses this extraction for all five stages.
 
 Bottom of the range under mismatch
 ----------------------------------

@@ -190,17 +190,18 @@ The transistor law costs most of a `model` run, and only the agreement needs it.
 
 | part | arrangement |
 |---|---|
-| input pair | two rows of two-finger units (w=22.5 a finger), ABBA in one row and BAAB in the next, a shorted dummy at each row end |
+| input pair | two rows of two-finger units (w=22.5 l=0.5 a finger), ABBA in one row and BAAB in the next, a shorted dummy at each row end |
 | cell tail | one row of six fingers between dummies |
 | rectifier pairs | one row, the eight big units around the two small ones, mirror-symmetric, shorted dummies at the ends |
 | rectifier tails | two rows of seven w=2 l=8 units, the tails interleaved as BAABBAA under ABBAABB, a shorted dummy at each row end |
+| tap loads | one row under the loads, four w=5 l=5 gate fingers a tap in BAABABBA order, source and drain on vss |
 | loads | two series segments a load, ABBA, between dummy resistors |
 | wiring | metal2 tracks beside each row, one metal3 column a net at the left, ports labelled on metal3 |
 | substrate | guard ring on vss, a tap row under every transistor row and one above each row of wide fingers |
 
-The cell has no load capacitors: the next pair's gates and the wiring set its pole. The schematic draws each load as two segments too, and so does the servo's replica, because the second segment adds one head resistance (3.6 % of R_L).
+Each tap carries an nfet_01v8 gate load to vss (w=20 l=5 in the schematic), drawn as four fingers that LVS merges into one device. The schematic draws each load as two segments too, and so does the servo's replica, because the second segment adds one head resistance (3.6 % of R_L).
 
-`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage and the planted layout fault. The bench (benches/stage_noise.sp) loads the drawn stage with a second one and biases both from an instance of the bias block, so the tail current is the servo's at each corner. Its last run, on the stage with the tails' w=2 l=8 units, passed: 95.4 x 145.6 um (13951 um^2 by signoff's count), 388 fF of extracted wiring, and 4.98, 4.39 and 5.30 nV/rtHz at tt, ss_cold and ff_hot on the extraction. The planted fault (the gate of a rectifier device drawn on the wrong output) was caught by LVS. The run takes about 10 s.
+`signoff run signoff/stage.toml` checks Magic and KLayout DRC, LVS, the extraction, the row `noise` on the extracted stage and the planted layout fault. The bench (benches/stage_noise.sp) loads the drawn stage with a second one and biases both from an instance of the bias block, so the tail current is the servo's at each corner. Its last run, on commit fd0cac7 with the l=0.5 pair and the tap gate loads, passed: 95.4 x 154.9 um (14840 um^2 by signoff's count), 405 fF of extracted wiring, and 4.76, 4.23 and 5.05 nV/rtHz at tt, ss_cold and ff_hot on the extraction. The planted fault (the gate of a rectifier device drawn on the wrong output) was caught by LVS. The run takes about 10 s.
 
 ![first stage](doc/plots/stage_layout.png)
 
