@@ -271,8 +271,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R36
      - The servo's own bench reads a stage gain of 5.069 to 5.501 at ff_hot over the record's 16 samples (sigma 2.4 %), five above the ``cell_gain`` row's 5.356, whose samples are drawn at tt only. The record at ff_hot_lv_res_high reads 5.14 to 5.47, again five above.
      - blocks an own row on a population
-     - The servo centred within 1 % at every corner with at most 1.5 % sigma (R39), and the gain row's samples also at the hot corners. Not built yet.
-     - ``make montecarlo`` (``servo`` with samples)
+     - The servo's spread was named part by part (the replica pair 1.52 %, its loads 0.73 %, the OTA 0.72 %, the tails 0.27 %, the I_x copies 0.19 %, the cells' loads 0.12 % and the string 0.13 % at tt) and narrowed: the pair's gates sit at the output common mode, I_x is a detector-tail unit so the 22 mV reference holds over the resistor corners, the replica loads and the OTA pair have four times their area, and the replica is written finger for finger as drawn (doc/design_notes.rst, Servo gain spread and centring). The gain's samples are drawn at the hot corners too.
+     - rows ``cell_gain``, ``cell_gain_hot`` (8 samples at ff_hot and ff_hot_lv_res_high) and ``cell_gain_spread`` (sigma over mean at most 1.5 % at tt, ff_hot and ff_hot_lv_res_high), ``make montecarlo`` (``servo`` with samples)
    * - R37
      - CI on a clean clone with an empty HOME took 76.3 minutes and 537 CPU-minutes against the 450 CPU-minute budget.
      - costs landing margin
@@ -286,8 +286,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R39
      - A servo sigma of 1 % is not open within 3.6 mW by the named levers, since the replica is a whole cell.
      - budget not physically open
-     - Budget of 1.5 % sigma, centred within 1 %, its spread named part by part first. Not built yet.
-     - none yet (listed in signoff/pending)
+     - Budget of 1.5 % sigma, centred within 1 %, its spread named part by part first. Built within 3.6 mW by matching the replica's loads and the OTA, not by a larger replica (R36).
+     - rows ``cell_gain_hot`` and ``cell_gain_spread``, ``servo`` at seven corners without mismatch
    * - R40
      - Shape rows at tt alone, an error at 100 uV that carries the ripple's phase, and a peak-to-peak ripple against the whole-range line all miss the failure.
      - a gate that cannot see the failure
