@@ -420,7 +420,7 @@ The specification's no-signal row ``floor`` is judged on the model. The ``floor_
 Model
 -----
 
-The Python model in model/rssi_model.py reproduces the law from block simulations of the same corner and sample, and it carries the chain's own noise through the limiters. Each cell is its DC transfer followed by one pole, each rectifier is its DC law corrected by its 10.7 MHz law, the offset loop holds t5's mean at its rest value, and the reading is the filter's DC transfer of the summed rectifier currents. Every parameter comes from the ``model`` or ``model_floor`` bench's own simulations of the chain, a loaded cell, lone rectifiers and the filter. The README gives the equations and the benches.
+The Python model in model/rssi_model.py reproduces the law from block simulations of the same corner and sample, and it carries the chain's own noise through the limiters. Each cell is its DC transfer followed by one pole, which rises with the level as the next pair's gate capacitance falls away, each rectifier is its DC law corrected by its 10.7 MHz law, the offset loop holds t5's mean at its rest value, and the reading is the filter's DC transfer of the summed rectifier currents. Every parameter comes from the ``model`` or ``model_floor`` bench's own simulations of the chain, a loaded cell, lone rectifiers and the filter. The README gives the equations and the benches.
 
 .. figure:: plots/model_law.png
 

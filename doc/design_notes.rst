@@ -45,6 +45,9 @@ Servo gain spread and centring
 
    The drawn stage's pair is 16 fingers of w=22.5 a side and its tail six of w=10, and the binned model gives those fingers another threshold than one w=360 device. A replica of single wide devices held the drawn cells 0.03 to 1.5 % under 5.2, and the replica is now written finger for finger as drawn, so it must change with the drawn cell. With the drawn stage, the ``servo`` bench reads 5.168 to 5.228 without mismatch over the seven corners, and 0.52 to 1.00 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high with two seeds each (5.055 to 5.274 over 16 samples at ff_hot, 1.05 % over 32 at tt). The phase margin is 70.5 to 84.3 degrees, start-up holds 5.165 to 5.223, and power at tt is 3.36 mW.
 
+Servo start-up with the short pair
+   With the replica pair at l=0.5 the ``startup`` bench read a stage gain of 9.44 after the 100 us supply ramp at ss_cold, with the cell tails at 418 uA, while the 1 us ramp settled at 5.23. The replica's gates reach op through 14 and 21 units of string, so as the tails come up at their cap a moving op puts a difference on the two gates, which the pair's gain returns to op. The replica then flipped between its two limited states, the OTA integrated either way, and the loop had not settled by 195 us. A lower tail cap, a smaller integrating capacitor or a faster OTA each settled it just before the reading, still with 90 to 360 reversals of op - on. A 7.2 pF capacitor (60 x 60 um) between the gates holds their difference, and the same start-up reverses three times and settles by 112 us. Over the seven corners both ramps then give 5.173 to 5.231 and the servo keeps 69.5 to 83.3 degrees (``startup``, ``servo``, one run a corner with the drawn stage extracted).
+
 Rectifier and output filter
 ---------------------------
 
@@ -1096,6 +1099,31 @@ Split rectifier on the linear tap loads
         - 0.276, 0.174 dB, -80.0 dBV
 
    The split 5:2 holds the conformance to 0.35 dB at tt and 0.50 dB at the hot corners, and the ripple to 0.25 dB at all four, but at tt and the hot corners its foot is only 0.2 to 1.3 dB lower than before the linear tap loads, and the error at 100 uV is 0.30, 0.46 and 0.41 dB. A likely cause is that the wide halves' own law ends about half a stage spacing higher, with no tap after t5 to carry it further down. This was not tested. Its input noise at ff_hot_lv_res_high is 42.9 uV. On the circuit with the MIM of 20 x 20 um, other wide halves trade the same way at tt: 5:2 with l=30 resistors reads 0.235 dB of ripple and a foot at -78.7 dBV, and 6:1 with l=40 reads 0.291 dB and -79.6 dBV. The split stays out of ``fwr``.
+
+The drawn stage with linear tap loads
+   The stage was drawn again with the pair at l=0.5 and a row of four w=5 l=5 gate fingers a tap between the pair and the loads (95.4 x 154.9 um, 14840 um2, DRC and LVS clean, ``signoff/stage.toml``). The law bench with the drawn stage extracted and no mismatch (``signoff sim``, one run a corner) reads as follows. The figures before are those of the stage of one long tail unit with the l=1 pair.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - conformance, ripple, error at 100 uV, foot
+        - tt
+        - ff_hot
+        - ff_hot_lv_res_high
+      * - before
+        - 0.534, 0.356 dB, 0.534 dB, -76.5 dBV
+        - 0.649 dB, ripple and foot not run
+        - 0.737, 0.346 dB, 0.737 dB, -76.0 dBV
+      * - tap gates of w=20 l=5
+        - 0.371, 0.293, 0.271 dB, -78.8 dBV
+        - 0.458, 0.315, 0.458 dB, -78.0 dBV
+        - 0.487, 0.293, 0.487 dB, -78.0 dBV
+      * - tap gates of w=26 l=5 (redrawn in a scratch copy)
+        - 0.345, 0.284, 0.285 dB, -79.0 dBV
+        - 0.473, 0.313, 0.473 dB, -78.0 dBV
+        - 0.516, 0.275, 0.516 dB, -77.8 dBV
+
+   The extraction costs more at ff_hot_lv_res_high than on the schematic (0.487 against 0.320 dB), because the taps' wiring (about 97 fF a side) lowers the pole where the gain to t5 is least. A larger tap gate helps tt and hurts the hot corner by about the same amount, so no size meets 0.35 dB at tt and 0.50 dB at ff_hot_lv_res_high together. The w=20 gate is kept, because the bottom of the range misses first at 85 C and its input noise is lower. The foot is 2.3 dB lower at tt and 2.0 dB lower at ff_hot_lv_res_high, short of the 3 dB aimed at, and the ripple stays near 0.3 dB, which only another rectifier law moves (see Split rectifier on the linear tap loads).
 
 Resistor copies with m
    A first probe of the split drew the wide half's four source resistors as one res_high_po instance with ``m=4``, and its rest current rose to 3.98 uA against 2.83 uA. The multiplier did not put the kit's resistor subcircuit in parallel, so every resistor bank is drawn as separate instances, as in ip/.

@@ -261,8 +261,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R34
      - The law's error is mostly its own shape: a ripple of about 1 dB peak to peak with one stage's period and a foot that climbs to +0.9 dB at 100 uV, 0.52 dB at tt with no mismatch.
      - costs the margin of a locked row
-     - The law bench reports the ripple as the conformance from 300 uV to 30 mV against that range's own line (``conf_narrow_db``) and the top of the foot (``foot_dbv``). ``make law-shape`` splits the ripple: the rectifier's own law, which goes from square law to saturation within about 19 dB against 14.3 dB a stage, sets about 0.3 dB of it, and no candidate of k, tail, unit area or cell pole moves it by more than 0.04 dB. The shape rows are not built, because no design point meets them yet (doc/design_notes.rst, The law's shape).
-     - stretch row ``conformance_narrow``, reported row ``law_foot``, ``make law-shape``
+     - The law bench reports the ripple as the conformance from 300 uV to 30 mV against that range's own line (``conf_narrow_db``) and the top of the foot (``foot_dbv``). ``make law-shape`` splits the ripple: the rectifier's own law, which goes from square law to saturation within about 19 dB against 14.3 dB a stage, sets about 0.3 dB of it, and no candidate of k, tail, unit area or cell pole moves it by more than 0.04 dB. The foot was traced to the next pair's gate capacitance, which falls away as that pair switches. The cell pair is now l=0.5 with a linear gate load on each tap, and t5 carries a copy of the pair, so every tap sees the same falling share. Without mismatch on the drawn stage the law reads 0.371, 0.458 and 0.487 dB at tt, ff_hot and ff_hot_lv_res_high (from 0.534, 0.649 and 0.737 dB), the ripple 0.29 to 0.31 dB and the foot 2.0 to 2.3 dB lower. The row at tt and the ripple stay pending (doc/design_notes.rst, The drawn stage with linear tap loads).
+     - rows ``shape_conformance``, ``shape_conformance_hot``, ``shape_ripple`` and ``shape_foot``, stretch row ``conformance_narrow``, reported row ``law_foot``, ``make law-shape``
    * - R35
      - The spread follows the no-signal reading from offsets and each detector's step, and the detector tails were seven w=1 l=2 units (14 um2) each.
      - costs margin
@@ -291,8 +291,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R40
      - Shape rows at tt alone, an error at 100 uV that carries the ripple's phase, and a peak-to-peak ripple against the whole-range line all miss the failure.
      - a gate that cannot see the failure
-     - The ripple is read against the narrow range's own line and the foot as the top of the run of levels from 100 uV up that sit 0.25 dB over that line, with known-answer tests. The rows at tt, ff_hot and ff_hot_lv_res_high come with the stage that meets them.
-     - tests/test_measure.py (the foot), the law bench's ``conf_narrow_db`` and ``foot_dbv``
+     - The ripple is read against the narrow range's own line and the foot as the top of the run of levels from 100 uV up that sit 0.25 dB over that line, with known-answer tests. The rows at tt, ff_hot and ff_hot_lv_res_high came with the stage of linear tap loads, which meets the hot corners' conformance.
+     - tests/test_measure.py (the foot), rows ``shape_conformance``, ``shape_conformance_hot``, ``shape_ripple`` and ``shape_foot``
    * - R41
      - Larger tails alone cannot bring a detector's step to 0.8 % sigma, because the pairs' idle split from 3 um2 units sets about 2 %.
      - budget not physically open

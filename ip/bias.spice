@@ -68,6 +68,9 @@ XRC15 c14 ref vss sky130_fd_pr__res_high_po_2p85 l=26
 XRD1 c14 d1 vss sky130_fd_pr__res_high_po_2p85 l=26 $ three units across the last one, for the quarter unit off 36
 XRD2 d1 d2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRD3 d2 ref vss sky130_fd_pr__res_high_po_2p85 l=26
+* the pair's gates reach op through unequal lengths of string, so during start-up a moving op
+* puts a difference on them that the pair's gain returns to op; this holds the difference
+XCG gp gn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XM4 ref nbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a detector-tail unit: ix = v_ref / 46.8 r_u keeps dv flat over the resistor corners
 
 * same ix out of on, so the string leaves the output difference alone

@@ -163,7 +163,7 @@ The seconds are wall time for one run inside the whole sign-off run, from the ru
 
 ## Model
 
-model/rssi_model.py models the chain with the parameters of one corner and one mismatch sample. A cell is its DC transfer (odd part, so that the lone cell's own offset drops out) on a slightly scaled input, followed by one pole. The pole comes from the cell's phase at 10.7 MHz, and the scale takes the rest of the cell's gain loss there, so the limited swing V_L stays that of the DC transfer. Each cell's input offset is set so that the model's taps at rest equal the chain's. A rectifier is its DC law (even part, tabulated over v^2), corrected by the ratio of its 10.7 MHz law to the DC law at the same sine peak, then moved to the rest current of the same detector in the sample's chain and scaled so that its step to limited taps is that detector's own. The offset loop's balance is kept by a correction at t1 that holds t5's mean at its rest value. At the carrier the loop also adds a small residual output F t5 to t1, which lifts t1/t0 by about 4 % at rest and fades as t5 limits. The model adds it from t5's fundamental, and cell 1 takes its own gain without that lift. The reading is the filter's DC transfer of the summed rectifier means, offset so that the model's reading at rest equals the chain's.
+model/rssi_model.py models the chain with the parameters of one corner and one mismatch sample. A cell is its DC transfer (odd part, so that the lone cell's own offset drops out) on a slightly scaled input, followed by one pole. The pole comes from the cell's phase at 10.7 MHz, and the scale takes the rest of the cell's gain loss there, so the limited swing V_L stays that of the DC transfer. Every cell drives a pair whose gate capacitance falls away as it is steered (the next cell's, or on t5 the copy of the pair), so the pole rises with the level at the cell's input by a ratio fitted to a loaded stage under a carrier: at each peak, the pole that gives that stage's own detector step through the model's cell and detector law. The ratio never falls below one or with the level. Each cell's input offset is set so that the model's taps at rest equal the chain's. A rectifier is its DC law (even part, tabulated over v^2), corrected by the ratio of its 10.7 MHz law to the DC law at the same sine peak, then moved to the rest current of the same detector in the sample's chain and scaled so that its step to limited taps is that detector's own. The offset loop's balance is kept by a correction at t1 that holds t5's mean at its rest value. At the carrier the loop also adds a small residual output F t5 to t1, which lifts t1/t0 by about 4 % at rest and fades as t5 limits. The model adds it from t5's fundamental, and cell 1 takes its own gain without that lift. The reading is the filter's DC transfer of the summed rectifier means, offset so that the model's reading at rest equals the chain's.
 
 The model works on a record of 64 samples a carrier period. Without noise one period is enough. With noise, a seeded Gaussian record of 2048 periods is added at t0, shaped so that the model's small-signal noise at t5 equals the chain's .noise spectrum there. It passes the limiters as the signal does, so a limited cell shares its swing between the two.
 
@@ -175,7 +175,7 @@ model/blocks.py makes the parameters. The command benches `model` and `model_flo
 | each detector's step | its current with every tap limited at DC, from 0.3 V across det0's and cell 1's inputs in each polarity, less its rest current; set against the lone rectifier's DC law at the same tap voltages |
 | cell 1's gain and phase, the loop's feedback F | t0, t1 and t5 over four whole periods of a 2 mV rms transient (t1 linear, t5 limited), solved together with the chain's .ac at the carrier |
 
-benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. These two run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cells 2 to 5 take their gains and phases from the chain's .ac.
+benches/model_cell.sp and benches/model_blocks.sp give the loaded cell's DC transfer and its gain and phase at 10.7 MHz, the rectifier's DC and 10.7 MHz laws, and the filter's DC transfer and poles. benches/model_tone.sp drives the same loaded stage with the carrier at 16 peaks from 5 mV to 1 V, each held six periods, and reads its own detector's mean current. These three run at the corner without mismatch, because a lone instance cannot draw the chain's mismatch, and they are biased from the chain's own bias nets. Cells 2 to 5 take their gains and phases from the chain's .ac.
 
 | bench | figures | what it runs |
 |---|---|---|
