@@ -77,7 +77,7 @@ Operating conditions
      - 10 pF
      - ADC sampling capacitor
 
-IBIAS sets the bias block's mirrors, the offset loop's currents and the follower's current, but neither the cell gain nor the slope to first order. The cell gain is the ratio of two resistor strings that carry the same 1 uA copy of IBIAS, so IBIAS moves only the replica's input level. The slope is set by V_REF, the gate-source voltage of a diode-connected nfet_01v8 near its zero-TC density, and that diode is fed by a 5 uA copy of IBIAS. Near this density V_GS moves about 0.19 V for each factor of e in current, so an IBIAS error of 5 % moves V_REF, and with it the slope, by about 1 %. The servo's tail current is capped by a copy of IBIAS a little above its need at ff_hot, so an IBIAS well below 10 uA starves the cells at the fast, hot corners and lowers the gain and the range. No bench runs the chain at another IBIAS, and these statements come from the circuit's equations.
+IBIAS sets the bias block's mirrors, the offset loop's currents and the follower's current, but neither the cell gain nor the slope to first order. The cell gain is the ratio of two lengths of one resistor string that carries a detector-tail unit's current, so IBIAS does not move it. The slope is set by V_REF, the gate-source voltage of a diode-connected nfet_01v8 near its zero-TC density, and that diode is fed by a 5 uA copy of IBIAS. Near this density V_GS moves about 0.19 V for each factor of e in current, so an IBIAS error of 5 % moves V_REF, and with it the slope, by about 1 %. The servo's tail current is capped by a copy of IBIAS a little above its need at ff_hot, so an IBIAS well below 10 uA starves the cells at the fast, hot corners and lowers the gain and the range. No bench runs the chain at another IBIAS, and these statements come from the circuit's equations.
 
 Electrical characteristics
 --------------------------
@@ -157,13 +157,13 @@ with A the cell gain, g_mc the correction pair's transconductance, R_L the cell 
 Gain servo
 ----------
 
-A replica cell of the cells' device sizes, current density and split loads is driven by an input of I_x R_a, with I_x a 1 uA copy of IBIAS and R_a five resistor units (about 14 mV). An OTA compares the replica's output difference with I_x R_b over 26 units of the same resistor and moves the replica's tail until the two match. The cells' tails copy the replica's tail gate through an RC filter that keeps the cells' kick at twice the carrier out of the replica. Every cell's gain is then
+A replica cell, written finger for finger as the drawn cell pair and tail at a full cell current, is driven by an input of I_x R_a. I_x is one detector-tail unit (V_REF over 46.8 units of R_F's resistor), so the input does not follow the resistor corner. It runs from the replica's output op down one string of resistor units (res_high_po_2p85, l=26): 14 units to the pair's gate gp, R_a of 7 units to the other gate gn (about 22 mV), and 14.75 more to the compared node. The gates then sit at the output common mode, as the cells' gates do. An OTA compares that node, op less I_x R_b with R_b = 35.75 units, with the replica's other output and moves the replica's tail until the two match, so the replica's chord gain at 22 mV is
 
 .. math::
 
-   A = \frac{R_b}{R_a} = \frac{26}{5} = 5.2
+   \frac{R_b}{R_a} = \frac{35.75}{7} = 5.107
 
-at low frequency, with its output resistance inside the loop. The drawn stage biased by the servo reads 5.10 to 5.29 over eight mismatch samples at tt. The servo's tail current is capped by a copy of IBIAS, so that the servo has no second stable state with its tail gate at the rail, and the ``startup`` bench reads a gain of 5.18 to 5.26 after 1 us and 100 us supply ramps. The servo keeps 72.9 to 86.9 degrees of phase margin.
+and the cells' small-signal gain, above the chord gain by the pair's compression at 22 mV, is 5.2. The cells' tails copy the replica's tail gate through an RC filter that keeps the cells' kick at twice the carrier out of the replica. The replica's loads are the cells' at four times the area, and the OTA's pair is w=80 l=10, so the gain spreads by about 1.2 % sigma. A capacitor across the replica's gates holds their difference while the supply ramps. The servo's tail current is capped by a copy of IBIAS, so that the servo has no second stable state with its tail gate at the rail, and the ``startup`` bench reads the same gain after 1 us and 100 us supply ramps. Its figures over the corners and samples are in the table of characteristics (rows ``cell_gain``, ``cell_gain_hot``, ``cell_gain_spread``, ``startup_fast``, ``startup_slow`` and ``servo_phase_margin``).
 
 Slope reference
 ---------------

@@ -45,6 +45,9 @@ Servo gain spread and centring
 
    The drawn stage's pair is 16 fingers of w=22.5 a side and its tail six of w=10, and the binned model gives those fingers another threshold than one w=360 device. A replica of single wide devices held the drawn cells 0.03 to 1.5 % under 5.2, and the replica is now written finger for finger as drawn, so it must change with the drawn cell. With the drawn stage, the ``servo`` bench reads 5.168 to 5.228 without mismatch over the seven corners, and 0.52 to 1.00 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high with two seeds each (5.055 to 5.274 over 16 samples at ff_hot, 1.05 % over 32 at tt). The phase margin is 70.5 to 84.3 degrees, start-up holds 5.165 to 5.223, and power at tt is 3.36 mW.
 
+Servo gain under mismatch with the short pair
+   With the replica pair at l=0.5 its area is half that of the l=1 pair, and the gain spread 1.28 to 1.34 % sigma over CI's eight samples at tt, ff_hot and ff_hot_lv_res_high. The samples' mean sat 0.8 % under the nominal gain, and at ff_hot it was 5.130 (-1.35 %), with one sample at 5.022 under the row's 5.044. r_b is now 36 units (1.1 % under 5.2 r_a), which puts the mean at -0.08, -0.59 and -0.55 % at tt, ff_hot and ff_hot_lv_res_high, the least sample at 5.057 and the largest at 5.298 (``servo`` with CI's samples). Without mismatch the seven corners then read 5.212 to 5.273. The 0.7 % of gain also lowered the law's error without mismatch at ff_hot and ff_hot_lv_res_high from 0.458 and 0.487 dB to 0.419 and 0.449 dB, and moved tt from 0.371 to 0.375 dB. A replica of the l=1 pair's area at l=0.5 would take twice the current, about 0.46 mW past the power row.
+
 Servo start-up with the short pair
    With the replica pair at l=0.5 the ``startup`` bench read a stage gain of 9.44 after the 100 us supply ramp at ss_cold, with the cell tails at 418 uA, while the 1 us ramp settled at 5.23. The replica's gates reach op through 14 and 21 units of string, so as the tails come up at their cap a moving op puts a difference on the two gates, which the pair's gain returns to op. The replica then flipped between its two limited states, the OTA integrated either way, and the loop had not settled by 195 us. A lower tail cap, a smaller integrating capacitor or a faster OTA each settled it just before the reading, still with 90 to 360 reversals of op - on. A 7.2 pF capacitor (60 x 60 um) between the gates holds their difference, and the same start-up reverses three times and settles by 112 us. Over the seven corners both ramps then give 5.173 to 5.231 and the servo keeps 69.5 to 83.3 degrees (``startup``, ``servo``, one run a corner with the drawn stage extracted).
 

@@ -263,11 +263,11 @@ Every settled reading lies within 0.012 dB of the reading of the same level alon
 Monte Carlo at the hot corners
 ------------------------------
 
-``make montecarlo`` draws mismatch at ff_hot and ff_hot_lv_res_high through ``sweeps/montecarlo.toml``, which includes ``signoff/rssi.toml`` and adds the row with samples that ``floor_noise`` lacks there. Every command passes ``--seed 11`` (``MC_SEED``), so sample k is drawn with ngspice seed 110000 + k, where CI's sample k uses seed k. The same seed serves both corners. At each corner three commands run: law, floor, model_floor, reference and servo with 16 samples (``MC_SAMPLES``), floor_noise with 8 (``MC_NOISE_SAMPLES``) and model, whose agreement needs its own transistor law, with 4 (``MC_MODEL_SAMPLES``). ``MC_JOBS`` runs (4 by default) go at once in each command, and each command is a make target of its own (``build/montecarlo/CORNER/PART/done``), so ``make -j 3`` runs three commands at once and an interrupted record goes on where it stopped. A command whose rows miss (the record is run to find such samples) does not stop the record. The tables then check that every corner holds exactly the expected number of sample runs of each bench and that every run printed its figures, and fail otherwise. Runs without a sample, which some rows add at each corner, are left out of the record.
+``make montecarlo`` draws mismatch at the hot corners through ``sweeps/montecarlo.toml``, which includes ``signoff/rssi.toml`` and adds the row with samples that ``floor_noise`` lacks there. ``MC_RECORD`` lists the record's parts as CORNER:SEED, by default two seeds at ff_hot_lv_res_high (11 and 21) and one at ff_hot and ss_hot_res_high (11). A command with ``--seed s`` draws sample k with ngspice seed s * 10000 + k, where CI's sample k uses seed k. For each part three commands run: law, floor, model_floor, reference and servo with 16 samples (``MC_SAMPLES``), floor_noise with 8 (``MC_NOISE_SAMPLES``) and model, whose agreement needs its own transistor law, with 4 (``MC_MODEL_SAMPLES``). ``MC_JOBS`` runs (4 by default) go at once in each command, and each command is a make target of its own (``build/montecarlo/CORNER-seedSEED/PART/done``), so ``make -j 4`` runs four commands at once and an interrupted record goes on where it stopped. A command whose rows miss (the record is run to find such samples) does not stop the record. The tables then check that every part holds exactly the expected number of sample runs of each bench and that every run printed its figures, and fail otherwise. Runs without a sample, which some rows add at each corner, are left out of the record.
 
 The benches of the chain (law, floor, floor_noise, model and model_floor) build it from the same instances in the same order, so sample k draws the same mismatch in each of them. The record shows this in draws.csv and in its last table. Out at rest is read by floor and by the model's chain deck in both model benches, and out at 100 uV by law, floor and floor_noise, each sample against the spread between samples. The reference and servo benches build circuits of their own, whose sample k draws other devices than the chain's. Their figures (``reference.vref_eff_v``, V_REF as the detector tails see it, and ``servo.cell_gain``) stand in the same line of samples.csv, but their correlation with the chain's figures is marked as another draw.
 
-``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. Figures that the model benches print beyond these enter every table as they appear.
+``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner and seed, and pooled over a corner's seeds where it has several, they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. regression.csv holds the least-squares fit of the same error over a corner's pooled samples on the model's read of each sample: the gain to t5 at the carrier (the five cells' gains in dB), the no-signal reading from offsets, t5's offset at rest and each detector's step. For each figure it gives the coefficient in the joint fit, the same scaled by the spreads (beta), r squared of the figure alone and r squared of the joint fit, which needs two samples more than it has figures. Figures that the model benches print beyond these enter every table as they appear.
 
 The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority, and its ff_hot_lv_res_high part was stopped for the same reason. Both were run again on commit 0cc2601, whose circuits and decks are those that the record read (only the tables' own checks of the expected runs came after it): the three commands of ff_hot_lv_res_high by hand with the record's seed and counts (``-j 3``, ``-j 2`` and ``-j 1``), and floor_noise at ff_hot with all eight samples, of which the first five repeated the earlier run to the printed digit. The tables of ff_hot_lv_res_high come from ``measure/montecarlo.py`` over that corner's folders. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
 

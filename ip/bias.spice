@@ -27,8 +27,9 @@ XR2B4 r2b3 vdd vss sky130_fd_pr__res_high_po_5p73 l=16
 * gain reference
 * ix runs from op down one string, so gp - gn = ix r_a (7 units, about 22 mV) and ref = op - ix r_b.
 * the pair taps the string 14 units down, where its gates sit at the output common mode as in the cells.
-* r_b is 35.75 units, 1.8 % under 5.2 r_a, because the servo holds the replica's chord gain and the
-* cells' small-signal gain sits above it by the pair's compression at 22 mV
+* r_b is 36 units, 1.1 % under 5.2 r_a, because the servo holds the replica's chord gain and the
+* cells' small-signal gain sits above it by the pair's compression at 22 mV. the mean over mismatch
+* samples sits 0.8 % under the nominal gain, and 36 units centres it
 XRB1 op b1 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=26
@@ -65,9 +66,6 @@ XRC12 c11 c12 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRC13 c12 c13 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRC14 c13 c14 vss sky130_fd_pr__res_high_po_2p85 l=26
 XRC15 c14 ref vss sky130_fd_pr__res_high_po_2p85 l=26
-XRD1 c14 d1 vss sky130_fd_pr__res_high_po_2p85 l=26 $ three units across the last one, for the quarter unit off 36
-XRD2 d1 d2 vss sky130_fd_pr__res_high_po_2p85 l=26
-XRD3 d2 ref vss sky130_fd_pr__res_high_po_2p85 l=26
 * the pair's gates reach op through unequal lengths of string, so during start-up a moving op
 * puts a difference on them that the pair's gain returns to op; this holds the difference
 XCG gp gn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
