@@ -399,21 +399,24 @@ Known limits
    * - row
      - status
      - note
+   * - shape_conformance (project row, 0.35 dB at tt without mismatch)
+     - missed
+     - 0.375 dB at tt, from 0.534 dB before the short cell pair with its linear tap loads. The hot corners meet their own 0.50 dB (0.419 and 0.449 dB). A larger tap load helps tt by about as much as it costs ff_hot_lv_res_high.
+   * - shape_ripple (project row, 0.25 dB)
+     - missed
+     - 0.30 to 0.31 dB at tt, ff_hot and ff_hot_lv_res_high without mismatch. The rectifier goes from square law to saturation within about 19 dB against 14 dB a stage, and a split rectifier that flattens the ripple lifts the foot again.
    * - input_noise (project row, 42 uV)
      - missed
-     - 42.1 uV at ff_hot, 46.1 uV at ff_hot_lv_res_high and 46.1 uV at ss_hot_res_high. With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise injected stays under 50 uV.
+     - 44.1 uV at ff_hot_lv_res_high and 44.0 uV at ss_hot_res_high (46.1 uV at both before the short cell pair). With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise stays under 50 uV.
    * - output_supply_rejection (project row, -40 dB)
      - missed
-     - -22.8 to -24.8 dB at worst over the seven corners, against +6.7 to +7.5 dB at tt, ss_cold and ff_hot before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
+     - -22.9 to -24.8 dB at worst over the seven corners, against +6.7 to +7.5 dB at tt, ss_cold and ff_hot before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
    * - supply_ripple_reading (project row, 0.1 dB)
      - missed
-     - 0.30 to 0.38 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB at tt, ss_cold and ff_hot before.
-   * - model_agreement
-     - missed
-     - 0.36 to 0.56 dB against 0.5 dB over nine samples, two of the three at ff_hot outside (0.49 to 0.56 dB). The model reads each detector's step, cell 1's gain and the loop's lift in the sample's own chain. The limited taps switch faster in the chain than in the model's one-pole cells, and its rectified current falls short from the middle of the range up. See Model below.
+     - 0.31 to 0.39 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB at tt, ss_cold and ff_hot before.
    * - distance_error (stretch)
      - reported
-     - 4.3 to 7.5 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
+     - 3.8 to 5.9 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
 
 The specification's no-signal row ``floor`` is judged on the model. The ``floor_noise`` row is an estimate on transistors, because ngspice's devices are silent in a transient: the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there.
 
@@ -426,7 +429,7 @@ The Python model in model/rssi_model.py reproduces the law from block simulation
 
    Conformance error against each curve's own line, transistors (solid) and the model without noise (dashed), for the nine runs of the ``model`` bench. |model source|
 
-The model follows the ripple between taps and the rise at the bottom, and it now follows each sample's detector steps, cell 1's gain and the loop's lift, which the sample's own chain gives. At ff_hot its rectified current still falls short from the middle of the range up, because the limited taps switch faster in the chain than in its one-pole cells. The table sets the model beside the transistors at each corner (the CI run named above). The transistor estimate with injected noise (row ``floor_noise``) has no mismatch, and the other columns range over the samples of their rows. The model's readings from offsets at the two crossings come from the ``model_floor`` runs' logs, which no row reads.
+The model follows the ripple between taps and the rise at the bottom, and it follows each sample's detector steps, cell 1's gain and the loop's lift, which the sample's own chain gives. Its cells' poles rise with the level as the pairs they drive are steered, fitted to a loaded stage's own detector under a carrier, so its limited taps keep growing as the chain's do. The table sets the model beside the transistors at each corner (the CI run named above). The transistor estimate with injected noise (row ``floor_noise``) has no mismatch, and the other columns range over the samples of their rows. The model's readings from offsets at the two crossings come from the ``model_floor`` runs' logs, which no row reads.
 
 .. list-table::
    :header-rows: 1
@@ -437,30 +440,30 @@ The model follows the ripple between taps and the rise at the bottom, and it now
      - from offsets, transistors (uV)
      - from offsets, model (uV)
    * - tt
-     - 40.1
-     - 35.3 to 40.0
-     - 17.6 to 24.4
-     - 16.3 to 23.5
+     - 37.6
+     - 34.9 to 36.5
+     - 18.1 to 21.2
+     - 17.6 to 20.5
    * - ss_cold
-     - 36.2
-     - 31.5 to 35.5
-     - 16.7 to 22.2
-     - 15.2 to 21.1
+     - 33.7
+     - 30.6 to 32.4
+     - 15.6 to 18.4
+     - 15.1 to 17.4
    * - ff_hot
-     - 43.0
-     - 38.0 to 43.6
-     - 18.1 to 26.6
-     - 16.9 to 26.1
+     - 40.5
+     - 38.0 to 39.9
+     - 20.0 to 23.6
+     - 19.7 to 23.1
    * - ss_cold_res_low
-     - 33.5
-     - 28.3 to 33.1
-     - 14.2 to 19.9
-     - 12.9 to 19.5
+     - 30.8
+     - 27.9 to 29.4
+     - 13.9 to 15.9
+     - 13.5 to 15.4
    * - ff_hot_lv_res_high
-     - 46.6
-     - 42.1 to 46.5
-     - 21.2 to 26.6
-     - 19.9 to 26.4
+     - 44.3
+     - 42.0 to 44.1
+     - 22.5 to 25.1
+     - 22.5 to 25.4
 
 .. list-table::
    :header-rows: 1
@@ -471,20 +474,20 @@ The model follows the ripple between taps and the rise at the bottom, and it now
      - conformance, model with noise (dB)
      - largest difference of the curves (dB)
    * - tt
-     - 0.40 to 0.71
-     - 0.34 to 0.41
-     - 0.29 to 0.39
-     - 0.39 to 0.44
+     - 0.40 to 0.45
+     - 0.36 to 0.47
+     - 0.36 to 0.46
+     - 0.14 to 0.22
    * - ss_cold
-     - 0.35 to 0.53
-     - 0.45 to 0.56
-     - 0.44 to 0.56
-     - 0.36 to 0.38
+     - 0.40 to 0.50
+     - 0.35 to 0.59
+     - 0.34 to 0.58
+     - 0.12 to 0.24
    * - ff_hot
-     - 0.43 to 0.81
-     - 0.48 to 0.55
-     - 0.48 to 0.54
-     - 0.49 to 0.56
+     - 0.37 to 0.53
+     - 0.41 to 0.53
+     - 0.41 to 0.52
+     - 0.22 to 0.25
 
 
 .. include:: plots/sources.rst

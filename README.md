@@ -28,93 +28,100 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 
 ## Results
 
-All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit c99496a on 2026-12-21, with the drawn stage extracted and the other blocks as schematics, at seven corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), the crossings ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors), and the skewed corners ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors), where the slope reference's V_GS moves against the other corners. Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners, or at tt where they name none. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
+All figures come from the `signoff run signoff/rssi.toml` that `.ci/run` made on a clean clone of commit 14af6e2 on 2026-12-22, with the drawn stage extracted and the other blocks as schematics, at seven corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ff_hot (1.98 V, 85 C, low resistors and capacitors), the crossings ss_cold_res_low (ss, 1.62 V, -40 C, low resistors and capacitors) and ff_hot_lv_res_high (ff, 1.62 V, 85 C, high resistors and capacitors), and the skewed corners ss_hot_res_high (ss, 1.62 V, 85 C, high resistors and capacitors) and ff_cold_res_low (ff, 1.98 V, -40 C, low resistors and capacitors), where the slope reference's V_GS moves against the other corners. Rows that name their corners run only there. Rows with samples draw fixed-seed mismatch at each of their corners, or at tt where they name none. The worst value over corners and samples is given. Rows on the benches `model` and `model_floor` are figures of the Python model, whose parameters come from block simulations in the same runs (see Model).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 100.7 mV | ff_hot_lv_res_high | met |
-| log conformance, 100 uV to 100 mV (3 corners, 3 samples) | <= 1.0 dB | 0.81 dB | ff_hot, sample 1 | met |
-| log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.45 dB | tt, sample 1 | met (stretch) |
-| slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.30 to 5.75 mV/dB | ss_cold to ff_hot | met |
-| intercept (reported) | | -149.6 to -139.5 dBV | | |
-| no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 26.6 uV | ff_hot, sample 3 | met |
-| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.95 nV/rtHz | ss_hot_res_high | met |
-| noise bandwidth to the last tap | <= 30 MHz | 27.2 MHz | ff_hot_lv_res_high | met |
-| settling after a 40 dB step | <= 2 us | 0.77 us | ff_hot_lv_res_high | met |
-| ripple at 100 mV rms | <= 0.5 dB | 0.061 dB | ss_cold_res_low | met |
-| offset loop phase margin | >= 60 deg | 65.7 deg | ff_hot | met |
-| high-pass corner | <= 1 MHz | 0.385 MHz | ff_cold_res_low | met |
-| gain servo phase margin | >= 60 deg | 72.9 deg | ss_cold | met |
-| power at tt | <= 3.6 mW | 3.38 mW | tt, 100 mV rms | met |
-| no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 43.6 uV | ff_hot, sample 6 | met |
-| log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.56 dB | ss_cold, sample 1 | met |
-| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.56 dB (0.36 to 0.56) | ff_hot, sample 1 | missed at 2 of 9 |
-| distance error at n = 2 for the model's worst error (stretch) | | 4.3 to 7.5 % | | reported |
+| least rise a decade, 100 uV to 100 mV (function) | >= 96 mV | 103.3 mV | ff_hot_lv_res_high | met |
+| log conformance, 100 uV to 100 mV (3 corners, 3 samples) | <= 1.0 dB | 0.53 dB | ff_hot, sample 1 | met |
+| log conformance, 300 uV to 30 mV (stretch) | <= 0.5 dB | 0.35 dB | ff_hot, sample 1 | met (stretch) |
+| slope (3 corners, 3 samples) | 4.8 to 7.2 mV/dB | 5.11 to 5.72 mV/dB | ss_cold to ff_hot | met |
+| intercept (reported) | | -147.8 to -133.2 dBV | | |
+| no-signal reading from offsets (3 corners, 8 samples) | <= 50 uV | 23.6 uV | ff_hot, sample 6 | met |
+| input noise of the first stage at 10.7 MHz | <= 8 nV/rtHz | 5.63 nV/rtHz | ss_hot_res_high | met |
+| noise bandwidth to the last tap | <= 30 MHz | 27.3 MHz | ff_hot_lv_res_high | met |
+| settling after a 40 dB step | <= 2 us | 0.78 us | ff_hot_lv_res_high | met |
+| ripple at 100 mV rms | <= 0.5 dB | 0.066 dB | ss_cold_res_low | met |
+| offset loop phase margin | >= 60 deg | 66.3 deg | ff_hot | met |
+| high-pass corner | <= 1 MHz | 0.400 MHz | ss_cold_res_low | met |
+| gain servo phase margin | >= 60 deg | 69.6 deg | ss_cold | met |
+| power at tt | <= 3.6 mW | 3.31 mW | tt, 100 mV rms | met |
+| no-signal reading, model with offsets and .noise (3 corners, 8 samples) | <= 50 uV | 39.9 uV | ff_hot, sample 6 | met |
+| log conformance of the model with noise and offsets (3 corners, 3 samples) | <= 1.0 dB | 0.58 dB | ss_cold, sample 3 | met |
+| agreement of model and transistors on the conformance curve (3 corners, 3 samples) | <= 0.5 dB | 0.25 dB (0.12 to 0.25) | ff_hot, sample 1 | met |
+| distance error at n = 2 for the model's worst error (stretch) | | 3.8 to 5.9 % | | reported |
 
 The configuration also holds the project's own rows, which come from the design reviews (doc/design_review.rst). From the same run:
 
 | row | bound | worst | status |
 |---|---|---|---|
-| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 46.6 uV at ff_hot_lv_res_high (33.5 to 46.6) | met |
-| input noise over the chain's bandwidth, source included | <= 42 uV | 46.1 uV at ff_hot_lv_res_high (32.3 to 46.1) | missed at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV) |
-| log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.88 dB at ff_hot_lv_res_high, sample 1 | met |
-| slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.28 to 5.67 mV/dB | met |
-| no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 26.6 uV | met |
-| no-signal reading of the model with offsets and .noise at the two crossings (2 samples) | <= 50 uV | 46.5 uV at ff_hot_lv_res_high (28.3 to 46.5) | met |
-| log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.36 dB | met |
-| no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 15.2 to 26.1 uV | |
-| log conformance of the model without noise (reported) | | 0.34 to 0.56 dB | |
-| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.097 to 5.292 | met |
-| cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.176 to 5.261 | met |
+| no-signal reading with the chain's noise injected (floor_noise, an estimate on transistors) | <= 50 uV | 44.4 uV at ff_hot_lv_res_high (30.8 to 44.4) | met |
+| input noise over the chain's bandwidth, source included | <= 42 uV | 44.1 uV at ff_hot_lv_res_high (30.9 to 44.1) | missed at ff_hot_lv_res_high and ss_hot_res_high |
+| log conformance at the two crossings (2 samples) | <= 1.0 dB | 0.55 dB at ff_hot_lv_res_high, sample 1 | met |
+| slope at the two crossings (2 samples) | 4.8 to 7.2 mV/dB | 5.16 to 5.57 mV/dB | met |
+| no-signal reading from offsets at the two crossings (2 samples) | <= 50 uV | 25.1 uV | met |
+| no-signal reading of the model with offsets and .noise at the two crossings (2 samples) | <= 50 uV | 44.1 uV at ff_hot_lv_res_high (27.9 to 44.1) | met |
+| log conformance of the model with noise at tt, no mismatch (the planted fold fault's row) | <= 1.0 dB | 0.33 dB | met |
+| no-signal reading of the model from offsets alone (reported, beside floor_offsets) | | 15.1 to 23.1 uV | |
+| log conformance of the model without noise (reported) | | 0.35 to 0.59 dB | |
+| gain of a servo-biased drawn stage, 8 samples at tt | 5.044 to 5.356 | 5.089 to 5.298 | met |
+| the same, 8 samples at ff_hot and ff_hot_lv_res_high | 5.044 to 5.356 | 5.057 to 5.279 | met |
+| sigma over mean of the stage's gain, 8 samples at tt, ff_hot and ff_hot_lv_res_high | <= 1.5 % | 1.27 % at ff_hot_lv_res_high (1.20 to 1.27) | met |
+| cell gain after a 1 us and a 100 us vdd ramp | 5.044 to 5.356 | 5.209 to 5.267 | met |
 | V_REF seen by the detectors, also after both ramps | 0.879 to 1.031 V | 0.908 V at ff_cold_res_low to 0.985 V at ss_hot_res_high | met |
-| V_REF seen by twelve tail units, 8 samples at tt (reported) | | 0.920 to 0.972 V | |
+| V_REF seen by twelve tail units, 8 samples at tt (reported) | | 0.919 to 0.972 V | |
 | full-scale step of one detector at out | 72.7 to 85.3 mV | 74.4 to 79.8 mV | met |
 | slope reference loop phase margin | >= 60 deg | 67.3 deg | met |
 | largest overshoot of a step in a local loop | <= 10 % | 2.0 % at ss_cold_res_low | met |
-| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.3 dB at ss_hot_res_high | met |
-| vdd to out with no signal, 10 Hz to 10 MHz | <= -40 dB | -22.8 dB at ss_cold_res_low (-24.8 to -22.8) | missed at every corner |
+| vdd to t1's difference, referred to the input, 0.1 to 10 MHz | <= -60 dB | -68.7 dB at ff_hot_lv_res_high | met |
+| vdd to out with no signal, 10 Hz to 10 MHz | <= -40 dB | -22.9 dB at ss_cold_res_low (-24.8 to -22.9) | missed at every corner |
 | vdd to out with no signal at 10 Hz (reported) | | -31.1 to -28.5 dB | |
 | vdd to out at 1 mV rms in, 20 mV pk of 1 MHz on vdd (reported) | | -21.7 to -18.7 dB | |
-| reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in | <= 0.1 dB | 0.38 dB at ss_cold_res_low (0.30 to 0.38) | missed at every corner |
-| settling after a step down that follows a lasting strong signal (3 corners, 3 samples) | <= 2 us | 1.44 us at ss_cold, sample 3 (0.67 to 1.44) | met |
-| the same at the two crossings (3 samples) | <= 2 us | 1.48 us at ff_hot_lv_res_high, sample 3 (0.63 to 1.48) | met |
+| reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in | <= 0.1 dB | 0.39 dB at ss_cold_res_low (0.31 to 0.39) | missed at every corner |
+| settling after a step down that follows a lasting strong signal (3 corners, 3 samples) | <= 2 us | 1.03 us at ss_cold, sample 3 (0.62 to 1.03) | met |
+| the same at the two crossings (3 samples) | <= 2 us | 1.22 us at ff_hot_lv_res_high, sample 3 (0.48 to 1.22) | met |
 | least out, no signal to a 1 V rms overload | >= 0.2 V | 0.239 V at ss_cold_res_low | met |
-| least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.246 V at sample 3 (0.246 to 0.263) | met |
+| least out, the same, 3 samples at ss_cold_res_low | >= 0.2 V | 0.217 V at sample 3 (0.217 to 0.253) | met |
 | out with the detectors idle, V_REF 8 % low | >= 0.2 V | 0.216 V at ss_cold_res_low | met |
-| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.873 V at ss_hot_res_high | met |
+| least vdd - out, no signal to a 1 V rms overload | >= 0.2 V | 0.875 V at ss_hot_res_high | met |
 | vdd - out, all detectors saturated, V_REF 8 % high | >= 0.2 V | 0.811 V at ss_hot_res_high | met |
-| least V_DS - V_dsat of the limited cells | >= 0 V | 0.067 V at ff_hot_lv_res_high | met |
+| least V_DS - V_dsat of the limited cells | >= 0 V | 0.099 V at ff_hot_lv_res_high | met |
 | least V_DS - V_dsat of the rectifier at 0.33 V peak, V_REF 8 % high | >= 0 V | 0.256 V at ff_hot_lv_res_high | met |
 | least V_SD - V_dsat of the fold output, all detectors saturated, V_REF 8 % high | >= 0.1 V | 0.130 V at ss_cold_res_low | met |
 | least V_SD - V_dsat of the fold output, detectors idle and saturated, V_REF 8 % low | >= 0.1 V | 0.241 V at ss_cold_res_low | met |
 | correction current span of the offset loop | >= 103 uA | 107.1 uA at ss_cold | met |
-| law error at 100 uV (reported) | | 0.00 to 0.81 dB | |
-| top of the law's foot against the 300 uV to 30 mV line (reported) | | -80.0 to -67.5 dBV | |
-| chain gain to t5 at 10.7 MHz (reported) | | 66.8 to 68.2 dB | |
-| share of the input bias resistors in the input noise (reported) | | 4.1 to 6.6 uV | |
+| log conformance without mismatch at tt | <= 0.35 dB | 0.375 dB | missed |
+| log conformance without mismatch at ff_hot and ff_hot_lv_res_high | <= 0.50 dB | 0.449 dB at ff_hot_lv_res_high (0.419 to 0.449) | met |
+| ripple without mismatch, 300 uV to 30 mV against its own line, tt, ff_hot and ff_hot_lv_res_high | <= 0.25 dB | 0.311 dB at ff_hot (0.296 to 0.311) | missed at every corner |
+| top of the law's foot without mismatch (reported) | | -79.0 to -78.2 dBV | |
+| law error at 100 uV (reported) | | -0.16 to 0.53 dB | |
+| top of the law's foot against the 300 uV to 30 mV line (reported) | | -80.0 to -76.4 dBV | |
+| chain gain to t5 at 10.7 MHz (reported) | | 67.1 to 69.1 dB | |
+| share of the input bias resistors in the input noise (reported) | | 4.1 to 6.8 uV | |
 
-Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The input noise row misses at ff_hot (42.1 uV), ff_hot_lv_res_high (46.1 uV) and ss_hot_res_high (46.1 uV) after three recorded attempts. With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 28.3 to 46.5 uV with each sample's offsets and the chain's noise.
+Every unmet figure, and every part not built yet, is listed in `signoff/pending`, which CI prints. The law without mismatch meets its 0.50 dB at ff_hot and ff_hot_lv_res_high (0.419 and 0.449 dB), but reads 0.375 dB at tt against 0.35, and its ripple between stages 0.30 to 0.31 dB against 0.25. The short cell pair with a linear gate load on each tap and the copy of the pair on t5 took the law from 0.534, 0.649 and 0.737 dB and lowered its foot by 2.2 to 2.5 dB. The ripple is the rectifier's own law, and a split rectifier that flattens it lifts the foot again (doc/design_notes.rst, The law's shape). The input noise row misses at ff_hot_lv_res_high (44.1 uV) and ss_hot_res_high (44.0 uV). With the gain held by the servo the first pair's noise follows R_L and the temperature, and 42 uV there would need about 1 mW more than the 3.6 mW row allows (doc/design_notes.rst). The no-signal reading that this noise sets stays under its 50 uV row at every corner. The `floor_noise` bench is an estimate on transistors: ngspice's devices are silent in a transient, so the chain's own noise enters as one seeded Gaussian source at the input, sized so that the noise at t5 equals the .noise integral there. The specification's row `floor` belongs to the model, which reads 27.9 to 44.1 uV with each sample's offsets and the chain's noise.
 
-The supply rows miss at every corner. The slope reference's and the fold's PMOS gate nodes now follow vdd, which took vdd to out from +7 dB near 1 MHz to -22.8 dB at worst and a 20 mV ripple's reading error from 13 to 0.38 dB. What is left comes from the detectors' tails, whose current follows the taps' common mode, and from the summing node's capacitance to vss, which the fold must charge because the node follows vdd (doc/design_notes.rst, Supply at the output).
+The supply rows miss at every corner. The slope reference's and the fold's PMOS gate nodes follow vdd, which took vdd to out from +7 dB near 1 MHz to -22.9 dB at worst and a 20 mV ripple's reading error from 13 to 0.39 dB. What is left comes from the detectors' tails, whose current follows the taps' common mode, and from the summing node's capacitance to vss, which the fold must charge because the node follows vdd (doc/design_notes.rst, Supply at the output).
 
-The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain (see Model). It agrees with the transistors within 0.5 dB at tt and ss_cold (0.36 to 0.44 dB), and misses at ff_hot in two of three samples (0.49 to 0.56 dB). What is left is one smooth shortfall of the model's rectified current from the middle of the range up: the taps that limit switch faster in the chain than the model's one-pole cells, and the drawn detectors rectify fast edges a little more than the schematic one (doc/design_notes.rst, Model agreement). The row stays open after three recorded attempts in this design and three before it.
+The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain, and each cell's pole rises with the level as the pair it drives is steered (see Model). It agrees with the transistors within 0.12 to 0.25 dB over the nine samples of CI, against 0.36 to 0.56 dB before the rising pole (doc/design_notes.rst, Model agreement).
 
-A Monte Carlo record of 16 samples at each of ff_hot and ff_hot_lv_res_high, with seeds of its own (`make montecarlo`, doc/records.rst, on the circuit of commit 0cc2601), reads conformance 0.37 to 0.70 dB (mean 0.55, sigma 0.10) and 0.43 to 0.75 dB (mean 0.63, sigma 0.10). The no-signal reading with noise reads 38.4 to 43.1 uV on the model at ff_hot, and at ff_hot_lv_res_high 42.0 to 46.1 uV on the model and 44.8 to 48.1 uV on transistors with injected noise, over the architecture's 45 uV budget in most samples there, because the chain's own noise is highest at that corner. The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch).
+The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch). The servo holds the stage's gain at 5.21 to 5.27 over the seven corners without mismatch and spreads it by 1.20 to 1.27 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high. The Monte Carlo record on pooled seeds (`make montecarlo`, doc/records.rst) gives the population at the hot corners.
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
-| tt | 40.1 uV | 35.3 to 40.0 uV | 0.40 to 0.71 dB | 0.34 to 0.41 dB |
-| ss_cold | 36.2 uV | 31.5 to 35.5 uV | 0.35 to 0.53 dB | 0.45 to 0.56 dB |
-| ff_hot | 43.0 uV | 38.0 to 43.6 uV | 0.43 to 0.81 dB | 0.48 to 0.55 dB |
-| ss_cold_res_low | 33.5 uV | 28.3 to 33.1 uV | 0.38 to 0.47 dB |  |
-| ff_hot_lv_res_high | 46.6 uV | 42.1 to 46.5 uV | 0.38 to 0.88 dB |  |
-| ss_hot_res_high | 46.5 uV |  |  |  |
-| ff_cold_res_low | 33.8 uV |  |  |  |
+| tt | 37.6 uV | 34.9 to 36.5 uV | 0.40 to 0.45 dB | 0.36 to 0.47 dB |
+| ss_cold | 33.7 uV | 30.6 to 32.4 uV | 0.40 to 0.50 dB | 0.35 to 0.59 dB |
+| ff_hot | 40.5 uV | 38.0 to 39.9 uV | 0.37 to 0.53 dB | 0.41 to 0.53 dB |
+| ss_cold_res_low | 30.8 uV | 27.9 to 29.4 uV | 0.44 dB |  |
+| ff_hot_lv_res_high | 44.3 uV | 42.0 to 44.1 uV | 0.39 to 0.55 dB |  |
+| ss_hot_res_high | 43.6 uV |  |  |  |
+| ff_cold_res_low | 31.9 uV |  |  |  |
+
 The datasheet (doc/datasheet.rst) plots both conformance curves of every sample.
 
 ![law at tt](doc/plots/law_tt.png)
 
-The plot comes from `make` on commit 74bcc7f: the law bench at tt with no mismatch, with the drawn stages extracted. Its conformance is 0.53 dB, largest at 100 uV, where the line begins to meet the pedestal. Against its own line from 300 uV to 30 mV the law ripples by 0.37 dB, and it sits 0.25 dB or more over that line from 100 uV up to -76.1 dBV.
+The plot comes from `make` on commit 14af6e2: the law bench at tt with no mismatch, with the drawn stages extracted. Its conformance is 0.375 dB. Against its own line from 300 uV to 30 mV the law ripples by 0.30 dB, and it sits 0.25 dB or more over that line from 100 uV up to -79.0 dBV.
 
 ## Set-up and use
 
@@ -146,20 +153,20 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 
 | bench | figures | runs | seconds a run | minutes, all runs |
 |---|---|---|---|---|
-| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db, foot_dbv, foot_error_db | 13 | 165 to 219 | 44.1 |
-| model | conf_db, agree_db, dist_err_pct and reported figures | 16 | 55 to 258 | 40.1 |
-| recovery | settle_us | 15 | 128 to 168 | 37.3 |
-| model_floor | floor_uv, conf_db, slope_mv_db and reported figures | 29 | 45 to 65 | 27.1 |
-| floor_noise | floor_uv (with the injected noise) | 7 | 208 to 231 | 25.1 |
-| floor | floor_uv | 28 | 29 to 52 | 17.0 |
-| step | settle_us | 7 | 117 to 141 | 15.5 |
-| ripple | ripple_db | 7 | 75 to 98 | 10.2 |
-| func | min_decade_mv, out_low_v, out_top_margin_v | 10 | 34 to 48 | 6.6 |
-| fwr_law | half_mv, headroom_v | 7 | 45 to 68 | 6.5 |
-| supply_out | out_rejection_db, out_rejection_10hz_db, out_rejection_1mv_1meg_db, ripple_error_db | 7 | 30 to 44 | 4.2 |
-| input_noise, startup, servo, loop, nbw, stability, supply, lim_cell_limit, out_filter_ac, power, out_filter_dc, lim_cell_ac, reference, noise, offset_loop_gm | their figures | 115 in all | 1 to 19 | 9.2 |
+| model | conf_db, agree_db, dist_err_pct and reported figures | 16 | 58 to 218 | 37.7 |
+| law | conf_db, slope_mv_db, intercept_dbv, conf_narrow_db, err_100u_db, foot_dbv, foot_error_db | 16 | 130 to 147 | 37.0 |
+| model_floor | floor_uv, conf_db, slope_mv_db and reported figures | 29 | 57 to 64 | 29.3 |
+| recovery | settle_us | 15 | 110 to 125 | 29.2 |
+| floor_noise | floor_uv (with the injected noise) | 7 | 182 to 194 | 22.0 |
+| floor | floor_uv | 28 | 25 to 30 | 12.5 |
+| step | settle_us | 7 | 84 to 93 | 10.4 |
+| ripple | ripple_db | 7 | 58 to 64 | 7.1 |
+| func | min_decade_mv, out_low_v, out_top_margin_v | 10 | 34 to 41 | 6.3 |
+| fwr_law | half_mv, headroom_v | 7 | 37 to 59 | 5.5 |
+| supply_out | out_rejection_db, out_rejection_10hz_db, out_rejection_1mv_1meg_db, ripple_error_db | 7 | 27 to 31 | 3.4 |
+| input_noise, startup, servo, loop, nbw, stability, supply, lim_cell_limit, out_filter_ac, power, out_filter_dc, lim_cell_ac, reference, noise, offset_loop_gm | their figures | 131 in all | 0 to 18 | 8.9 |
 
-The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit c99496a on 2026-12-21, with an empty HOME and a copy of the shared documents beside the clone, which passed in 32.6 minutes on 8 cores (1957 s) with nothing else running on the machine. Its runs add up to 243.1 minutes, over the budget of 200 run-minutes on this measure, and the whole `.ci/run` took 245 CPU-minutes (user and system time), under the budget of 450 CPU-minutes. An earlier clean-clone run of the same circuit with the servo bench's former bias, which stopped after the rssi configuration, read 216.8 run-minutes and 218 CPU-minutes, so the measure moves by about 10 % between runs. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit 14af6e2 on 2026-12-22, with an empty HOME and a copy of the shared documents beside the clone, which passed in 28.1 minutes on 8 cores (1688 s). A Monte Carlo record ran beside it at a lower priority (nice 10), so the run had the machine first but not to itself. Its runs add up to 209.3 minutes, over the budget of 200 run-minutes on this measure, and the whole `.ci/run` took 192 CPU-minutes (user and system time of its own processes), under the budget of 450 CPU-minutes. The clean-clone run of c99496a, alone on the machine, read 243.1 run-minutes and 245 CPU-minutes, and one of 180d821 read 147 CPU-minutes, so the measure moves by more than the runs' own cost between runs and hosts. The model bench's tone deck adds about 15 s to each `model` and `model_floor` run. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
@@ -167,7 +174,7 @@ model/rssi_model.py models the chain with the parameters of one corner and one m
 
 The model works on a record of 64 samples a carrier period. Without noise one period is enough. With noise, a seeded Gaussian record of 2048 periods is added at t0, shaped so that the model's small-signal noise at t5 equals the chain's .noise spectrum there. It passes the limiters as the signal does, so a limited cell shares its swing between the two.
 
-model/blocks.py makes the parameters. The command benches `model` and `model_floor` run three decks in their own folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. benches/model_chain.sp is the chain as the law bench builds it, so it draws the sample's mismatch. Its rssi netlist is written at run time from ip/rssi.spice with a 0 V source between the summing wire and each detector's iout, and one in each wire from t0 to det0 and cell 1, with every instance in its place. The deck gives the rest point, the source-to-tap response and the .noise spectrum at each tap, and then reads the sample's own blocks:
+model/blocks.py makes the parameters. The command benches `model` and `model_floor` run four decks in their own folder through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. benches/model_chain.sp is the chain as the law bench builds it, so it draws the sample's mismatch. Its rssi netlist is written at run time from ip/rssi.spice with a 0 V source between the summing wire and each detector's iout, and one in each wire from t0 to det0 and cell 1, with every instance in its place. The deck gives the rest point, the source-to-tap response and the .noise spectrum at each tap, and then reads the sample's own blocks:
 
 | read | how |
 |---|---|
