@@ -14,8 +14,10 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# a row that misses at tt (the shape rows have open items) must not stop the plot; a run that
+# failed leaves no law in the log, and the plot then fails
 law: $(VENV)/ready layout
-	signoff sim signoff/rssi.toml law --corner tt --samples 0
+	signoff sim signoff/rssi.toml law --corner tt --samples 0 || echo "law: a row missed or the run failed"
 	python3 -m measure.plot build/signoff/rssi.sim.law/spec/law/tt/run.log doc/plots/law_tt.png
 
 # the datasheet's plots and tables; the step and input_noise benches may come from other runs
