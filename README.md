@@ -133,7 +133,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make plots` | writes the datasheet's plots and its table of characteristics (doc/plots/) from a sign-off run folder, `RUN=build/signoff/rssi` by default; `STEP_RUN` and `NOISE_RUN` take the step and input_noise benches from other runs, and `RUN_LABEL`, `STEP_LABEL` and `NOISE_LABEL` name the runs in the captions |
 | `make test` | runs the measurement tests (pytest), builds the layout, and runs `signoff run signoff/rssi.toml` and `signoff run signoff/stage.toml`, whole |
 
-On a fresh clone of commit b95092d with an empty HOME, `make` took 258 s on 8 cores, while a Monte Carlo record shared the machine. `make test` checks that every make target that simulates a configuration with the drawn stage builds the layout first (tests/test_makefile.py, which reads `make -n` of each target in a copy of the tree).
+On a fresh clone of commit 7c182b6 with an empty HOME, `make` took 155 s on 8 cores, while a Monte Carlo record shared the machine. A row of the law bench that misses at tt (the shape rows are open) does not stop the plot, and a law run that failed leaves the plot without its law, which then fails. `make test` checks that every make target that simulates a configuration with the drawn stage builds the layout first (tests/test_makefile.py, which reads `make -n` of each target in a copy of the tree).
 
 The project needs the `signoff` sign-off tool, ngspice, Magic, the klayout Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`, which the machine image provides. `signoff` builds nothing. It runs the benches at each corner and holds each figure to the specification, and for the drawn stage it also runs DRC, LVS and the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
