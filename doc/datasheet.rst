@@ -191,7 +191,7 @@ In ``signoff run signoff/stage.toml`` on commit fd0cac7 the stage measures 95.4 
 Bottom of the range under mismatch
 ----------------------------------
 
-The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record of 16 samples at ff_hot and at ff_hot_lv_res_high, with seeds of its own (``make montecarlo``, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model, on the circuit before the supply changes of the output (see Supply rejection).
+The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record on pooled seeds, two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and at ss_hot_res_high (``make montecarlo`` on commit 14af6e2, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model. Its 64 law samples read a conformance of 0.26 to 0.76 dB, with sigma 0.11 to 0.13 dB at each corner, and the model agrees with the transistors within 0.11 to 0.34 dB.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record
      - 
      - 
 
-The error at 100 uV sets the conformance, and it follows the gain of the five cells together, which the replica servo sets in each sample. A sample with less gain reads a higher no-signal level and a steeper slope, and its law's foot moves up toward 100 uV. The servo's own bench reads a stage gain above 5.356 in five of the 16 samples at each corner. At ff_hot_lv_res_high the no-signal reading with noise passes the specification's 50 uV but not the architecture's 45 uV budget (46.1 uV on the model, 48.1 uV on transistors with injected noise), because the chain's own noise is highest there. doc/design_notes.rst gives the correlations.
+The error at 100 uV sets the conformance, and over the record's samples it follows the no-signal reading from offsets first, then det4's step and the gain to t5, while t5's offset at rest adds nothing. At ff_hot_lv_res_high and ss_hot_res_high the no-signal reading with noise passes the specification's 50 uV but not the architecture's 45 uV budget in 14 of 64 samples on the model (up to 46.9 uV), because the chain's own noise is highest there. The servo's own bench spreads the stage's gain by 1.6 to 1.8 % sigma in the record, more than over CI's samples.
 
 Known limits
 ------------

@@ -745,6 +745,8 @@ What still reaches out
 
    Two changes were tried and not kept: the fold's PMOS at w=120 l=2 moved the response by 1.3 dB below 100 kHz at four times the gate area, and a filter capacitor nine times larger on ``nbd`` changed nothing, because the tails' own gate-drain capacitance, not the filter resistor, drives ``nbd`` at high frequency. The row needs the tails' output conductance removed (a cascode on the long unit) and a summing node that is held against vss above a low corner while it follows vdd at DC, for example a common-gate NMOS between the fold and isum whose gate is a filtered vdd-referenced level. The latter costs the detectors about 0.15 V of headroom at ff_hot_lv_res_high, where they keep 0.26 V, and is a change to the plan. Both rows stay pending.
 
+   The record on pooled seeds of commit 14af6e2 (doc/records.rst) holds every one of its 64 law samples within 0.80 dB (worst 0.76 dB), after the short cell pair with linear tap loads lowered the law's own error at the hot corners. The means fell by 0.07 to 0.12 dB against the former record of seed 11, but the worst samples hardly moved and the sigma rose to 0.13 dB at ff_hot, because the spread is still the no-signal reading from offsets, det4's step and the gain to t5. The least-squares fit over the record's samples gives the reading from offsets the largest weight at every corner and t5's offset at rest none, so the loop's residual is not the next lever. The servo's own bench reads 1.6 to 1.8 % sigma there, above its 1.5 % budget, which its half-area replica pair explains.
+
 The law's shape
 ---------------
 

@@ -256,8 +256,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R33
      - The record's 16 samples of one seed read 0.37 to 0.70 dB at ff_hot, but CI's samples read up to 0.99 dB and eight samples of another seed 0.48 to 1.02 dB at ff_hot and 0.60 to 1.06 dB at ff_hot_lv_res_high, so about one part in eight misses 1 dB at 85 C and one seed does not show it.
      - blocks a row on a population
-     - Margin is judged on pooled draws: two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and ss_hot_res_high, worst at most 0.80 dB, with CI's own samples inside. Not built yet. The record now holds one seed at both hot corners (0.37 to 0.70 and 0.43 to 0.75 dB).
-     - ``make montecarlo`` (one seed so far), rows ``conformance`` and ``conformance_crossings``
+     - Margin is judged on pooled draws: two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and ss_hot_res_high, worst at most 0.80 dB, with CI's own samples inside. The record on pooled seeds of 14af6e2 reads 0.26 to 0.76 dB over 64 samples, every one within 0.80 dB, with sigma 0.12, 0.13 and 0.11 dB at ff_hot_lv_res_high, ff_hot and ss_hot_res_high. The floor budget and the sigma at ff_hot stay pending.
+     - ``make montecarlo`` (``MC_RECORD``, doc/records.rst), rows ``conformance`` and ``conformance_crossings``
    * - R34
      - The law's error is mostly its own shape: a ripple of about 1 dB peak to peak with one stage's period and a foot that climbs to +0.9 dB at 100 uV, 0.52 dB at tt with no mismatch.
      - costs the margin of a locked row

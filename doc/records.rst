@@ -269,7 +269,53 @@ The benches of the chain (law, floor, floor_noise, model and model_floor) build 
 
 ``measure/montecarlo.py`` reads every figure that a sample's runs printed (``name = value`` lines in the logs of its deck or command and of its post step) and writes the tables. For each figure at each corner and seed, and pooled over a corner's seeds where it has several, they give the mean, the sigma over samples, the least, the greatest and the worst value, and the margin from the mean to the nearer bound in sigma. The worst value is the one nearest to or furthest past a bound, or the largest in magnitude where the figure has none. The bounds are those of the configuration's rows on the figure (conformance 1.0 dB, no-signal readings 50 uV, agreement 0.5 dB, slope 4.8 to 7.2 mV/dB, V_REF 0.879 to 1.031 V, cell gain 5.044 to 5.356). A second column holds the budgets of the architecture (Bottom of the range under mismatch): conformance 0.80 dB on ``law.conf_db``, and 45 uV on ``model_floor.floor_uv`` and ``floor_noise.floor_uv``. correlation.csv holds Pearson's r of ``law.err_100u_db`` with every other figure over the samples of one corner, from three samples on. regression.csv holds the least-squares fit of the same error over a corner's pooled samples on the model's read of each sample: the gain to t5 at the carrier (the five cells' gains in dB), the no-signal reading from offsets, t5's offset at rest and each detector's step. For each figure it gives the coefficient in the joint fit, the same scaled by the spreads (beta), r squared of the figure alone and r squared of the joint fit, which needs two samples more than it has figures. Figures that the model benches print beyond these enter every table as they appear.
 
-The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority, and its ff_hot_lv_res_high part was stopped for the same reason. Both were run again on commit 0cc2601, whose circuits and decks are those that the record read (only the tables' own checks of the expected runs came after it): the three commands of ff_hot_lv_res_high by hand with the record's seed and counts (``-j 3``, ``-j 2`` and ``-j 1``), and floor_noise at ff_hot with all eight samples, of which the first five repeated the earlier run to the printed digit. The tables of ff_hot_lv_res_high come from ``measure/montecarlo.py`` over that corner's folders. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
+The record on pooled seeds below was made by ``make -k -j 4 montecarlo MC_JOBS=2`` on 2026-12-22, on commit 14af6e2 (the circuit of the clean-clone run in the README), on the transistors with the drawn stage extracted and on the model. It ran at nice 10 beside that CI run, and ``measure/montecarlo.py`` checked every part's runs. Conformance and the no-signal readings are in dB and uV, and "over" counts the samples past the architecture's budget (0.80 dB, 45 uV) or the row's bounds (5.044 to 5.356).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - conformance (16 a seed): range, mean, sigma
+     - model_floor with noise (16)
+     - floor_noise (8)
+     - servo's own gain (16): range, sigma
+     - agreement (4)
+   * - ff_hot_lv_res_high, 11
+     - 0.27 to 0.76, 0.51, 0.14
+     - 41.2 to 46.8, 5 over
+     - 42.4 to 46.9, 3 over
+     - 5.097 to 5.467, 1.8 %, 2 over
+     - 0.14 to 0.22
+   * - ff_hot_lv_res_high, 21
+     - 0.37 to 0.67, 0.52, 0.10
+     - 42.5 to 46.9, 7 over
+     - 41.7 to 45.9, 1 over
+     - 5.145 to 5.482, 1.6 %, 1 over
+     - 0.11 to 0.17
+   * - ff_hot_lv_res_high, pooled
+     - 0.27 to 0.76, 0.51, 0.12
+     - 41.2 to 46.9, 12 of 32 over
+     - 41.7 to 46.9, 4 of 16 over
+     - 5.097 to 5.482, 1.7 %, 3 of 32 over
+     - 0.11 to 0.22
+   * - ff_hot, 11
+     - 0.26 to 0.72, 0.48, 0.13
+     - 37.1 to 42.2
+     - 39.0 to 42.9
+     - 5.098 to 5.459, 1.8 %, 1 over
+     - 0.24 to 0.34
+   * - ss_hot_res_high, 11
+     - 0.33 to 0.67, 0.48, 0.11
+     - 40.6 to 46.0, 2 over
+     - 41.7 to 46.1, 2 over
+     - 5.115 to 5.463, 1.7 %, 2 over
+     - 0.11 to 0.18
+
+Every one of the 64 law samples holds 0.80 dB (worst 0.76 dB), and the conformance's sigma is 0.12 dB or less at ff_hot_lv_res_high and ss_hot_res_high and 0.13 dB at ff_hot. The no-signal reading with noise misses the 45 uV budget in 14 of 64 samples on the model and 6 of 32 on transistors with injected noise, at ff_hot_lv_res_high and ss_hot_res_high, where the chain's noise is highest. The servo's own bench spreads the gain by 1.6 to 1.8 % sigma, against 1.20 to 1.27 % over CI's eight samples, and six of its 64 samples lie over 5.356. Its sample k draws other devices than the chain's. Against the former circuit's record of seed 11 below, the conformance's mean fell from 0.55 to 0.48 dB at ff_hot and from 0.63 to 0.51 dB at ff_hot_lv_res_high, and its worst moved from 0.70 to 0.72 dB and from 0.75 to 0.76 dB.
+
+The least-squares fit of the error at 100 uV on nine figures explains 98 to 99 % of its variance at each corner, which with 16 samples a corner (32 at ff_hot_lv_res_high) is a loose fit. The no-signal reading from offsets carries the largest weight at every corner (beta 0.9 to 2.1, r squared alone 0.46 to 0.53), then det4's step (beta -0.31 to -0.58, r squared alone 0.23 to 0.40) and the gain to t5 (beta 0.4 to 1.5 with the reading from offsets held, which leaves the gain's other path, the slope). t5's offset at rest adds nothing (beta under 0.03), so the loop's residual is not where the spread comes from.
+
+The record of the former circuit follows. The record below was made by ``make -j 3 montecarlo MC_JOBS=3`` on 2026-12-21, on the transistors with the drawn stage extracted and on the model, seed 11. It was started on commit 03aa34c, and the model benches ran with the reported figures of commit 56a1879 (each cell's gain and each tap's offset) and the model's propagation of commit f5df621, whose results are identical to the last bit. No circuit, deck or law that the record reads changed between them. Its ff_hot part completed except three of the eight floor_noise samples (110006 to 110008), which timed out while the machine ran a sign-off run at a higher priority, and its ff_hot_lv_res_high part was stopped for the same reason. Both were run again on commit 0cc2601, whose circuits and decks are those that the record read (only the tables' own checks of the expected runs came after it): the three commands of ff_hot_lv_res_high by hand with the record's seed and counts (``-j 3``, ``-j 2`` and ``-j 1``), and floor_noise at ff_hot with all eight samples, of which the first five repeated the earlier run to the printed digit. The tables of ff_hot_lv_res_high come from ``measure/montecarlo.py`` over that corner's folders. The benches of the chain drew the same mismatch in each sample: out at rest agreed to the printed digit between floor, model_floor and model, and out at 100 uV to 0.044 mV between law, floor and floor_noise, against spreads of 43.2 mV and 44.6 mV between samples.
 
 .. list-table::
    :header-rows: 1

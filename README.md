@@ -105,7 +105,7 @@ The supply rows miss at every corner. The slope reference's and the fold's PMOS 
 
 The model reads each detector's own rest current and step, cell 1's own gain and the offset loop's lift at the carrier in the sample's own chain, and each cell's pole rises with the level as the pair it drives is steered (see Model). It agrees with the transistors within 0.12 to 0.25 dB over the nine samples of CI, against 0.36 to 0.56 dB before the rising pole (doc/design_notes.rst, Model agreement).
 
-The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch). The servo holds the stage's gain at 5.21 to 5.27 over the seven corners without mismatch and spreads it by 1.20 to 1.27 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high. The Monte Carlo record on pooled seeds (`make montecarlo`, doc/records.rst) gives the population at the hot corners.
+The spread at 100 uV follows the common gain of the five cells, which the replica servo sets in each sample (doc/design_notes.rst, Bottom of the range under mismatch). The servo holds the stage's gain at 5.21 to 5.27 over the seven corners without mismatch and spreads it by 1.20 to 1.27 % sigma over eight samples at tt, ff_hot and ff_hot_lv_res_high. The Monte Carlo record on pooled seeds (`make montecarlo` on 14af6e2, doc/records.rst) holds the conformance within 0.80 dB in all 64 samples (0.26 to 0.76 dB), with sigma 0.11 to 0.13 dB, and the no-signal reading with noise within 45 uV in 50 of 64 samples on the model, the rest at ff_hot_lv_res_high and ss_hot_res_high up to 46.9 uV. The servo's own bench there spreads the gain by 1.6 to 1.8 % sigma, with six of 64 samples over 5.356.
 
 | corner | no-signal reading, transistors with injected noise (floor_noise) | no-signal reading, model with noise (samples) | conformance, transistors (samples) | conformance, model without noise (samples) |
 |---|---|---|---|---|
