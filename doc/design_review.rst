@@ -286,8 +286,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R39
      - A servo sigma of 1 % is not open within 3.6 mW by the named levers, since the replica is a whole cell.
      - budget not physically open
-     - Budget of 1.5 % sigma, centred within 1 %, its spread named part by part first. Built within 3.6 mW by matching the replica's loads and the OTA, not by a larger replica (R36).
-     - rows ``cell_gain_hot`` and ``cell_gain_spread``, ``servo`` at seven corners without mismatch
+     - Budget of 1.5 % sigma, centred within 1 %, its spread named part by part first. Built within 3.6 mW by matching the replica's loads and the OTA, not by a larger replica (R36). CI's eight samples a corner read 1.20 to 1.27 %, but the record on pooled seeds reads 1.6 to 1.8 % with the half-area replica pair of the short cell pair, so the budget stays open (signoff/pending).
+     - rows ``cell_gain_hot`` and ``cell_gain_spread``, ``servo`` at seven corners without mismatch, ``make montecarlo``
    * - R40
      - Shape rows at tt alone, an error at 100 uV that carries the ripple's phase, and a peak-to-peak ripple against the whole-range line all miss the failure.
      - a gate that cannot see the failure
