@@ -166,7 +166,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | supply_out | out_rejection_db, out_rejection_10hz_db, out_rejection_1mv_1meg_db, ripple_error_db | 7 | 27 to 31 | 3.4 |
 | input_noise, startup, servo, loop, nbw, stability, supply, lim_cell_limit, out_filter_ac, power, out_filter_dc, lim_cell_ac, reference, noise, offset_loop_gm | their figures | 131 in all | 0 to 18 | 8.9 |
 
-The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit 14af6e2 on 2026-12-22, with an empty HOME and a copy of the shared documents beside the clone, which passed in 28.1 minutes on 8 cores (1688 s). A Monte Carlo record ran beside it at a lower priority (nice 10), so the run had the machine first but not to itself. Its runs add up to 209.3 minutes, over the budget of 200 run-minutes on this measure, and the whole `.ci/run` took 192 CPU-minutes (user and system time of its own processes), under the budget of 450 CPU-minutes. The clean-clone run of c99496a, alone on the machine, read 243.1 run-minutes and 245 CPU-minutes, and one of 180d821 read 147 CPU-minutes, so the measure moves by more than the runs' own cost between runs and hosts. The model bench's tone deck adds about 15 s to each `model` and `model_floor` run. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit 14af6e2 on 2026-12-22, with an empty HOME and a copy of the shared documents beside the clone, which passed in 28.1 minutes on 8 cores (1688 s). A Monte Carlo record ran beside it at a lower priority (nice 10), so the run had the machine first but not to itself. Its runs add up to 209.3 minutes, over the budget of 200 run-minutes on this measure, and the whole `.ci/run` took 192 CPU-minutes (user and system time of its own processes), under the budget of 450 CPU-minutes. A confirmation run on a clean clone of c07ff3f, whose circuits, benches and rows are those of 14af6e2, gave identical figures alone on the machine in 25.1 minutes, 186.2 run-minutes and 188 CPU-minutes. The clean-clone run of c99496a read 243.1 run-minutes and 245 CPU-minutes, so the measure moves by more than the runs' own cost between runs and hosts. The model bench's tone deck adds about 15 s to each `model` and `model_floor` run. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
