@@ -446,6 +446,9 @@ Model records propagated again for each trial correction
 Law with a 2 ns time step
    The stepped law at tt without mismatch ran with a largest time step of 2 ns instead of 1 ns, which took about 30 % less time. The readings moved by up to 0.037 dB (at 126 uV) against the 0.02 dB that the stepped law is held to, so the step stays at 1 ns.
 
+Law plot stopped by a row that misses
+   With the shape rows in the configuration, ``signoff sim`` of the law at tt exits non-zero because ``shape_conformance`` misses there, and ``make`` on a fresh clone stopped before it drew doc/plots/law_tt.png. The ``law`` target now goes on to the plot after a missed row, and the plot fails on a log without the law, so a run that failed still stops ``make``. A fresh clone of 7c182b6 then ran ``make`` through in 155 s.
+
 Model block simulations
 -----------------------
 
