@@ -303,3 +303,8 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
      - order forces work twice
      - Every device of the tail mirror (the tails, the six nref diodes and the bench copies) is one w=2 l=8 unit of 16 um2, with ``mult`` where a device has copies, changed at once with the drawn stage.
      - tests/test_netlists.py, which fails on a mirror device of another size, row ``slope_reference_mismatch``, ``signoff/stage.toml``
+   * - R43
+     - Out at rest spread 18 mV sigma at ss_cold under mismatch, 7 of 200 samples under 0.2 V; three samples at ss_cold_res_low missed it.
+     - costs margin
+     - Bank and lift mirror units lengthened: 12.8 mV sigma.
+     - row ``out_rest_mismatch``

@@ -12,33 +12,38 @@ XMP2 vf gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps
 XCS isum vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 40 um, so the fold loop's step overshoots 2 % at most with its follower in its own well
 
 * pmos bank, 8 ua a unit
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for a low v_dsat in mps
+* the feed and the lift mirror's sink largely cancel at vf, so their mismatch spreads out's rest
+* level. the bank's units are long for matching, l=4 at the w/l that keeps mps's v_dsat low; a longer
+* mps bends the fold's output line and the law with it
+XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPDT pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=2 mult=2
-XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=4 mult=4 $ 2 x feed, so only the replica vgs is left on vf
+XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=2 mult=2
+XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 mult=4 $ 2 x feed, so only the replica vgs is left on vf
 
 * follower vgs replica
-* vt = vgs of the follower at its current density, and the mirror sinks 2 (i_feed - vt/r_t) from vf,
-* which lifts vf by 2 r_f vt / r_t. r_t = 4.5 units against r_f = 2 lifts it by 8/9 of vt, so out
-* sits about 0.07 v under the pedestal's own level and the top keeps its headroom at 1.62 v
-XMD1 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same unit and density as the follower
-XMD2 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD3 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD4 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vt stands for the follower's vgs, and the mirror sinks 2 (i_feed - vt/r_t) from vf, which lifts vf
+* by 2 r_f vt / r_t. r_t = 4.5 units against r_f = 2 lifts it by 8/9 of vt, so out sits about 0.05 v
+* over 0.2 v at rest at the cold corners and the fold keeps its headroom at the top at 1.62 v.
+* the units are twice as long as the follower's for matching, and vt reads 17 to 47 mv over its vgs;
+* larger units slow vt, and the mirror then no longer cancels the feed's coupling from vdd near 1 mhz
+XMD1 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD2 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD3 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD4 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRT1 vt rt1 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT4 rt3 rt4 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT5 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39 $ the last half unit, two in parallel
 XRT6 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
-XMM1 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM2 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM3 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM4 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM5 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM6 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM7 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM8 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM1 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM2 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM3 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM4 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM5 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM6 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM7 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM8 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first pole, r_f = 2 units (~38 kohm) for ~79 mv a detector after the 2:1 fold
 XRF1 vf rf1 vss sky130_fd_pr__res_high_po_0p69 l=39

@@ -368,6 +368,7 @@ CHARACTERISTICS = [
     ("V_REF at the detectors", ["slope_reference"], "", 3),
     ("Step of one detector at out", ["detector_step"], "", 3),
     ("Least out", ["out_low"], "no signal to 1 V rms", 3),
+    ("Out at no signal, with mismatch", ["out_rest_mismatch"], "source terminated, operating point", 3),
     ("Least vdd - out", ["out_top"], "no signal to 1 V rms", 3),
     ("Supply rejection to out", ["output_supply_rejection"], "worst, 10 Hz to 10 MHz, no signal", 3),
     ("Reading error from supply ripple", ["supply_ripple_reading"], "20 mV pk of 1 MHz on vdd, 1 mV rms in", 2),
