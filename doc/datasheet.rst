@@ -152,7 +152,7 @@ An OTA senses t5, degenerated so that it stays linear over the limited swing, an
 
    f_{HP} \approx \frac{A^4 \, g_{mc} R_L \, G_m}{2 \pi C_I}
 
-with A the cell gain, g_mc the correction pair's transconductance, R_L the cell load, G_m the OTA's and C_I the integrating gate capacitance. Because R_L = A/g_m1 at a held gain, the corner grows as A^5. A 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz for margin. The run reads a corner of 0.24 to 0.38 MHz and 65.7 to 76.6 degrees of phase margin. The coupling capacitors and the 3 Mohm bias resistors set a corner far under the loop's. Under a strong signal the loop balances the OTA's own offset through the duty cycle of the limited t5, and stores an input offset that a later step down must remove. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers within the settling row.
+with A the cell gain, g_mc the correction pair's transconductance, R_L the cell load, G_m the OTA's and C_I the integrating gate capacitance. Because R_L = A/g_m1 at a held gain, the corner grows as A^5. A 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz for margin. The run reads a corner of 0.24 to 0.38 MHz and 65.7 to 76.6 degrees of phase margin. After power-up, out reads as a strong signal until the loop's integrator has settled from where it started, so a reading taken before then is not valid. No bench times this settling. The coupling capacitors and the 3 Mohm bias resistors set a corner far under the loop's. Under a strong signal the loop balances the OTA's own offset through the duty cycle of the limited t5, and stores an input offset that a later step down must remove. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers within the settling row.
 
 Gain servo
 ----------

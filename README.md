@@ -24,7 +24,7 @@ The circuit is hand-written SPICE using only nfet_01v8, pfet_01v8, res_high_po a
 | vss | supply | ground |
 | inp, inn | input | differential IF input, AC coupled on chip (10.4 pF a side, 3 Mohm to vcm) |
 | ibias | input | 10 uA sunk from vdd |
-| out | output | reading, about 0.27 V with no signal at tt, rising about 5.55 mV/dB, for a 10 pF load |
+| out | output | reading, about 0.27 V with no signal at tt, rising about 5.55 mV/dB, for a 10 pF load; not valid until the offset loop has settled after power-up |
 
 ## Results
 
