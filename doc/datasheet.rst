@@ -46,7 +46,7 @@ Ports
      - bias current, 10 uA sunk from vdd by this pin
    * - out
      - output
-     - reading, about 0.27 V with no signal at tt, rising by the slope below, for a 10 pF load
+     - reading, about 0.28 V with no signal at tt, rising by the slope below, for a 10 pF load
 
 Operating conditions
 --------------------
@@ -110,7 +110,7 @@ Slope
 
       S = \frac{\Delta I_D \, R_F / 2}{G_{dB}} = \frac{k - 1}{k + 1} \cdot \frac{7\,V_{REF}}{46.8\,R_U} \cdot \frac{2 R_U}{2} \cdot \frac{1}{G_{dB}} = 0.090 \, \frac{V_{REF}}{G_{dB}}
 
-   with R_F = 2 R_U and seven tail units of V_REF/(46.8 R_U) a pair. R_U cancels. With V_REF at 0.954 V one detector's step is 86 mV in this ideal form. At tt the ``out_filter_dc`` bench reads a step of 79.4 mV, and the ``nbw`` bench a gain of 67.6 dB to t5, which is 13.5 dB a stage. Their ratio, 5.9 mV/dB, lies just above the 5.57 to 5.75 mV/dB fitted to the law at tt.
+   with R_F = 2 R_U and seven tail units of V_REF/(46.8 R_U) a pair. R_U cancels. With V_REF at 0.954 V one detector's step is 86 mV in this ideal form. At tt the ``out_filter_dc`` bench reads a step of 79.6 mV, and the ``nbw`` bench a gain of 68.2 dB to t5, which is 13.6 dB a stage. Their ratio, 5.8 mV/dB, lies just above the 5.41 to 5.72 mV/dB fitted to the law at tt.
 
 Square law and no dead zone
    Each rectifier is two cross-coupled unbalanced NMOS pairs of width ratio k. The small device of one pair has its gate on ``inn``, that of the other on ``inp``, and their drains sum. Near weak inversion the summed current at a differential input v is
@@ -120,13 +120,13 @@ Square law and no dead zone
       i(v) = I_T \left[ \frac{1}{1 + k\,e^{v/nU_T}} + \frac{1}{1 + k\,e^{-v/nU_T}} \right]
            \approx \frac{2 I_T}{k + 1} + I_T \frac{k (k - 1)}{(k + 1)^3} \left(\frac{v}{n U_T}\right)^2
 
-   The terms odd in v cancel, and the first even term is the square. The mean current of a small carrier therefore grows with its power from zero amplitude, with no threshold to cross, so there is no dead zone at weak signal. At large amplitude one pair's small device takes all of its tail and the other none, which gives the full-scale step of (k - 1)/(k + 1) I_T. The ``fwr_law`` bench reads half of that step at 95 to 122 mV rms over the corners.
+   The terms odd in v cancel, and the first even term is the square. The mean current of a small carrier therefore grows with its power from zero amplitude, with no threshold to cross, so there is no dead zone at weak signal. At large amplitude one pair's small device takes all of its tail and the other none, which gives the full-scale step of (k - 1)/(k + 1) I_T. The ``fwr_law`` bench reads half of that step at 94 to 122 mV rms over the corners.
 
 Pedestal and intercept
-   With no signal every rectifier passes 2 I_T/(k + 1), so the six together pass 2.4 I_T. This idle current (the pedestal) is kept, and together with the follower's V_GS replica it sets out's no-signal level of 0.24 to 0.29 V over the corners. The best-fit line meets the no-signal level at 14 to 27 uV of input over the corners and samples, which is the no-signal reading from offsets. The intercept is the input level at which the best-fit line would reach 0 V, -149.6 to -139.5 dBV over the samples of its row in the run above. It is a property of the fit and lies far under the range.
+   With no signal every rectifier passes 2 I_T/(k + 1), so the six together pass 2.4 I_T. This idle current (the pedestal) is kept, and together with the follower's V_GS replica it sets out's no-signal level of 0.25 to 0.30 V over the corners, and at least 0.22 V over 100 mismatch samples at each of ss_cold and ss_cold_res_low (row ``out_rest_mismatch``). The best-fit line meets the no-signal level at 14 to 25 uV of input over the corners and samples, which is the no-signal reading from offsets. The intercept is the input level at which the best-fit line would reach 0 V, -148.1 to -137.7 dBV over the samples of its row in the run above. It is a property of the fit and lies far under the range.
 
 Ripple between taps
-   The sum of S-shaped detector laws one stage gain apart is a line with a periodic deviation whose period is G in dB (13.5 dB). Its size is set by the width of the rectifier's transition against the tap spacing. The error plot shows it as a periodic error of a few tenths of a dB, and it leaves the narrow conformance row (300 uV to 30 mV) at 0.28 to 0.45 dB against its 0.5 dB stretch goal. The rectifier's own law, which goes from its square law to saturation over about 19 dB of input, sets most of it (doc/design_notes.rst, The law's shape). At the bottom of the range the law bends toward the pedestal, which gives the largest error, at 100 uV.
+   The sum of S-shaped detector laws one stage gain apart is a line with a periodic deviation whose period is G in dB (13.5 dB). Its size is set by the width of the rectifier's transition against the tap spacing. The error plot shows it as a periodic error of a few tenths of a dB, and it leaves the narrow conformance row (300 uV to 30 mV) at 0.28 to 0.35 dB against its 0.5 dB stretch goal. The rectifier's own law, which goes from its square law to saturation over about 19 dB of input, sets most of it (doc/design_notes.rst, The law's shape). At the bottom of the range the law bends toward the pedestal, which gives the largest error, at 100 uV.
 
 Step response and noise
 -----------------------
@@ -135,13 +135,13 @@ Step response and noise
 
    Out after 40 dB steps of input level at 2.5 us, up (left) and down (right). Before 2.5 us out rises from its no-signal level to the first level. |step source|
 
-The filter's two real poles together give -90 degrees near 1.3 MHz at tt. Out settles to within 1 dB of its final value in 0.43 to 0.77 us over the corners. After a lasting strong signal, a step down settles in at most 1.5 us (row ``settling_after_history``), because the offset loop must first release the offset that the strong signal stored (see below).
+The filter's two real poles together give -90 degrees near 1.3 MHz at tt. Out settles to within 1 dB of its final value in 0.44 to 0.79 us over the corners. After a lasting strong signal, a step down settles in at most 1.23 us (rows ``settling_after_history`` and ``settling_after_history_crossings``), because the offset loop must first release the offset that the strong signal stored (see below).
 
 .. figure:: plots/noise_tt.png
 
    Output noise density of the chain at t5 (differential), source and bias resistors included, chain at rest. |noise source|
 
-The density at t5 has a broad peak near 0.5 MHz, just above the offset loop's corner, stays within a factor of two up to 10 MHz and falls steeply above the cells' poles. Referred to the 10.7 MHz gain it integrates to 38.9 uV at tt.
+The density at t5 has a broad peak near 0.5 MHz, just above the offset loop's corner, stays within a factor of two up to 10 MHz and falls steeply above the cells' poles. Referred to the 10.7 MHz gain it integrates to 37.1 uV at tt.
 
 Offset loop
 -----------
@@ -152,7 +152,7 @@ An OTA senses t5, degenerated so that it stays linear over the limited swing, an
 
    f_{HP} \approx \frac{A^4 \, g_{mc} R_L \, G_m}{2 \pi C_I}
 
-with A the cell gain, g_mc the correction pair's transconductance, R_L the cell load, G_m the OTA's and C_I the integrating gate capacitance. Because R_L = A/g_m1 at a held gain, the corner grows as A^5. A 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz for margin. The run reads a corner of 0.24 to 0.38 MHz and 65.7 to 76.6 degrees of phase margin. After power-up, out reads as a strong signal until the loop's integrator has settled from where it started, so a reading taken before then is not valid. No bench times this settling. The coupling capacitors and the 3 Mohm bias resistors set a corner far under the loop's. Under a strong signal the loop balances the OTA's own offset through the duty cycle of the limited t5, and stores an input offset that a later step down must remove. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers within the settling row.
+with A the cell gain, g_mc the correction pair's transconductance, R_L the cell load, G_m the OTA's and C_I the integrating gate capacitance. Because R_L = A/g_m1 at a held gain, the corner grows as A^5. A 35 fF capacitor across each OTA source resistor adds a zero near 1 MHz for margin. The run reads a corner of 0.23 to 0.40 MHz and 66.3 to 76.4 degrees of phase margin. After power-up, out reads as a strong signal until the loop's integrator has settled from where it started, so a reading taken before then is not valid. No bench times this settling. The coupling capacitors and the 3 Mohm bias resistors set a corner far under the loop's. Under a strong signal the loop balances the OTA's own offset through the duty cycle of the limited t5, and stores an input offset that a later step down must remove. The stored offset stays under the signal's peak, so t5 is never pinned and the loop recovers within the settling row.
 
 Gain servo
 ----------
@@ -168,12 +168,12 @@ and the cells' small-signal gain, above the chord gain by the pair's compression
 Slope reference
 ---------------
 
-An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. Every device of that mirror, the six diodes and the seven units of each tail, is one w=2 l=8 unit of 16 um^2. V_REF seen by twelve tail units stays within 0.908 to 0.985 V over the seven corners, and spreads 0.920 to 0.972 V over eight mismatch samples at tt (its own row). The amplifier's compensation capacitor goes to vdd, so the pass gate follows the supply above the loop's bandwidth. The reference loop keeps at least 67 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
+An error amplifier forces V_REF, the V_GS of a diode-connected nfet_01v8 (w=2 l=8) fed 5 uA, across 15.6 units of R_F's own resistor unit R_U through a PMOS pass device. A copy of twice the pass current feeds six tail units, so one unit carries V_REF/(46.8 R_U). Every rectifier tail and the pedestal take these units, so the detector step is V_REF R_F/R_U times a fixed ratio and the resistor's corner and temperature coefficient cancel. Every device of that mirror, the six diodes and the seven units of each tail, is one w=2 l=8 unit of 16 um^2. V_REF seen by twelve tail units stays within 0.908 to 0.985 V over the seven corners, and spreads 0.919 to 0.972 V over eight mismatch samples at tt (its own row). The amplifier's compensation capacitor goes to vdd, so the pass gate follows the supply above the loop's bandwidth. The reference loop keeps at least 67 degrees of phase margin, and it starts by itself because an amplifier output at vss turns the pass device fully on.
 
 Supply rejection
 ----------------
 
-The fold and the slope reference are PMOS current sources from vdd, so their gate nodes must follow vdd. The reference's compensation capacitor and the fold's summing capacitor go to vdd, and the NMOS followers that drive both PMOS gates sit in their own p-wells, so neither gate lags the supply through body effect. What still reaches out comes from the detectors. Their tails change current with the taps' common mode, which the cells' resistor loads tie to vdd, and the summing node, which follows vdd to keep the detectors' headroom, draws current through its capacitance to vss that the fold copies into the filter. vdd reaches out at -28.5 to -31.1 dB at 10 Hz and at -22.8 to -24.8 dB at worst, between 0.3 and 1 MHz, against the -40 dB of the project's row, and 20 mV pk of 1 MHz on vdd at 1 mV rms in moves the reading by 0.30 to 0.38 dB against 0.1 dB. Both rows are listed under Known limits.
+The fold and the slope reference are PMOS current sources from vdd, so their gate nodes must follow vdd. The reference's compensation capacitor and the fold's summing capacitor go to vdd, and the NMOS followers that drive both PMOS gates sit in their own p-wells, so neither gate lags the supply through body effect. What still reaches out comes from the detectors. Their tails change current with the taps' common mode, which the cells' resistor loads tie to vdd, and the summing node, which follows vdd to keep the detectors' headroom, draws current through its capacitance to vss that the fold copies into the filter. vdd reaches out at -28.5 to -31.0 dB at 10 Hz and at -22.7 to -24.6 dB at worst, between 0.3 and 1 MHz, against the -40 dB of the project's row, and 20 mV pk of 1 MHz on vdd at 1 mV rms in moves the reading by 0.30 to 0.39 dB against 0.1 dB. Both rows are listed under Known limits.
 
 .. figure:: plots/supply_out.png
 
@@ -191,7 +191,7 @@ In ``signoff run signoff/stage.toml`` on commit fd0cac7 the stage measures 95.4 
 Bottom of the range under mismatch
 ----------------------------------
 
-The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record on pooled seeds, two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and at ss_hot_res_high (``make montecarlo`` on commit 14af6e2, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model. Its 64 law samples read a conformance of 0.26 to 0.76 dB, with sigma 0.11 to 0.13 dB at each corner, and the model agrees with the transistors within 0.11 to 0.34 dB.
+The rows of CI draw two or three mismatch samples a corner. A Monte Carlo record on pooled seeds, two seeds of 16 samples at ff_hot_lv_res_high and one at ff_hot and at ss_hot_res_high (``make montecarlo`` on commit 14af6e2, before the output filter's bank and lift mirror units were lengthened, doc/records.rst), gives the spread of the figures that set the bottom of the range. It comes from transistors with the drawn stage extracted and from the model. Its 64 law samples read a conformance of 0.26 to 0.76 dB, with sigma 0.11 to 0.13 dB at each corner, and the model agrees with the transistors within 0.11 to 0.34 dB.
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ Known limits
      - note
    * - shape_conformance (project row, 0.35 dB at tt without mismatch)
      - missed
-     - 0.375 dB at tt, from 0.534 dB before the short cell pair with its linear tap loads. The hot corners meet their own 0.50 dB (0.419 and 0.449 dB). A larger tap load helps tt by about as much as it costs ff_hot_lv_res_high.
+     - 0.375 dB at tt, from 0.534 dB before the short cell pair with its linear tap loads. The hot corners meet their own 0.50 dB (0.416 and 0.446 dB). A larger tap load helps tt by about as much as it costs ff_hot_lv_res_high.
    * - shape_ripple (project row, 0.25 dB)
      - missed
      - 0.30 to 0.31 dB at tt, ff_hot and ff_hot_lv_res_high without mismatch. The rectifier goes from square law to saturation within about 19 dB against 14 dB a stage, and a split rectifier that flattens the ripple lifts the foot again.
@@ -410,10 +410,10 @@ Known limits
      - 44.1 uV at ff_hot_lv_res_high and 44.0 uV at ss_hot_res_high (46.1 uV at both before the short cell pair). With the gain held by the servo the first pair's noise follows R_L and the temperature, and meeting the row there needs about 1 mW more than the 3.6 mW power row allows. The no-signal reading with this noise stays under 50 uV.
    * - output_supply_rejection (project row, -40 dB)
      - missed
-     - -22.9 to -24.8 dB at worst over the seven corners, against +6.7 to +7.5 dB at tt, ss_cold and ff_hot before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
+     - -22.7 to -24.6 dB at worst over the seven corners, against +6.7 to +7.5 dB at tt, ss_cold and ff_hot before the fold's and the reference's gate nodes followed vdd. The detectors' tails and the summing node's capacitance to vss set what is left (see Supply rejection).
    * - supply_ripple_reading (project row, 0.1 dB)
      - missed
-     - 0.31 to 0.39 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB at tt, ss_cold and ff_hot before.
+     - 0.30 to 0.39 dB of reading error from 20 mV pk of 1 MHz on vdd at 1 mV rms in, against 13.0 to 14.6 dB at tt, ss_cold and ff_hot before.
    * - distance_error (stretch)
      - reported
      - 3.8 to 5.9 % at n = 2 for the model's worst reading error at the seven corners without mismatch.
@@ -446,17 +446,17 @@ The model follows the ripple between taps and the rise at the bottom, and it fol
      - 17.6 to 20.5
    * - ss_cold
      - 33.7
-     - 30.6 to 32.4
+     - 30.7 to 32.4
      - 15.6 to 18.4
      - 15.1 to 17.4
    * - ff_hot
      - 40.5
      - 38.0 to 39.9
-     - 20.0 to 23.6
+     - 20.0 to 23.5
      - 19.7 to 23.1
    * - ss_cold_res_low
      - 30.8
-     - 27.9 to 29.4
+     - 28.0 to 29.4
      - 13.9 to 15.9
      - 13.5 to 15.4
    * - ff_hot_lv_res_high
@@ -474,15 +474,15 @@ The model follows the ripple between taps and the rise at the bottom, and it fol
      - conformance, model with noise (dB)
      - largest difference of the curves (dB)
    * - tt
-     - 0.40 to 0.45
+     - 0.41 to 0.45
      - 0.36 to 0.47
      - 0.36 to 0.46
-     - 0.14 to 0.22
+     - 0.14 to 0.21
    * - ss_cold
-     - 0.40 to 0.50
-     - 0.35 to 0.59
-     - 0.34 to 0.58
-     - 0.12 to 0.24
+     - 0.40 to 0.52
+     - 0.34 to 0.59
+     - 0.34 to 0.59
+     - 0.12 to 0.22
    * - ff_hot
      - 0.37 to 0.53
      - 0.41 to 0.53

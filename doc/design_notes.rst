@@ -155,9 +155,9 @@ Follower gate-source voltage
 Rest level spread at the filter node
    At rest the filter node vf takes the fold's half of the pedestal plus the feed of the PMOS bank (30.6 uA at ss_cold) less the lift mirror's sink (17.5 uA), through R_F of about 38 kohm. The feed and the sink largely cancel, so their mismatch sets the spread of out at no signal, and it grows with R_F. With bank units of w=30 l=2 and lift units of w=10 l=1, 200 samples of the ``rest`` bench at ss_cold on CI's seeds (stage extracted) read out at 0.240 V mean with 18.4 mV sigma, and 7 samples at 0.184 to 0.199 V. The row ``out_low_mismatch`` drew three samples at ss_cold_res_low only, whose lower R_F spreads out less, so no row saw the tail. Runs of the same 200 samples with one part at a time drawn without mismatch (multiplier 1e9) split the spread at ss_cold into the bank, 13.4 mV, the lift mirror, 11.2 mV, the fold, 5.7 mV, and the rest of the chain, 6.1 mV.
 
-   Three other sizes were run at ss_cold and at the seven corners without mismatch. A bank of w=90 l=6 with lift units of w=30 l=3 and R_T of 4 1/6 units read 9.4 mV sigma, but the lift's larger gates slow vt, so the mirror no longer cancels the feed's coupling from vdd near 1 MHz, and the worst supply rejection to out went from -22.86 to -21.78 dB (lift units alone -21.32 dB). Lift units of w=20 l=2 lowered the detector step by 1.5 % and raised the conformance without mismatch at ff_hot_lv_res_high from 0.449 to 0.488 dB. A bank of w=90 l=6 with lift units of w=10 l=2 and R_T of 4.4 units read 10.9 mV sigma and left the supply rows as they were, but the long bank's output conductance bent the law, which read 0.473 dB at ff_hot_lv_res_high (0.495 dB with the bank alone; 0.462 dB with l=5 and 0.433 dB with l=3, which read 13.6 mV sigma).
+   Three other sizes were run with ``signoff sim`` (stage extracted), on the same 200 samples at ss_cold and at the seven corners without mismatch. A bank of w=90 l=6 with lift units of w=30 l=3 and R_T of 4 1/6 units read 9.4 mV sigma, but the lift's larger gates slow vt, so the mirror no longer cancels the feed's coupling from vdd near 1 MHz, and the worst supply rejection to out went from -22.86 to -21.78 dB (lift units alone -21.32 dB). Lift units of w=20 l=2 lowered the detector step by 1.5 % and raised the conformance without mismatch at ff_hot_lv_res_high from 0.449 to 0.488 dB. A bank of w=90 l=6 with lift units of w=10 l=2 and R_T of 4.4 units read 10.9 mV sigma and left the supply rows as they were, but the long bank's output conductance bent the law, which read 0.473 dB at ff_hot_lv_res_high (0.495 dB with the bank alone; 0.462 dB with l=5 and 0.433 dB with l=3, which read 13.6 mV sigma).
 
-   The bank's units are now w=60 l=4, twice the area at the same w/l, so the feed keeps its v_dsat, and the lift mirror's units w=10 l=2. vt then reads 17 to 47 mV over the follower's V_GS and lifts vf by 8/9 of that, so out at rest sits about 12 mV higher: 0.251 V at ss_cold and 0.249 V at ss_cold_res_low without mismatch, against 0.239 V. On CI's seeds the 200 samples at ss_cold read 0.252 V mean, 12.4 mV sigma and 0.217 V least. With seed 31, 200 samples a corner read 0.251 V mean, 12.8 mV sigma at ss_cold and 0.249 V, 11.0 mV at ss_cold_res_low, 0.217 V least, where the former circuit read 0.239 V, 17.7 mV and 0.238 V, 14.0 mV, with 5 of the 400 samples under 0.2 V. Without mismatch the worst supply rejection to out moved from -22.86 to -22.67 dB, the supply ripple's reading error from 0.386 to 0.387 dB, and the conformance at tt stayed at 0.375 dB, while the law at ff_hot_lv_res_high improved from 0.449 to 0.446 dB. The higher rest level takes 22 mV from the least vdd - out (0.853 V) and 15 mV from the fold's headroom with every detector saturated (0.115 V), both within their rows.
+   The bank's units are now w=60 l=4, twice the area at the same w/l, so the feed keeps its v_dsat, and the lift mirror's units w=10 l=2. vt then reads 17 to 47 mV over the follower's V_GS and lifts vf by 8/9 of that, so out at rest sits about 12 mV higher: 0.251 V at ss_cold and 0.249 V at ss_cold_res_low without mismatch in the clean-clone run of cb86214, against 0.239 V in that of 14af6e2. On CI's seeds (``--samples 200``) the 200 samples at ss_cold read 0.252 V mean, 12.4 mV sigma and 0.217 V least. With seed 31 (``signoff sim signoff/rssi.toml rest --corner ss_cold,ss_cold_res_low --samples 200 --seed 31``, stage extracted), 200 samples a corner read 0.251 V mean, 12.8 mV sigma at ss_cold and 0.249 V, 11.0 mV at ss_cold_res_low, 0.217 V least, where the former circuit read 0.239 V, 17.7 mV and 0.238 V, 14.0 mV, with 5 of the 400 samples under 0.2 V. Between the clean-clone runs of 14af6e2 and cb86214 the worst supply rejection to out moved from -22.86 to -22.67 dB, the supply ripple's reading error from 0.386 to 0.387 dB, and the conformance at tt stayed at 0.375 dB, while the law at ff_hot_lv_res_high improved from 0.449 to 0.446 dB. The higher rest level takes 22 mV from the least vdd - out (0.853 V) and 15 mV from the fold's headroom with every detector saturated (0.115 V), both within their rows.
 
 Offset loop
 -----------
