@@ -4,6 +4,7 @@ weyr-logamp out at rest, source terminated, operating point only
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
+* the 1 kohm differential source terminated with no signal, 500 ohm a side; the op alone gives the rest level
 rsourcep inp 0 500
 rsourcen inn 0 500
 xdut vdd 0 inp inn ibias out rssi

@@ -15,9 +15,9 @@ XCS isum vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 40 um, so the fold loop's st
 * the feed and the lift mirror's sink largely cancel at vf, so their mismatch spreads out's rest
 * level. the bank's units are long for matching, l=4 at the w/l that keeps mps's v_dsat low; a longer
 * mps bends the fold's output line and the law with it
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ w/l 15 for a low v_dsat in mps, l=4 for matching
 XMPDT pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=2 mult=2
+XMPF vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=2 mult=2 $ the feed, 16 ua into the replica; same unit as xmpd
 XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=4 mult=4 $ 2 x feed, so only the replica vgs is left on vf
 
 * follower vgs replica
@@ -26,7 +26,7 @@ XMPS vf pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps
 * over 0.2 v at rest at the cold corners and the fold keeps its headroom at the top at 1.62 v.
 * the units are twice as long as the follower's for matching, and vt reads 17 to 47 mv over its vgs;
 * larger units slow vt, and the mirror then no longer cancels the feed's coupling from vdd near 1 mhz
-XMD1 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD1 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the follower's width, l=2 for matching with the mirror
 XMD2 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD3 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD4 vt vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -36,7 +36,7 @@ XRT3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT4 rt3 rt4 vss sky130_fd_pr__res_high_po_0p69 l=39
 XRT5 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39 $ the last half unit, two in parallel
 XRT6 rt4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
-XMM1 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM1 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 of the replica's four units, the same unit so that the mirror matches
 XMM2 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMM3 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMM4 vf vt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
