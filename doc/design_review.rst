@@ -276,7 +276,7 @@ The work on the model in the sample, matching as drawn and the Monte Carlo recor
    * - R37
      - CI on a clean clone with an empty HOME took 76.3 minutes and 537 CPU-minutes against the 450 CPU-minute budget.
      - costs landing margin
-     - Runs are made cheaper before rows are added. The README gives the bench times and the CPU time of the last clean-clone run: 28.3 minutes, 212 CPU-minutes and 209.8 run-minutes alone for the run of cb86214, with the shape rows, the servo's rows at the hot corners, the model's tone deck and the rest bench's 200 operating points added. The run-minutes exceed the 200 of R30 (signoff/pending).
+     - Runs are made cheaper before rows are added. The README gives the bench times and the CPU time of the last clean-clone run: 28.3 minutes, 212 CPU-minutes and 209.8 run-minutes alone for the run of cb86214, with the shape rows, the servo's rows at the hot corners, the model's tone deck and the rest bench's 200 operating points added. A second run, of c16a559, read 198.7 run-minutes with identical figures, so the 200 of R30 holds by less than the measure moves between runs (signoff/pending).
      - the README's table of bench times
    * - R38
      - A cell pole nearer the carrier widens the noise band referred to the carrier gain, 0.43 fp (1 + (f0/fp)^2)^5, which is least at fp = 3 f0, so it cannot narrow the band.

@@ -168,7 +168,7 @@ Every bench is a plain ngspice deck under benches/. Signals come from a 1 kohm d
 | supply_out | out_rejection_db, out_rejection_10hz_db, out_rejection_1mv_1meg_db, ripple_error_db | 7 | 23 to 29 | 3.0 |
 | input_noise, startup, servo, loop, nbw, stability, supply, lim_cell_limit, out_filter_ac, power, out_filter_dc, lim_cell_ac, reference, noise, offset_loop_gm | their figures | 131 in all | 0 to 20 | 8.8 |
 
-The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit cb86214 on 2026-12-22, with an empty HOME and a copy of the shared documents beside the clone, which passed in 28.3 minutes on 8 cores (1701 s) alone on the machine. Its runs add up to 209.8 minutes, over the project's budget of 200 run-minutes on this measure (listed in `signoff/pending`), and the `rest` bench's 200 operating points take 7.6 of them. The whole `.ci/run` took 212 CPU-minutes (user and system time of its own processes), under the budget of 450 CPU-minutes. Without the `rest` bench its benches read 202.2 run-minutes, where a confirmation run of c07ff3f, with the same benches and the former output filter, read 186.2 run-minutes and 188 CPU-minutes alone on the machine, and the clean-clone run of c99496a 243.1 run-minutes and 245 CPU-minutes, so the measure moves by more than the runs' own cost between runs and hosts. The model bench's tone deck adds about 15 s to each `model` and `model_floor` run. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
+The seconds are wall time for one run inside the whole sign-off run, from the run's first file to its last. They come from the clean-clone `.ci/run` of commit cb86214 on 2026-12-22, with an empty HOME and a copy of the shared documents beside the clone, which passed in 28.3 minutes on 8 cores (1701 s) alone on the machine. Its runs add up to 209.8 minutes, over the project's budget of 200 run-minutes on this measure, and the `rest` bench's 200 operating points take 7.6 of them. The whole `.ci/run` took 212 CPU-minutes (user and system time of its own processes), under the budget of 450 CPU-minutes. A second clean-clone run, of c16a559, whose changes are comments only, gave identical figures alone on the machine in 26.8 minutes, 198.7 run-minutes (7.1 for `rest`) and 201 CPU-minutes, so the run-minute budget holds by less than the measure moves between runs (listed in `signoff/pending`). Without the `rest` bench its benches read 202.2 run-minutes, where a confirmation run of c07ff3f, with the same benches and the former output filter, read 186.2 run-minutes and 188 CPU-minutes alone on the machine, and the clean-clone run of c99496a 243.1 run-minutes and 245 CPU-minutes, so the measure moves by more than the runs' own cost between runs and hosts. The model bench's tone deck adds about 15 s to each `model` and `model_floor` run. A stepped law run took 383 CPU seconds against 853 from rest at tt, a floor run 48 against 76 and a func run 83 against 139 at ff_hot_lv_res_high, a recovery run about a sixth less with its reference readings at 2.25 us, and the model's arithmetic half its former time with identical results (doc/design_notes.rst, Benches). The `stability` bench drives each local loop's block alone, with its outer loop held, and steps a small current into one node of the loop. The `floor_noise` bench holds each sample of its noise source for 4 ns and takes the held source's sinc^2 shape into its size.
 
 ## Model
 
